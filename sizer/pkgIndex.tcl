@@ -1,0 +1,10 @@
+# ============================================================================
+# pkgIndex.tcl - package index for wavefront
+# ============================================================================
+
+package ifneeded wavefront 0.1 [list apply {{dir} {
+    foreach file {sizes.tcl netlist.tcl ngspice.tcl bench.tcl cli.tcl} {
+        source [file join $dir $file]
+    }
+    package provide wavefront 0.1
+}} $dir]

@@ -1,0 +1,27 @@
+# ============================================================================
+# common.tcl - shared set-up of the test files
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set projectRoot [file dirname [file dirname [file normalize [info script]]]]
+cd $projectRoot
+lappend auto_path [file join $projectRoot sizer]
+package require wavefront
+
+set scratch [file join $projectRoot build tests]
+file mkdir $scratch
+
+proc readFile {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Runs the command line and returns {exit-status output}.
+proc sizerCommand {args} {
+    set status [catch {exec tclsh sizer/wavefront-sizer {*}$args 2>@1} output]
+    return [list $status $output]
+}

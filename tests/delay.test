@@ -1,0 +1,72 @@
+# ============================================================================
+# delay.test - delay testbench pick and wrong-decision rule
+# ============================================================================
+# The committed bench runs on a stand-in whose outputs cross at set times, so
+# each figure is known before the run.
+
+source [file join [file dirname [info script]] common.tcl]
+
+set bench benches/comparator/delay.sp
+set standin tests/cases/delay/standin.spice
+
+proc delayRun {name plus minus {netlist ""}} {
+    global bench standin scratch
+    if {$netlist eq ""} {
+        set netlist $standin
+    }
+    set parameters [list vdd 1.2 vcm 0.7 vdiff 0.01 dplus $plus dminus $minus]
+    set values [wavefront::bench::run $bench $scratch/delay_$name tt 27 $parameters $netlist]
+    set result {}
+    foreach key {delay_plus_ps delay_minus_ps delay_ps wrong_decisions} {
+        lappend result [format %.1f [dict get $values $key]]
+    }
+    return $result
+}
+
+# ---- worse of two -----------------------------------------------------------
+test delay-minus-worse {the slower -vdiff decision is reported} -body {
+    delayRun minus_worse 200e-12 300e-12
+} -result {200.0 300.0 300.0 0.0}
+
+test delay-plus-worse {the slower +vdiff decision is reported} -body {
+    delayRun plus_worse 300e-12 200e-12
+} -result {300.0 200.0 300.0 0.0}
+
+# ---- wrong decisions --------------------------------------------------------
+test delay-just-inside {a crossing 10 ps before CLK falls is measured} -body {
+    delayRun inside 990e-12 200e-12
+} -result {990.0 200.0 990.0 0.0}
+
+test delay-just-late {a crossing 10 ps after CLK falls is a wrong decision} -body {
+    delayRun late 1010e-12 200e-12
+} -result {1000.0 200.0 1000.0 1.0}
+
+test delay-late-minus {a late -vdiff decision is a wrong decision too} -body {
+    delayRun late_minus 200e-12 1010e-12
+} -result {200.0 1000.0 1000.0 1.0}
+
+test delay-never {outputs that never cross give two wrong decisions} -body {
+    delayRun never 5e-9 5e-9
+} -result {1000.0 1000.0 1000.0 2.0}
+
+# ---- broken inputs ----------------------------------------------------------
+test delay-missing-netlist {a missing cell netlist fails the run} -body {
+    delayRun missing 200e-12 300e-12 tests/cases/delay/absent.spice
+} -returnCodes error -match glob -result {ngspice:*}
+
+test delay-garbled-netlist {a garbled cell netlist fails the run} -body {
+    delayRun garbled 200e-12 300e-12 tests/cases/delay/garbled.spice
+} -returnCodes error -match glob -result {ngspice:*}
+
+test delay-bad-corner {a corner outside tt, ss and ff is refused} -body {
+    wavefront::bench::deck $bench nokit 27 {} $standin
+} -returnCodes error -result {bench: corner 'nokit' is not one of tt ss ff}
+
+test delay-deck-parameters {the row parameters follow the bench, so they win} -body {
+    set text [wavefront::bench::deck $bench ss 85 {vcm 0.7 vdiff 0.01} $standin]
+    list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $text] \
+         [expr {[string first ".param vdiff=0.01" $text] > [string first ".control" $text]}] \
+         [regexp -line {^\.temp 85$} $text]
+} -result {1 1 1}
+
+cleanupTests

@@ -1,0 +1,85 @@
+# ============================================================================
+# netlist.test - sizes reader and netlist writer
+# ============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+set cases tests/cases/netlist
+
+# ---- golden netlist ---------------------------------------------------------
+test netlist-golden {a two-unit sizes file gives the committed golden netlist} -body {
+    sizerCommand netlist --sizes $cases/sizes.tcl --out $scratch/golden.spice
+    string equal [readFile $scratch/golden.spice] [readFile $cases/expected.spice]
+} -result 1
+
+test netlist-units {each unit of the input pair is its own instance} -body {
+    set text [wavefront::netlist::text $cases/sizes.tcl]
+    list [regexp -all -line {^XM1[ab] +DP +INP +VSS +VSS } $text] \
+         [regexp -all -line {^XM6[ab] +XN +CLK +DN +VSS } $text]
+} -result {2 2}
+
+test netlist-committed {the committed netlist equals a fresh build} -body {
+    string equal [wavefront::netlist::text comparator/sizes.tcl] [readFile comparator/comparator.spice]
+} -result 1
+
+# ---- refused sizes files ----------------------------------------------------
+test sizes-missing-device {a sizes file without M14 fails and names it} -body {
+    sizerCommand netlist --sizes $cases/missing_device.tcl --out $scratch/bad.spice
+} -match glob -result {1 {*has no device M14*}}
+
+test sizes-garbled-value {a garbled width fails with its line} -body {
+    sizerCommand netlist --sizes $cases/garbled_value.tcl --out $scratch/bad.spice
+} -match glob -result {1 {*line 13: M9: w '1.2.5' is not a number*}}
+
+test sizes-zero-width {a zero width fails} -body {
+    sizerCommand netlist --sizes $cases/zero_width.tcl --out $scratch/bad.spice
+} -match glob -result {1 {*M13: w 0 must be above zero*}}
+
+test sizes-below-kit {a width just under the kit minimum fails, the minimum passes} -body {
+    set below [catch {wavefront::sizes::record x device MX nmos D G S B 0.149 0.13 1} message]
+    set at [catch {wavefront::sizes::record x device MY nmos D G S B 0.15 0.13 1}]
+    list $below $message $at
+} -result {1 {MX: w 0.149 is below the kit minimum 0.15 um} 0}
+
+test sizes-unequal-pair {matched devices that differ fail} -body {
+    sizerCommand netlist --sizes $cases/unequal_pair.tcl --out $scratch/bad.spice
+} -match glob -result {1 {*M9 and M10 differ in w*}}
+
+test sizes-unclosed {an unclosed brace fails} -body {
+    sizerCommand netlist --sizes $cases/unclosed_brace.tcl --out $scratch/bad.spice
+} -match glob -result {1 {*unterminated command*}}
+
+test sizes-foreign-command {a command other than device or dummy fails} -body {
+    sizerCommand netlist --sizes $cases/foreign_command.tcl --out $scratch/bad.spice
+} -match glob -result {1 {*line 9: invalid command name "exec"*}}
+
+test sizes-absent-file {a sizes file that does not exist fails} -body {
+    sizerCommand netlist --sizes $cases/absent.tcl --out $scratch/bad.spice
+} -match glob -result {1 {*cannot read*absent.tcl*}}
+
+test sizes-no-output-on-failure {a refused sizes file writes no netlist} -setup {
+    file delete $scratch/never.spice
+} -body {
+    sizerCommand netlist --sizes $cases/zero_width.tcl --out $scratch/never.spice
+    file exists $scratch/never.spice
+} -result 0
+
+# ---- kit --------------------------------------------------------------------
+test kit-unknown {a kit other than ihp-sg13g2 is refused} -body {
+    sizerCommand --kit nokit netlist --sizes $cases/sizes.tcl --out $scratch/kit.spice
+} -match glob -result {1 {*kit 'nokit' is not supported*}}
+
+test kit-known {the ihp-sg13g2 kit is accepted} -body {
+    lindex [sizerCommand --kit ihp-sg13g2 netlist --sizes $cases/sizes.tcl --out $scratch/kit.spice] 0
+} -result 0
+
+test kit-no-root {a kit without PDK_ROOT fails} -body {
+    set status [catch {exec env -u PDK_ROOT tclsh sizer/wavefront-sizer netlist --sizes $cases/sizes.tcl --out $scratch/kit.spice 2>@1} output]
+    list $status [string match {*PDK_ROOT is not set*} $output]
+} -result {1 1}
+
+test cli-unknown-command {an unknown command fails with the usage} -body {
+    sizerCommand resize
+} -match glob -result {1 {*unknown command 'resize'*usage:*}}
+
+cleanupTests
