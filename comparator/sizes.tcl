@@ -17,8 +17,8 @@ device  M7    pmos  XP     CLK   VDD     VDD   1.00  0.13  1
 device  M8    pmos  XN     CLK   VDD     VDD   1.00  0.13  1
 
 # ---- second stage -----------------------------------------------------------
-device  M17   pmos  TP     XP    VDD     VDD   3.00  0.25  2
-device  M18   pmos  TN     XN    VDD     VDD   3.00  0.25  2
+device  M17   pmos  TP     XP    VDD     VDD   2.00  0.25  2
+device  M18   pmos  TN     XN    VDD     VDD   2.00  0.25  2
 device  M9    pmos  OUTP   OUTN  TP      VDD   2.00  0.15  2
 device  M10   pmos  OUTN   OUTP  TN      VDD   2.00  0.15  2
 device  M11   nmos  OUTP   OUTN  VSS     VSS   2.00  0.20  1

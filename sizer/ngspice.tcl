@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval wavefront::ngspice {
-    variable errorPattern {(?i)^\s*(error\b(?!:\s*measure)|fatal)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|no such command|undefined parameter|singular matrix|stepping failed}
+    variable errorPattern {(?i)^\s*(error\y(?!:\s*measure)|fatal)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|no such command|undefined parameter|singular matrix|stepping failed}
 }
 
 # ---- run folder -------------------------------------------------------------

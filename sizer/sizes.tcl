@@ -126,6 +126,19 @@ proc wavefront::sizes::check {path} {
             error "sizes: $path: M1 and M5 are stacked and must share $key"
         }
     }
+
+    # M5 must pass DP through to XP with little drop, or M1 leaves saturation
+    # while it integrates and the first-stage gain collapses.
+    set ratio [expr {[aspect M5] / [aspect M1]}]
+    if {$ratio < 10.0} {
+        error "sizes: $path: M5 has [format %.2f $ratio] times the W/L of M1, at least 10 is needed"
+    }
+}
+
+proc wavefront::sizes::aspect {name} {
+    variable found
+    set entry [dict get $found $name]
+    return [expr {[dict get $entry w] * [dict get $entry units] / [dict get $entry l]}]
 }
 
 # ---- helpers ----------------------------------------------------------------

@@ -25,3 +25,18 @@ proc sizerCommand {args} {
     set status [catch {exec tclsh sizer/wavefront-sizer {*}$args 2>@1} output]
     return [list $status $output]
 }
+
+# Lists of numbers that agree within 1 % of the expected value, or 0.05 where
+# it is near zero, element by element.
+proc withinOnePercent {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > max(0.01 * abs($want), 0.05)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch within withinOnePercent

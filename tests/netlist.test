@@ -64,6 +64,12 @@ test sizes-no-output-on-failure {a refused sizes file writes no netlist} -setup 
     file exists $scratch/never.spice
 } -result 0
 
+test sizes-clocked-ratio {M5 just under ten times the W/L of M1 fails, exactly ten passes} -body {
+    set weak [sizerCommand netlist --sizes $cases/weak_clocked.tcl --out $scratch/ratio.spice]
+    set ten [sizerCommand netlist --sizes $cases/ten_times.tcl --out $scratch/ratio.spice]
+    list [lindex $weak 0] [string match {*M5 has 9.93 times the W/L of M1*} [lindex $weak 1]] [lindex $ten 0]
+} -result {1 1 0}
+
 # ---- kit --------------------------------------------------------------------
 test kit-unknown {a kit other than ihp-sg13g2 is refused} -body {
     sizerCommand --kit nokit netlist --sizes $cases/sizes.tcl --out $scratch/kit.spice

@@ -1,5 +1,5 @@
 # ============================================================================
-# sizes.tcl - netlist writer case, a command other than device or dummy
+# foreign_command.tcl - netlist writer case, a command other than device or dummy
 # ============================================================================
 
 device  M1    nmos  DP     INP   VSS     VSS   1.50  1.50  2

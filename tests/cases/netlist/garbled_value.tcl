@@ -1,5 +1,5 @@
 # ============================================================================
-# sizes.tcl - netlist writer case, garbled width
+# garbled_value.tcl - netlist writer case, garbled width
 # ============================================================================
 
 device  M1    nmos  DP     INP   VSS     VSS   1.50  1.50  2

@@ -1,5 +1,5 @@
 # ============================================================================
-# sizes.tcl - netlist writer case, no M14
+# missing_device.tcl - netlist writer case, no M14
 # ============================================================================
 
 device  M1    nmos  DP     INP   VSS     VSS   1.50  1.50  2

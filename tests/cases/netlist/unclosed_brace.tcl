@@ -1,5 +1,5 @@
 # ============================================================================
-# sizes.tcl - netlist writer case, unclosed brace
+# unclosed_brace.tcl - netlist writer case, unclosed brace
 # ============================================================================
 
 device  M1    nmos  DP     INP   VSS     VSS   1.50  1.50  2

@@ -1,5 +1,5 @@
 # ============================================================================
-# sizes.tcl - netlist writer case, pair widths differ
+# unequal_pair.tcl - netlist writer case, pair widths differ
 # ============================================================================
 
 device  M1    nmos  DP     INP   VSS     VSS   1.50  1.50  2

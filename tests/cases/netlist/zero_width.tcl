@@ -1,5 +1,5 @@
 # ============================================================================
-# sizes.tcl - netlist writer case, zero width
+# zero_width.tcl - netlist writer case, zero width
 # ============================================================================
 
 device  M1    nmos  DP     INP   VSS     VSS   1.50  1.50  2

@@ -1,0 +1,185 @@
+=============
+Design review
+=============
+
+1 Scope
+=======
+
+The plan of the comparator, the sizer and the read path was reviewed before
+design work started, and a second set of cases was raised against the plan
+and the specification later. Each finding below was checked against the plan
+and fixed in it, or is held open with a pending row. No limit was eased.
+
+Severity is high where a binding row or a required fault check would fail as
+planned, and medium where a figure would be wrong or unproved without failing
+a row. "None yet" in the last column means that no test or run of the project
+covers the finding today, and the pending row named there keeps it open.
+
+2 First review
+==============
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR1
+     - At a 1.0 V common mode the grounded-source input pair integrates in
+       triode, the first-stage gain at the trip point falls to 0.13 to 0.28,
+       and M5 and M6 mismatch reaches the input at 90 mV or more.
+     - high
+     - The specification sets vcm to 0.7 V. M5 and M6 get at least ten times
+       the W/L of M1 and M2 (30.8 against 3.1 per side in the first cut), and
+       each M1 unit shares an uncontacted DP diffusion with its M5 unit.
+     - tests/netlist.test (sizes-clocked-ratio) holds the W/L ratio. The
+       offset rows at nine points are not run yet
+       (comparator:spec:offset_sigma, offset_band).
+   * - DR2
+     - The offset model left out the current-factor term at the real
+       g_m/I_D, the per-instance width and length spread, and M5 and M6, and
+       divided the second stage by a gain the circuit does not have.
+     - high
+     - Every term is summed with weights from simulated gate steps. The
+       netlist writer emits each input-pair unit as its own instance, as the
+       layout draws it, so both see the same per-instance spread.
+     - tests/netlist.test (netlist-units) holds the units. The offset model
+       is not written yet (sizer:equations).
+   * - DR3
+     - No sizing step could raise C_X, although first-stage noise does not
+       depend on the pair width, and the energy step only lowered it.
+     - high
+     - C_X is the first sizing step, taken from the noise target at the
+       hottest corner. The energy step never shrinks devices sized for
+       offset or noise, and a conflict is printed with its figures.
+     - None yet (sizer:equations).
+   * - DR4
+     - Noise and energy could not both be met at 1.0 V, and an ideal clock
+       source was counted at about a third of the charge a real driver draws.
+     - high
+     - vcm is 0.7 V, gamma comes from the kit's .noise at the integration
+       bias, and the energy testbench adds the rising-edge clock charge times
+       VDD.
+     - None yet (comparator:spec:energy, comparator:spec:noise).
+   * - DR5
+     - The noise testbench held XP and XN, so latch and output noise never
+       reached the transient.
+     - high
+     - A second static case holds OUTP and OUTN at the metastable point and
+       sizes random current sources at the outputs.
+     - None yet (sizer:noise_sources).
+   * - DR6
+     - The planted faults voided their runs instead of failing a row. A
+       halved M1 moved the offset past the bisection range, a doubled M17
+       left the decision wrong, and the ROM read measured only correct words.
+     - high
+     - The delay testbench prints 1000 ps and counts a wrong decision where
+       the correct output has not crossed before CLK falls. The offset
+       bracket widens to 0.6 V and the read testbench counts bit errors.
+     - tests/delay.test (delay-just-late, delay-late-minus, delay-never)
+       for the delay rule. The offset and read testbenches and the fault
+       entries are not written yet (fault:half_width_input, fault:long_tail,
+       fault:missing_rom_contact).
+   * - DR7
+     - With a systematic offset larger than the noise, at most one level gives
+       mixed decisions and the probit fit drives sigma to zero.
+     - high
+     - The noise testbench finds its noiseless trip point first, and the fit
+       fails with fewer than three mixed levels or a sigma below a tenth of
+       the step.
+     - None yet (comparator:spec:noise).
+   * - DR8
+     - The offset rows named no corners, so mismatch ran only at tt.
+     - high
+     - The locked offset rows name tt, ss and ff.
+     - The spec table of ``signoff run`` once the offset testbench exists
+       (comparator:spec:offset_sigma).
+   * - DR9
+     - A quick second wake of the read path, or an RD edge during a read,
+       could latch a wrong word.
+     - high
+     - A clamp holds VDDI low while EN is low, the sequencer resets from EN,
+       A is latched, and RD is ignored until READY.
+     - None yet (rompath).
+   * - DR10
+     - The sizer failed on any target miss, so designs that meet the
+       specification would fail CI.
+     - medium
+     - Only a failed or missing run, or a binding row past its limit, sets
+       the exit status.
+     - None yet (sizer:ratios).
+   * - DR11
+     - The CI estimate was short by half, and ngspice aborted when a clock
+       edge fell on the random-source sample grid.
+     - high
+     - T_s near a fifth of the integration time, clock edges off the sample
+       grid, one sizer run a CI run, and both configurations at once.
+     - .ci/run prints the time of each part. The noise testbench is not
+       written yet (comparator:spec:noise).
+
+3 Second review
+===============
+
+The cases of the second review were raised from the plan and the
+specification without simulation. Each was checked as listed in the
+following table. All four held for the plan, and each concerns a part that is
+not built yet, so each is a rule of that part and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R2-1
+     - A wake read has no RD edge, so an address latch that resets to 0
+       returns word 0 when A = 5 was set in power-down. Letting A through
+       during the wake instead moves the word line when A changes before
+       READY. The read testbench wakes only at address 0 and passes either
+       way.
+     - high
+     - The rising edge of EN captures A and holds it until READY. The read
+       testbench wakes with A = 5, changes A before READY, and then reads all
+       eight words by RD.
+     - None yet (rompath).
+   * - R2-2
+     - The reference line carries eight comparator inputs, so the kickback
+       when the input pairs leave triode lifts it more than a bitline (about
+       214 mV against 179 mV in the case's figures). The 35 mV difference
+       works against every unprogrammed bit after margin_mv is taken.
+     - high
+     - The reference line gets eight times a bitline's wiring and junction
+       load, its cells are scaled to match, and the 30 mV split is held
+       during integration as well as at the clock edge. The first-cut input
+       pair has 5.2 um2 of gate a side against the case's 4 um2, so its kick
+       charge is larger still.
+     - None yet (rompath).
+   * - R2-3
+     - The offset rows run at 0.7 V only, while the read path senses between
+       about 0.55 and 0.85 V. A first-cut schematic trial (16 samples, outside
+       the repository's runs) gave an offset sigma of 6.8 mV at 0.85 V
+       against 3.2 mV at 0.7 V at tt and 27 degC, and 8.0 mV against 4.0 mV at
+       ff and 85 degC.
+     - high
+     - The read path runs the offset Monte Carlo at the sense voltage that
+       its read testbench measures at each corner, and a project check
+       requires margin_mv of at least six times that sigma.
+     - None yet (rompath).
+   * - R2-4
+     - Both static noise cases hold CLK high, so the kT/C noise that M7 and
+       M8 leave on XP and XN when CLK rises is never counted. At 85 degC and
+       C_X = 55 fF it is 0.42 mV differential, enough to turn a 0.95 mV
+       reading into a true 1.02 to 1.05 mV.
+     - high
+     - Each decision gets an independent random voltage of variance kT/C_X on
+       XP and on XN at the end of reset. It is checked against .noise with
+       CLK low and added to the sizing formula.
+     - None yet (comparator:spec:noise, sizer:noise_sources).
