@@ -30,4 +30,4 @@ device  M14   nmos  OUTN   XN    VSS     VSS   1.50  0.20  1
 #       name  type  rail  w     l     units
 dummy   MDI   nmos  VSS   2.00  0.13  2
 dummy   MDN   nmos  VSS   1.50  0.20  2
-dummy   MDP   pmos  VDD   1.00  0.13  2
+dummy   MDP   pmos  VDD   0.60  0.13  2

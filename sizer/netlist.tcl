@@ -13,6 +13,7 @@ namespace eval wavefront::netlist {
         {"output reset"                        {M13 M14}}
     }
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+    variable stacks {{M1 M5} {M2 M6}}
 }
 
 proc wavefront::netlist::number {value} {
@@ -22,18 +23,45 @@ proc wavefront::netlist::number {value} {
     return $text
 }
 
+# Each unit of a stack shares an uncontacted diffusion with its partner unit
+# and nothing else, so the node between them is one per unit (DPa, DPb, ...).
+proc wavefront::netlist::stackNodes {sizes} {
+    variable stacks
+    set nodes [dict create]
+    foreach stack $stacks {
+        lassign $stack lower upper
+        set shared [dict get $sizes $lower drain]
+        if {$shared ne [dict get $sizes $upper source]} {
+            error "netlist: $lower drain and $upper source differ, so they are no stack"
+        }
+        dict set nodes $lower drain $shared
+        dict set nodes $upper source $shared
+    }
+    return $nodes
+}
+
 proc wavefront::netlist::cards {sizes names} {
     variable models
+    set stacked [stackNodes $sizes]
     set lines {}
     foreach name $names {
         set entry [dict get $sizes $name]
         set model [dict get $models [dict get $entry type]]
         set width [number [dict get $entry w]]u
         set length [number [dict get $entry l]]u
-        foreach unit [wavefront::sizes::unitNames $name [dict get $entry units]] {
+        set units [dict get $entry units]
+        foreach unit [wavefront::sizes::unitNames $name $units] {
+            set suffix [expr {$units > 1 ? [string index $unit end] : ""}]
+            set pins {}
+            foreach pin {drain gate source bulk} {
+                set node [dict get $entry $pin]
+                if {[dict exists $stacked $name $pin]} {
+                    append node $suffix
+                }
+                lappend pins $node
+            }
             lappend lines [format "X%-6s %-5s %-5s %-5s %-5s %-13s w=%-6s l=%s" \
-                $unit [dict get $entry drain] [dict get $entry gate] \
-                [dict get $entry source] [dict get $entry bulk] $model $width $length]
+                $unit {*}$pins $model $width $length]
         }
     }
     return $lines

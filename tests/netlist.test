@@ -12,11 +12,14 @@ test netlist-golden {a two-unit sizes file gives the committed golden netlist} -
     string equal [readFile $scratch/golden.spice] [readFile $cases/expected.spice]
 } -result 1
 
-test netlist-units {each unit of the input pair is its own instance} -body {
+test netlist-units {each stacked unit is its own instance with its own inner node} -body {
     set text [wavefront::netlist::text $cases/sizes.tcl]
-    list [regexp -all -line {^XM1[ab] +DP +INP +VSS +VSS } $text] \
-         [regexp -all -line {^XM6[ab] +XN +CLK +DN +VSS } $text]
-} -result {2 2}
+    list [regexp -all -line {^XM1a +DPa +INP +VSS +VSS } $text] \
+         [regexp -all -line {^XM1b +DPb +INP +VSS +VSS } $text] \
+         [regexp -all -line {^XM6a +XN +CLK +DNa +VSS } $text] \
+         [regexp -all -line {^XM6b +XN +CLK +DNb +VSS } $text] \
+         [regexp -all -line {^XM7 +XP +CLK +VDD +VDD } $text]
+} -result {1 1 1 1 1}
 
 test netlist-committed {the committed netlist equals a fresh build} -body {
     string equal [wavefront::netlist::text comparator/sizes.tcl] [readFile comparator/comparator.spice]
