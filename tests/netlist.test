@@ -26,17 +26,39 @@ test netlist-committed {the committed netlist equals a fresh build} -body {
 } -result 1
 
 # ---- refused sizes files ----------------------------------------------------
+# Each variant is the golden sizes file with one change, written to the
+# scratch folder. A change that does not apply fails the test.
+proc variant {name args} {
+    global cases scratch
+    set text [readFile $cases/sizes.tcl]
+    foreach {from to} $args {
+        set changed [string map [list $from $to] $text]
+        if {$changed eq $text} {
+            error "variant $name: '$from' is not in the golden sizes file"
+        }
+        set text $changed
+    }
+    set path $scratch/$name.tcl
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 test sizes-missing-device {a sizes file without M14 fails and names it} -body {
-    sizerCommand netlist --sizes $cases/missing_device.tcl --out $scratch/bad.spice
+    set path [variant missing_device "device  M14   nmos  OUTN   XN    VSS     VSS   0.60  0.18  1\n" ""]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
 } -match glob -result {1 {*has no device M14*}}
 
 test sizes-garbled-value {a garbled width fails with its line} -body {
-    sizerCommand netlist --sizes $cases/garbled_value.tcl --out $scratch/bad.spice
+    set path [variant garbled_value "TP      VDD   1.25" "TP      VDD   1.2.5"]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
 } -match glob -result {1 {*line 13: M9: w '1.2.5' is not a number*}}
 
 test sizes-zero-width {a zero width fails} -body {
-    sizerCommand netlist --sizes $cases/zero_width.tcl --out $scratch/bad.spice
-} -match glob -result {1 {*M13: w 0 must be above zero*}}
+    set path [variant zero_width "XP    VSS     VSS   0.60" "XP    VSS     VSS   0"]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
+} -match glob -result {1 {*line 17: M13: w 0 must be above zero*}}
 
 test sizes-below-kit {a width just under the kit minimum fails, the minimum passes} -body {
     set below [catch {wavefront::sizes::record x device MX nmos D G S B 0.149 0.13 1} message]
@@ -45,15 +67,18 @@ test sizes-below-kit {a width just under the kit minimum fails, the minimum pass
 } -result {1 {MX: w 0.149 is below the kit minimum 0.15 um} 0}
 
 test sizes-unequal-pair {matched devices that differ fail} -body {
-    sizerCommand netlist --sizes $cases/unequal_pair.tcl --out $scratch/bad.spice
+    set path [variant unequal_pair "TN      VDD   1.25" "TN      VDD   1.30"]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
 } -match glob -result {1 {*M9 and M10 differ in w*}}
 
 test sizes-unclosed {an unclosed brace fails} -body {
-    sizerCommand netlist --sizes $cases/unclosed_brace.tcl --out $scratch/bad.spice
+    set path [variant unclosed_brace "CLK   VDD     VDD   0.80" "CLK   VDD     VDD   \{0.80"]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
 } -match glob -result {1 {*unterminated command*}}
 
 test sizes-foreign-command {a command other than device or dummy fails} -body {
-    sizerCommand netlist --sizes $cases/foreign_command.tcl --out $scratch/bad.spice
+    set path [variant foreign_command "device  M7 " "exec ls\ndevice  M7 "]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
 } -match glob -result {1 {*line 9: invalid command name "exec"*}}
 
 test sizes-absent-file {a sizes file that does not exist fails} -body {
@@ -63,15 +88,26 @@ test sizes-absent-file {a sizes file that does not exist fails} -body {
 test sizes-no-output-on-failure {a refused sizes file writes no netlist} -setup {
     file delete $scratch/never.spice
 } -body {
-    sizerCommand netlist --sizes $cases/zero_width.tcl --out $scratch/never.spice
+    set path [variant no_output "XP    VSS     VSS   0.60" "XP    VSS     VSS   0"]
+    sizerCommand netlist --sizes $path --out $scratch/never.spice
     file exists $scratch/never.spice
 } -result 0
 
+# M1 has a W/L of 2 a side, so M5 at l = 0.15 has exactly ten times that and
+# at l = 0.151 just under.
 test sizes-clocked-ratio {M5 just under ten times the W/L of M1 fails, exactly ten passes} -body {
-    set weak [sizerCommand netlist --sizes $cases/weak_clocked.tcl --out $scratch/ratio.spice]
-    set ten [sizerCommand netlist --sizes $cases/ten_times.tcl --out $scratch/ratio.spice]
-    list [lindex $weak 0] [string match {*M5 has 9.93 times the W/L of M1*} [lindex $weak 1]] [lindex $ten 0]
+    set weak [variant weak_clocked "DP      VSS   1.50  0.13" "DP      VSS   1.50  0.151" \
+                                   "DN      VSS   1.50  0.13" "DN      VSS   1.50  0.151"]
+    set ten [variant ten_times "DP      VSS   1.50  0.13" "DP      VSS   1.50  0.15" \
+                               "DN      VSS   1.50  0.13" "DN      VSS   1.50  0.15"]
+    set weakRun [sizerCommand netlist --sizes $weak --out $scratch/ratio.spice]
+    set tenRun [sizerCommand netlist --sizes $ten --out $scratch/ratio.spice]
+    list [lindex $weakRun 0] [string match {*M5 has 9.93 times the W/L of M1*} [lindex $weakRun 1]] [lindex $tenRun 0]
 } -result {1 1 0}
+
+test sizes-variant-guard {a variant whose change does not apply is an error} -body {
+    variant stale "device  M99 " "device  M98 "
+} -returnCodes error -match glob -result {variant stale: *}
 
 # ---- kit --------------------------------------------------------------------
 test kit-unknown {a kit other than ihp-sg13g2 is refused} -body {
