@@ -421,7 +421,7 @@ namespace eval layout {
     set inputW   [size M1 w]
     set inputL   [size M1 l]
     set clockL   [size M5 l]
-    set rows     [expr {[units M1] / 2}]
+    set rows     2
     set spineX   210
     if {[units M1] % 2} {
         error "layout: M1 and M2 need an even number of units for the common centroid"
@@ -438,31 +438,35 @@ namespace eval layout {
         error "layout: M7 needs w of 0.30 um or more for its contacts"
     }
 
-    # ---- input row -----------------------------------------------------------
-    # ABBA along the row; the row above swaps A and B. Each unit stacks M1 under
-    # M5 on one diffusion, DP left uncontacted between the two gates.
-    proc inputIslands {k} {
-        variable inputW
+    # ---- input rows ----------------------------------------------------------
+    # A B over B A: row 1 has the M1/M5 units left of the shared VSS contact and
+    # the M2/M6 units right of it, row 2 the reverse. Each half is a chain out
+    # from that contact, so XP and XN end up with the same drain diffusion. Each
+    # unit stacks M1 under M5 on one diffusion, DP left uncontacted between the
+    # two gates.
+    proc inputChain {} {
         variable inputL
         variable clockL
-        set a [expr {$k % 2 ? "P" : "N"}]
-        set b [expr {$k % 2 ? "N" : "P"}]
-        set in  {P M1 N M2}
-        set clk {P M5 N M6}
-        set x   {P XP N XN}
-        set inNet {P INP N INN}
-        set A [dict get $in $a]; set B [dict get $in $b]
-        set cA [dict get $clk $a]; set cB [dict get $clk $b]
-        set main [list \
-            [list c [dict get $x $a]] [list g $cA CLK $clockL] {d} [list g $A [dict get $inNet $a] $inputL] \
-            [list c VSS] \
-            [list g $B [dict get $inNet $b] $inputL] {d} [list g $cB CLK $clockL] \
-            [list c [dict get $x $b]] \
-            [list g $cB CLK $clockL] {d} [list g $B [dict get $inNet $b] $inputL] \
-            [list c VSS] \
-            [list g $A [dict get $inNet $a] $inputL] {d} [list g $cA CLK $clockL] \
-            [list c [dict get $x $a]]]
-        set dummy [dummyIsland MDI $inputW $clockL VSS]
+        set items {{c VSS}}
+        set net VSS
+        for {set unit 0} {$unit < [units M1] / 2} {incr unit} {
+            if {$net eq "VSS"} {
+                lappend items [list g M1 INP $inputL] {d} [list g M5 CLK $clockL] {c XP}
+                set net XP
+            } else {
+                lappend items [list g M5 CLK $clockL] {d} [list g M1 INP $inputL] {c VSS}
+                set net VSS
+            }
+        }
+        return [lreverse $items]
+    }
+
+    proc inputIslands {k} {
+        variable inputW
+        set left [inputChain]
+        set main [concat $left [lrange [mirrorItems $left] 1 end]]
+        if {$k % 2 == 0} { set main [lreverse $main] }
+        set dummy [dummyIsland MDI $inputW [lindex $left 1 3] VSS]
         return [list $dummy [list $inputW $main] $dummy]
     }
 
@@ -471,7 +475,8 @@ namespace eval layout {
     set swap {
         M9   M10   M10  M9    M11  M12   M12  M11   M13  M14   M14  M13
         M17  M18   M18  M17   M7   M8    M8   M7    TP   TN    TN   TP
-        OUTP OUTN  OUTN OUTP  XP   XN    XN   XP
+        OUTP OUTN  OUTN OUTP  XP   XN    XN   XP    M1   M2    M2   M1
+        M5   M6    M6   M5    INP  INN   INN  INP
     }
 
     proc halfRow {islands dummyName rail} {
@@ -515,17 +520,17 @@ namespace eval layout {
     set nmosW [tcl::mathfunc::max {*}[lmap island $nmosIslands {lindex $island 0}]]
     set pmosW [tcl::mathfunc::max {*}[lmap island $pmosIslands {lindex $island 0}]]
 
-    checkDummy MDI nmos VSS $inputW $clockL [expr {2 * $rows}]
+    checkDummy MDI nmos VSS $inputW [lindex [inputChain] 1 3] [expr {2 * $rows}]
     checkDummy MDN nmos VSS [lindex $nmosLeft 0 0] [lindex $nmosLeft 0 1 1 3] 2
     checkDummy MDP pmos VDD [lindex $pmosLeft 0 0] [lindex $pmosLeft 0 1 1 3] 2
 
     # ---- trunks and ring extents ---------------------------------------------
-    set trunkNets {X CLK}
-    if {$rows > 1} { lappend trunkNets IN }
-    # The dummies' outer straps carry via pads 25 nm wider than the strap.
-    set channel [expr {max($inputHalf, $nmosHalf) - $rule(diffOverCut) + 25 + $rule(m1Space)}]
+    set trunkNets {X CLK IN}
+    # The dummies' outer straps carry via pads 25 nm wider than the strap. The
+    # trunks also stay clear of M7 and M8, whose bands they feed.
+    set prechargeEdge [expr {$pmosHalf - [islandLength [lindex $pmosLeft 0 1]] - $rule(diffSpace)}]
+    set channel [expr {max($inputHalf, $nmosHalf, $prechargeEdge) - $rule(diffOverCut) + 25 + $rule(m1Space)}]
     foreach net $trunkNets index {0 1 2} {
-        if {$net eq ""} continue
         set trunkX($net) [expr {$channel + $rule(trunkWidth) / 2 + $rule(trunkPitch) * $index}]
     }
     set lastTrunk [expr {$trunkX([lindex $trunkNets end]) + $rule(trunkWidth) / 2}]
@@ -569,29 +574,29 @@ namespace eval layout {
     }
 
     # ---- tracks over the diffusion -------------------------------------------
-    # X_A (row ends) and X_B (centre) both run the full row so XP and XN load
-    # alike; VSS runs out to the ring on both sides.
+    # Row 2 has each drain on the far side from its trunk, so both drain tracks
+    # run the whole row in both rows. XP takes the track nearer the clock in row
+    # 1 and the farther one in row 2, XN the other way round, so each sees the
+    # clock bar and the input bands alike.
     foreach entry $inputRows {
         lassign $entry k y0 flipped islands
         set s [expr {$flipped ? -1 : 1}]
         set yc [expr {$y0 + $inputW / 2}]
-        lassign [dict get [lindex $islands 1] contacts] c0 c1 c2 c3 c4
-        set sideA [expr {[lindex $c0 2] eq "XP" ? -1 : 1}]
-        set yA [expr {$yc + $s * $rule(trackPitch)}]
-        set yB [expr {$yc - $s * $rule(trackPitch)}]
-        set x0 [strapVia $c0 $yA]
-        set x4 [strapVia $c4 $yA]
-        strapVia $c2 $yB
-        set trunkA [expr {$sideA * $trunkX(X)}]
-        via $trunkA $yA
-        via [expr {-$trunkA}] $yB
-        m2Track $trunkA [expr {$sideA < 0 ? $x4 : $x0}] $yA
-        m2Track [expr {-$trunkA}] [expr {$sideA < 0 ? $x0 : $x4}] $yB
-        lappend trunkVias(X$sideA) $yA
-        lappend trunkVias(X[expr {-$sideA}]) $yB
+        set main [list [lindex $islands 1]]
+        set reach [tcl::mathfunc::max {*}[lmap contact [concat [contactsOn $main XP] [contactsOn $main XN]] {
+            expr {abs([lindex $contact 0] + [lindex $contact 1]) / 2}
+        }]]
+        foreach net {XP XN} side {-1 1} {
+            set near [expr {($net eq "XP") == ($k % 2 == 1)}]
+            set y [expr {$near ? $yc + $s * $rule(trackPitch) : $yc - $s * $rule(trackPitch)}]
+            foreach contact [contactsOn $main $net] { strapVia $contact $y }
+            set trunk [expr {$side * $trunkX(X)}]
+            via $trunk $y
+            m2Track $trunk [expr {-$side * $reach}] $y
+            lappend trunkVias(X$side) $y
+        }
 
-        strapVia $c1 $yc
-        strapVia $c3 $yc
+        foreach contact [contactsOn $main VSS] { strapVia $contact $yc }
         foreach dummy [list [lindex $islands 0] [lindex $islands 2]] {
             foreach contact [dict get $dummy contacts] { strapVia $contact $yc }
         }
@@ -631,40 +636,35 @@ namespace eval layout {
     }
 
     # ---- input gate bands ----------------------------------------------------
-    # Inner units on the near band, outer units on the far band.
-    set inputBars {}
+    # INP goes out to the left trunk and INN to the right one. In row 2 both
+    # cross the middle: INN on the near band, INP on the far band, each via
+    # dropping onto metal2 on the trunk side of its own pads.
+    set inputPads {}
     foreach entry $inputRows {
         lassign $entry k y0 flipped islands
         set dir [expr {$flipped ? 1 : -1}]
         set edge [expr {$flipped ? $y0 + $inputW : $y0}]
-        set inputGates [lmap gate [dict get [lindex $islands 1] gates] {
-            if {[lindex $gate 3] eq "CLK"} continue
-            set gate
-        }]
-        set padsOf {}
-        foreach gate $inputGates index {0 1 2 3} {
-            set level [expr {$index in {0 3} ? 2 : 1}]
-            lassign [gatePad $gate $edge $edge $dir $level] x band
-            dict lappend padsOf [lindex $gate 3] $x
-            dict set bandOf [lindex $gate 3] $band
-        }
         foreach net {INP INN} side {-1 1} {
-            set xs [dict get $padsOf $net]
-            set band [dict get $bandOf $net]
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 130}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 130}]
-            if {$rows > 1} {
-                set end [expr {$side < 0 ? $x1 + 130 - $rule(barEndVia) : $x2 - 130 + $rule(barEndVia)}]
-                set trunk [expr {$side * $trunkX(IN)}]
-                set x1 [expr {min($x1, $end - 145)}]
-                set x2 [expr {max($x2, $end + 145)}]
-                via $end [mid $band]
-                via $trunk [mid $band]
-                m2Track $end $trunk [mid $band]
-                lappend trunkVias(IN$side) [mid $band]
-            }
-            m1Bar $x1 $x2 $band
-            if {$k == 1} { dict set inputBars $net $band }
+            set gates [lmap gate [dict get [lindex $islands 1] gates] {
+                if {[lindex $gate 3] ne $net} continue
+                set gate
+            }]
+            set home [expr {$side * [lindex $gates 0 0] > 0}]
+            set level [expr {$home || $net eq "INN" ? 1 : 2}]
+            set xs [lmap gate $gates {
+                lassign [gatePad $gate $edge $edge $dir $level] x band
+                set x
+            }]
+            set end [expr {$side < 0 ? [tcl::mathfunc::min {*}$xs] - $rule(barEndVia)
+                                     : [tcl::mathfunc::max {*}$xs] + $rule(barEndVia)}]
+            set trunk [expr {$side * $trunkX(IN)}]
+            m1Bar [expr {min($end - 145, [tcl::mathfunc::min {*}$xs] - 130)}] \
+                [expr {max($end + 145, [tcl::mathfunc::max {*}$xs] + 130)}] $band
+            via $end [mid $band]
+            via $trunk [mid $band]
+            m2Track $end $trunk [mid $band]
+            lappend trunkVias(IN$side) [mid $band]
+            if {$k == 1} { dict set inputPads $net [list [lindex $xs 0] [mid $band]] }
         }
     }
 
@@ -809,15 +809,21 @@ namespace eval layout {
             via [expr {$side * $trunkX($net)}] $hopFrom
             m2Riser [expr {$side * $trunkX($net)}] $hopFrom $hopTo($net$side)
         }
-        foreach net {X CLK IN} {
-            if {![info exists trunkVias($net$side)]} continue
-            set ys $trunkVias($net$side)
-            set x [expr {$side * $trunkX($net)}]
-            set top [expr {[tcl::mathfunc::max {*}$ys] + 145}]
+    }
+
+    # The two trunks of a net span the same heights, whatever their vias.
+    foreach net {X CLK IN} {
+        set ys [concat $trunkVias(${net}-1) $trunkVias(${net}1)]
+        set bottom [expr {[tcl::mathfunc::min {*}$ys] - 145}]
+        set top [expr {[tcl::mathfunc::max {*}$ys] + 145}]
+        foreach side {-1 1} {
             if {[info exists trunkEnds($net$side)]} {
                 set top [tcl::mathfunc::max $top {*}$trunkEnds($net$side)]
             }
-            paintRect metal1 [expr {$x - 105}] [expr {[tcl::mathfunc::min {*}$ys] - 145}] [expr {$x + 105}] $top
+        }
+        foreach side {-1 1} {
+            set x [expr {$side * $trunkX($net)}]
+            paintRect metal1 [expr {$x - 105}] $bottom [expr {$x + 105}] $top
         }
     }
     foreach side {-1 1} {
@@ -830,8 +836,8 @@ namespace eval layout {
     rings [list [expr {-$outerX}] 0 $outerX $pringTop] [list [expr {-$wellRingX}] $nringBottom $wellRingX $nringTop]
 
     # ---- ports ---------------------------------------------------------------
-    portLabel INP  1 metal1 0 [mid [dict get $inputBars INP]]
-    portLabel INN  2 metal1 0 [mid [dict get $inputBars INN]]
+    portLabel INP  1 metal1 {*}[dict get $inputPads INP]
+    portLabel INN  2 metal1 {*}[dict get $inputPads INN]
     portLabel CLK  3 metal1 0 [mid [lindex $clockBars 0 2]]
     portLabel OUTP 4 metal1 0 [mid $outBand(OUTP)]
     portLabel OUTN 5 metal1 0 [mid $outBand(OUTN)]

@@ -28,6 +28,6 @@ device  M14   nmos  OUTN   XN    VSS     VSS   1.50  0.20  1
 
 # ---- dummies, every terminal on the rail ------------------------------------
 #       name  type  rail  w     l     units
-dummy   MDI   nmos  VSS   2.00  0.13  2
+dummy   MDI   nmos  VSS   2.00  0.13  4
 dummy   MDN   nmos  VSS   1.50  0.20  2
 dummy   MDP   pmos  VDD   0.60  0.13  2
