@@ -2,8 +2,9 @@
 
 wavefront-sizer sizes a double-tail latched comparator for the IHP SG13G2
 process (sg13_lv_nmos and sg13_lv_pmos at 1.2 V), writes its SPICE netlist and
-draws its layout in Magic. The comparator is the sense amplifier of a small
-ROM read path that is powered only while it reads.
+draws its layout in Magic. The comparator is meant as the sense amplifier of a
+small ROM read path that is powered only while it reads. The read path is not
+built yet.
 
 ## 1 Design
 
@@ -17,6 +18,17 @@ Device sizes are written once, in comparator/sizes.tcl. The netlist writer
 turns that file into comparator/comparator.spice, and comparator/layout.tcl
 draws the layout from the same file. The first cut is sized at an input
 common mode of 0.7 V and is hand-sized until the sizer writes sizes.tcl.
+
+The layout draws each M1 unit and its M5 unit as a two-gate stack over an
+uncontacted DP diffusion. The input units form a cross-coupled quad in two
+rows (A B over B A), so XP and XN get equal drain diffusion, and the routing
+of XP, XN, CLK and the inputs is mirrored about the centre line. Dummies end
+every matched row, a p+ ring surrounds the nmos devices and an n+ ring in
+NWell surrounds the pmos devices. A bisection on the extracted netlist
+without mismatch, run outside the committed testbenches while the layout was
+drawn, gave a systematic offset of -0.12 mV at tt and 27 degC, +0.03 mV at ss
+and 85 degC and -0.40 mV at ff and -40 degC. The offset testbench will measure
+it in sign-off.
 
 The ports are listed in the following table.
 
@@ -67,10 +79,32 @@ which CI prints after each run.
 
 The specification is the locked limits file signoff/comparator.limits.toml.
 Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
-85 degC, with vcm at 0.7 V. The testbenches are in benches/comparator. Only the
-delay testbench exists so far, and the other rows stand in signoff/pending.
+85 degC, with vcm at 0.7 V. The testbenches are in benches/comparator.
 
-## 5 Repository
+## 5 Results
+
+The figures below come from `signoff run signoff/comparator.toml` on the
+layout of this revision, with RC parasitics extracted by Magic, over the nine
+points of the specification. The offset and noise testbenches are not written
+yet, so those rows stand in signoff/pending.
+
+| row          | limit        | worst     | where          | range            | status          |
+|--------------|--------------|-----------|----------------|------------------|-----------------|
+| delay        | 500 ps       | 472 ps    | ss, 85 degC    | 264 to 472 ps    | met             |
+| energy       | 200 fJ       | 190 fJ    | ff, 85 degC    | 170 to 190 fJ    | met             |
+| offset_sigma | 5 mV         |           |                |                  | not measured    |
+| offset_band  | +/-15 mV     |           |                |                  | not measured    |
+| noise        | 1.0 mV       |           |                |                  | not measured    |
+| kickback     | 15 mV        | 160 mV    | ff, 85 degC    | 120 to 160 mV    | missed, stretch |
+| area         | 400 um2      | 204 um2   | layout         |                  | met, stretch    |
+
+Delay and energy are met, but above the sizing targets of 400 ps and 160 fJ.
+Kickback is about ten times its stretch limit. When CLK rises and M5 turns on,
+DP rises and the 5.2 um2 input device a side leaves triode, so its gate charge falls and
+the step reaches the input through the 2 kOhm source. The layout is clean in
+the kit's DRC deck and matches its schematic in LVS with device sizes.
+
+## 6 Repository
 
 The repository is laid out as follows.
 
