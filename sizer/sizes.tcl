@@ -9,9 +9,11 @@ namespace eval wavefront::sizes {
 }
 
 # ---- read -------------------------------------------------------------------
-# The file is evaluated in a safe interpreter that knows only the two commands
-# below, so a sizes file can't run anything else.
+# Each line is a comment, blank, or one device or dummy command with plain
+# words. The file is parsed, never evaluated, so nothing else can run.
 proc wavefront::sizes::read {path} {
+    variable found
+    variable order
     if {![file readable $path]} {
         error "sizes: cannot read $path"
     }
@@ -19,36 +21,33 @@ proc wavefront::sizes::read {path} {
     set text [::read $handle]
     close $handle
 
-    set interp [interp create -safe]
-    set ::wavefront::sizes::found [dict create]
-    set ::wavefront::sizes::order {}
-    foreach command {device dummy} {
-        $interp alias $command ::wavefront::sizes::record $path $command
-    }
+    set found [dict create]
+    set order {}
     set lineNumber 0
-    set pending ""
     foreach line [split $text \n] {
         incr lineNumber
-        append pending $line \n
-        if {![info complete $pending]} {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[catch {$interp eval $pending} message]} {
-            interp delete $interp
+        if {[catch {llength $line}] || [regexp {[][${}\\;"]} $line]} {
+            error "sizes: $path line $lineNumber: not a plain list of words"
+        }
+        set words [split [regsub -all {\s+} $line " "] " "]
+        set command [lindex $words 0]
+        if {$command ni {device dummy}} {
+            error "sizes: $path line $lineNumber: unknown command \"$command\""
+        }
+        if {[catch {record $command {*}[lrange $words 1 end]} message]} {
             error "sizes: $path line $lineNumber: $message"
         }
-        set pending ""
-    }
-    interp delete $interp
-    if {[string trim $pending] ne ""} {
-        error "sizes: $path line $lineNumber: unterminated command"
     }
     check $path
-    return [list $::wavefront::sizes::order $::wavefront::sizes::found]
+    return [list $order $found]
 }
 
 # ---- one line ---------------------------------------------------------------
-proc wavefront::sizes::record {path command args} {
+proc wavefront::sizes::record {command args} {
     variable found
     variable order
     variable limits

@@ -61,8 +61,8 @@ test sizes-zero-width {a zero width fails} -body {
 } -match glob -result {1 {*line 17: M13: w 0 must be above zero*}}
 
 test sizes-below-kit {a width just under the kit minimum fails, the minimum passes} -body {
-    set below [catch {wavefront::sizes::record x device MX nmos D G S B 0.149 0.13 1} message]
-    set at [catch {wavefront::sizes::record x device MY nmos D G S B 0.15 0.13 1}]
+    set below [catch {wavefront::sizes::record device MX nmos D G S B 0.149 0.13 1} message]
+    set at [catch {wavefront::sizes::record device MY nmos D G S B 0.15 0.13 1}]
     list $below $message $at
 } -result {1 {MX: w 0.149 is below the kit minimum 0.15 um} 0}
 
@@ -74,12 +74,17 @@ test sizes-unequal-pair {matched devices that differ fail} -body {
 test sizes-unclosed {an unclosed brace fails} -body {
     set path [variant unclosed_brace "CLK   VDD     VDD   0.80" "CLK   VDD     VDD   \{0.80"]
     sizerCommand netlist --sizes $path --out $scratch/bad.spice
-} -match glob -result {1 {*unterminated command*}}
+} -match glob -result {1 {*line 9: not a plain list of words*}}
 
 test sizes-foreign-command {a command other than device or dummy fails} -body {
     set path [variant foreign_command "device  M7 " "exec ls\ndevice  M7 "]
     sizerCommand netlist --sizes $path --out $scratch/bad.spice
-} -match glob -result {1 {*line 9: invalid command name "exec"*}}
+} -match glob -result {1 {*line 9: unknown command "exec"*}}
+
+test sizes-runaway-loop {a loop is refused, not run} -body {
+    set path [variant runaway_loop "device  M7 " "while 1 \{\}\ndevice  M7 "]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
+} -match glob -result {1 {*line 9: not a plain list of words*}}
 
 test sizes-absent-file {a sizes file that does not exist fails} -body {
     sizerCommand netlist --sizes $cases/absent.tcl --out $scratch/bad.spice
