@@ -164,10 +164,10 @@ not built yet, so each is a rule of that part and stands in signoff/pending.
      - None yet (rompath).
    * - R2-3
      - The offset rows run at 0.7 V only, while the read path senses between
-       about 0.55 and 0.85 V. A first-cut schematic trial (16 samples, outside
-       the repository's runs) gave an offset sigma of 6.8 mV at 0.85 V
-       against 3.2 mV at 0.7 V at tt and 27 degC, and 8.0 mV against 4.0 mV at
-       ff and 85 degC.
+       about 0.55 and 0.85 V. A schematic trial of the first-cut sizes (16
+       fixed-seed mismatch samples, run outside the committed testbenches)
+       gave an offset sigma of 10.9 mV at 0.85 V against 3.7 mV at 0.7 V at
+       tt and 27 degC, and 12.3 mV against 4.6 mV at ff and 85 degC.
      - high
      - The read path runs the offset Monte Carlo at the sense voltage that
        its read testbench measures at each corner, and a project check

@@ -58,7 +58,7 @@ written yet, so `make` does not size the comparator.
 
 The project needs the following tools on PATH, with the ihp-sg13g2 kit
 under PDK_ROOT. .ci/run installs the Debian packages it uses (tcl, make,
-patch, rsync, coreutils) where they are missing, and stops with a message
+patch, coreutils) where they are missing, and stops with a message
 where one of the EDA tools is absent.
 
 | tool     | use                                                          |
