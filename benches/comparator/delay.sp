@@ -2,13 +2,11 @@ comparator delay testbench
 * ============================================================================
 * delay.sp - comparator clock-to-output delay, both signs
 * ============================================================================
-* Cycles 0 and 1 warm up at +vdiff, cycle 2 decides +vdiff and cycle 3 -vdiff.
-* A correct output that has not crossed before CLK falls reads as 1000 ps.
 
 .lib cornerMOSlv.lib mos_tt
 .include ../../comparator/comparator.spice
 
-* ---- clock and timing ------------------------------------------------------
+* ---- clock and timing, two warm-up cycles, then +vdiff and -vdiff ----------
 .param tper=2n tedge=50p tstart=0.5n
 .param thigh={tper/2-tedge}
 .param tplus={tstart+2*tper} tminus={tstart+3*tper}
@@ -30,19 +28,20 @@ CLN   outn  0    10f
 .control
 run
 
-* ---- crossings ---------------------------------------------------------------
+* ---- crossings -------------------------------------------------------------
 meas tran clk_plus   when v(clk)=0.6 rise=3
 meas tran fall_plus  when v(clk)=0.6 fall=3
 meas tran clk_minus  when v(clk)=0.6 rise=4
 meas tran fall_minus when v(clk)=0.6 fall=4
 
-* A missing crossing leaves the preset value, so it reads as a wrong decision.
+* A missing crossing leaves the preset value, so it reads as a wrong decision
+* at 1000 ps and fails the row instead of voiding the run.
 let out_plus = -1
 let out_minus = -1
 meas tran out_plus  when v(outp)=0.6 rise=1 from=clk_plus to=fall_plus
 meas tran out_minus when v(outn)=0.6 rise=1 from=clk_minus to=fall_minus
 
-* ---- figures -----------------------------------------------------------------
+* ---- figures ---------------------------------------------------------------
 let wrong_decisions = 0
 let delay_plus_ps = 1000
 let delay_minus_ps = 1000

@@ -2,15 +2,11 @@ comparator energy testbench
 * ============================================================================
 * energy.sp - comparator energy per decision, supply and clock
 * ============================================================================
-* Two warm-up cycles, then 16 decisions with the input sign alternating. An
-* ideal clock source takes its charge back on the falling edge, so only the
-* charge it delivers from each rising edge to the next falling edge is counted,
-* as a real clock driver would draw it from the supply.
 
 .lib cornerMOSlv.lib mos_tt
 .include ../../comparator/comparator.spice
 
-* ---- clock and timing ------------------------------------------------------
+* ---- clock and timing, input sign alternating ------------------------------
 .param tper={1/fclk} tedge=50p tstart=0.5n
 .param thigh={tper/2-tedge}
 .param decisions=16 warmup=2
@@ -35,10 +31,13 @@ CLN   outn  0    10f
 .control
 run
 
-* ---- supply charge -----------------------------------------------------------
+* ---- supply charge ---------------------------------------------------------
 meas tran supply_charge integ i(VDD) from=$&tfirst to=$&tlast
 
-* ---- clock charge, rising edge to falling edge -------------------------------
+* ---- clock charge, rising edge to falling edge -----------------------------
+* An ideal source takes its charge back on the falling edge. A real clock
+* driver draws it from the supply and dumps it to ground, so only the charge
+* from each rising edge to the next falling edge is counted.
 let clock_charge = 0
 let cycle = 0
 while cycle < decisions
@@ -49,7 +48,7 @@ while cycle < decisions
   let cycle = cycle + 1
 end
 
-* ---- figures -----------------------------------------------------------------
+* ---- figures ---------------------------------------------------------------
 let supply_fj = -supply_charge * supply * 1e15 / decisions
 let clock_fj = -clock_charge * supply * 1e15 / decisions
 let energy_fj = supply_fj + clock_fj
