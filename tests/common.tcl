@@ -20,6 +20,36 @@ proc readFile {path} {
     return $text
 }
 
+# Writes a copy of a text file with each "from to" pair of changes applied. A
+# change that finds nothing to replace is an error, so a stale case can't pass.
+proc editedCopy {source destination changes} {
+    set text [readFile $source]
+    foreach {from to} $changes {
+        set changed [string map [list $from $to] $text]
+        if {$changed eq $text} {
+            error "editedCopy: '$from' is not in $source"
+        }
+        set text $changed
+    }
+    file mkdir [file dirname $destination]
+    set handle [open $destination w]
+    puts -nonewline $handle $text
+    close $handle
+    return $destination
+}
+
+# Runs a committed testbench at tt and 27 degC on the given netlist and returns
+# the named figures to two decimals.
+proc benchFigures {bench name parameters netlist keys} {
+    global scratch
+    set values [wavefront::bench::run $bench $scratch/$name tt 27 $parameters $netlist]
+    set result {}
+    foreach key $keys {
+        lappend result [format %.2f [dict get $values $key]]
+    }
+    return $result
+}
+
 # Runs the command line and returns {exit-status output}.
 proc sizerCommand {args} {
     set status [catch {exec tclsh sizer/wavefront-sizer {*}$args 2>@1} output]

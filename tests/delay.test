@@ -10,44 +10,39 @@ set bench benches/comparator/delay.sp
 set standin tests/cases/delay/standin.spice
 
 proc delayRun {name plus minus {netlist ""}} {
-    global bench standin scratch
+    global bench standin
     if {$netlist eq ""} {
         set netlist $standin
     }
-    set parameters [list vdd 1.2 vcm 0.7 vdiff 0.01 dplus $plus dminus $minus]
-    set values [wavefront::bench::run $bench $scratch/delay_$name tt 27 $parameters $netlist]
-    set result {}
-    foreach key {delay_plus_ps delay_minus_ps delay_ps wrong_decisions} {
-        lappend result [format %.1f [dict get $values $key]]
-    }
-    return $result
+    benchFigures $bench delay_$name [list vdd 1.2 vcm 0.7 vdiff 0.01 dplus $plus dminus $minus] $netlist \
+        {delay_plus_ps delay_minus_ps delay_ps wrong_decisions}
 }
 
 # ---- worse of two -----------------------------------------------------------
 test delay-minus-worse {the slower -vdiff decision is reported} -body {
     delayRun minus_worse 200e-12 300e-12
-} -result {200.0 300.0 300.0 0.0}
+} -result {200.00 300.00 300.00 0.00}
 
 test delay-plus-worse {the slower +vdiff decision is reported} -body {
     delayRun plus_worse 300e-12 200e-12
-} -result {300.0 200.0 300.0 0.0}
+} -result {300.00 200.00 300.00 0.00}
 
 # ---- wrong decisions --------------------------------------------------------
 test delay-just-inside {a crossing 10 ps before CLK falls is measured} -body {
     delayRun inside 990e-12 200e-12
-} -result {990.0 200.0 990.0 0.0}
+} -result {990.00 200.00 990.00 0.00}
 
 test delay-just-late {a crossing 10 ps after CLK falls is a wrong decision} -body {
     delayRun late 1010e-12 200e-12
-} -result {1000.0 200.0 1000.0 1.0}
+} -result {1000.00 200.00 1000.00 1.00}
 
 test delay-late-minus {a late -vdiff decision is a wrong decision too} -body {
     delayRun late_minus 200e-12 1010e-12
-} -result {200.0 1000.0 1000.0 1.0}
+} -result {200.00 1000.00 1000.00 1.00}
 
 test delay-never {outputs that never cross give two wrong decisions} -body {
     delayRun never 5e-9 5e-9
-} -result {1000.0 1000.0 1000.0 2.0}
+} -result {1000.00 1000.00 1000.00 2.00}
 
 # ---- broken inputs ----------------------------------------------------------
 test delay-missing-netlist {a missing cell netlist fails the run} -body {

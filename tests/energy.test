@@ -8,17 +8,12 @@ set bench benches/comparator/energy.sp
 set standin tests/cases/energy/standin.spice
 
 proc energyRun {name rsupply cclock rclock {netlist ""}} {
-    global bench standin scratch
+    global bench standin
     if {$netlist eq ""} {
         set netlist $standin
     }
     set parameters [list vdd 1.2 vcm 0.7 fclk 5e8 rsupply $rsupply cclock $cclock rclock $rclock]
-    set values [wavefront::bench::run $bench $scratch/energy_$name tt 27 $parameters $netlist]
-    set result {}
-    foreach key {supply_fj clock_fj energy_fj} {
-        lappend result [format %.2f [dict get $values $key]]
-    }
-    return $result
+    benchFigures $bench energy_$name $parameters $netlist {supply_fj clock_fj energy_fj}
 }
 
 # ---- hand counts --------------------------------------------------------------

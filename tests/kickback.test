@@ -8,17 +8,12 @@ set bench benches/comparator/kickback.sp
 set standin tests/cases/kickback/standin.spice
 
 proc kickRun {name kickp kickn {netlist ""}} {
-    global bench standin scratch
+    global bench standin
     if {$netlist eq ""} {
         set netlist $standin
     }
     set parameters [list vdd 1.2 vcm 0.7 rsource 2000 kickp $kickp kickn $kickn]
-    set values [wavefront::bench::run $bench $scratch/kickback_$name tt 27 $parameters $netlist]
-    set result {}
-    foreach key {kickback_p_mv kickback_n_mv kickback_mv} {
-        lappend result [format %.2f [dict get $values $key]]
-    }
-    return $result
+    benchFigures $bench kickback_$name $parameters $netlist {kickback_p_mv kickback_n_mv kickback_mv}
 }
 
 # ---- worse input ----------------------------------------------------------------

@@ -19,18 +19,9 @@ proc layoutRun {name changes} {
     file delete -force $copy
     file mkdir $copy
     file copy sizer comparator $copy
-    set sizesPath $copy/comparator/sizes.tcl
-    set text [readFile $sizesPath]
-    foreach {from to} $changes {
-        set changed [string map [list $from $to] $text]
-        if {$changed eq $text} {
-            error "layoutRun $name: '$from' is not in comparator/sizes.tcl"
-        }
-        set text $changed
+    if {[llength $changes]} {
+        editedCopy comparator/sizes.tcl $copy/comparator/sizes.tcl $changes
     }
-    set handle [open $sizesPath w]
-    puts -nonewline $handle $text
-    close $handle
 
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set here [pwd]

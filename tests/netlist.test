@@ -26,23 +26,10 @@ test netlist-committed {the committed netlist equals a fresh build} -body {
 } -result 1
 
 # ---- refused sizes files ----------------------------------------------------
-# Each variant is the golden sizes file with one change, written to the
-# scratch folder. A change that does not apply fails the test.
+# Each variant is the golden sizes file with its changes, in the scratch folder.
 proc variant {name args} {
     global cases scratch
-    set text [readFile $cases/sizes.tcl]
-    foreach {from to} $args {
-        set changed [string map [list $from $to] $text]
-        if {$changed eq $text} {
-            error "variant $name: '$from' is not in the golden sizes file"
-        }
-        set text $changed
-    }
-    set path $scratch/$name.tcl
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    editedCopy $cases/sizes.tcl $scratch/$name.tcl $args
 }
 
 test sizes-missing-device {a sizes file without M14 fails and names it} -body {
@@ -112,7 +99,7 @@ test sizes-clocked-ratio {M5 just under ten times the W/L of M1 fails, exactly t
 
 test sizes-variant-guard {a variant whose change does not apply is an error} -body {
     variant stale "device  M99 " "device  M98 "
-} -returnCodes error -match glob -result {variant stale: *}
+} -returnCodes error -match glob -result {editedCopy: 'device  M99 ' is not in *}
 
 # ---- kit --------------------------------------------------------------------
 test kit-unknown {a kit other than ihp-sg13g2 is refused} -body {
