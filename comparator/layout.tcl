@@ -330,19 +330,18 @@ proc layout::dummyIsland {name w l rail} {
 }
 
 # Each dummy copies the device beside it. sizes.tcl lists the dummies for the
-# netlist, so a stale line there is reported.
+# netlist, and LVS drops shorted dummies, so a stale line there stops the build.
 proc layout::checkDummy {name type rail w l count} {
     variable sizes
     variable order
     set want [format "dummy   %-4s  %s  %s   %.2f  %.2f  %d" $name $type $rail [expr {$w / 1000.0}] [expr {$l / 1000.0}] $count]
     if {![dict exists $sizes $name]} {
-        puts stderr "layout: warning: sizes.tcl lacks the line '$want'"
-        return
+        error "layout: sizes.tcl lacks the line '$want'"
     }
     set entry [dict get $sizes $name]
     if {[dict get $entry kind] ne "dummy" || [dict get $entry type] ne $type || [dict get $entry drain] ne $rail
         || [size $name w] != $w || [size $name l] != $l || [dict get $entry units] != $count} {
-        puts stderr "layout: warning: sizes.tcl should read '$want'"
+        error "layout: sizes.tcl should read '$want'"
     }
 }
 

@@ -4,7 +4,9 @@
 
 namespace eval wavefront::cli {
     variable kits {ihp-sg13g2}
-    variable usage {usage: wavefront-sizer [--kit ihp-sg13g2] netlist [--sizes FILE] [--out FILE]}
+    variable usage "usage: wavefront-sizer \[--kit ihp-sg13g2\] netlist \[--sizes FILE\] \[--out FILE\]
+       wavefront-sizer \[--kit ihp-sg13g2\] cost --bench FILE --netlist FILE --params LIST
+                       \[--corner tt|ss|ff\] \[--temp DEGC\] \[--samples N\] \[--folder DIR\]"
 }
 
 # ---- kit --------------------------------------------------------------------
@@ -63,6 +65,16 @@ proc wavefront::cli::main {argv} {
             wavefront::netlist::write $sizesPath $outPath
             puts "netlist: wrote $outPath"
         }
+        cost {
+            set values [options $argv {--bench --netlist --params --corner --temp --samples --folder}]
+            foreach required {--bench --netlist --params} {
+                if {![dict exists $values $required]} {
+                    error "cost needs $required"
+                }
+            }
+            set values [dict merge {--corner tt --temp 27 --samples 9 --folder build/cost} $values]
+            cost $values
+        }
         "" - help - --help {
             puts $usage
         }
@@ -71,3 +83,35 @@ proc wavefront::cli::main {argv} {
         }
     }
 }
+
+# ---- cost -------------------------------------------------------------------
+proc wavefront::cli::cost {values} {
+    set bench [dict get $values --bench]
+    set netlist [dict get $values --netlist]
+    set corner [dict get $values --corner]
+    set temperature [dict get $values --temp]
+    set parameters [dict get $values --params]
+    if {[catch {dict size $parameters}]} {
+        error "cost: --params '$parameters' is not a list of names and values"
+    }
+    if {![file readable $netlist]} {
+        error "cost: cannot read $netlist"
+    }
+    set folder [file join [dict get $values --folder] [file rootname [file tail $bench]]_${corner}_$temperature]
+    file delete -force $folder
+
+    lassign [wavefront::bench::cost $bench $folder $corner $temperature $parameters \
+                 $netlist [dict get $values --samples]] rows median
+    puts "cost: $bench on $netlist at $corner, $temperature degC, one thread a run"
+    puts [format "%-8s %8s  %s" sample cpu_s figures]
+    foreach row $rows {
+        lassign $row seed seconds figures
+        set shown {}
+        dict for {name value} $figures {
+            lappend shown "$name=[format %.4g $value]"
+        }
+        puts [format "%-8d %8.2f  %s" $seed $seconds [join $shown " "]]
+    }
+    puts [format "median cpu_s: %.2f over %d samples" $median [llength $rows]]
+}
+

@@ -57,6 +57,14 @@ test delay-bad-corner {a corner outside tt, ss and ff is refused} -body {
     wavefront::bench::deck $bench nokit 27 {} $standin
 } -returnCodes error -result {bench: corner 'nokit' is not one of tt ss ff}
 
+test delay-bad-parameter {a row parameter that is not a number is refused} -body {
+    wavefront::bench::deck $bench tt 27 {vcm 0.7 vdiff 0..01} $standin
+} -returnCodes error -result {bench: parameter vdiff = '0..01' is not a number}
+
+test delay-bad-temperature {a temperature that is not a number is refused} -body {
+    wavefront::bench::deck $bench tt room {vcm 0.7} $standin
+} -returnCodes error -result {bench: temperature 'room' is not a number}
+
 test delay-deck-parameters {the row parameters follow the bench, so they win} -body {
     set text [wavefront::bench::deck $bench ss 85 {vcm 0.7 vdiff 0.01} $standin]
     list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $text] \

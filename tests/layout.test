@@ -31,12 +31,15 @@ proc layoutRun {name changes} {
     return [list $status [file exists $copy/build/comparator/comparator.gds] $output]
 }
 
-# Replaces a field in each row of the input pair and its stacked devices.
-proc inputChanges {from to} {
+# Replaces the width (field 7) or the unit count (field 9) in each row of the
+# input pair and its stacked devices.
+proc inputChanges {field value} {
     global inputRows
+    set skip [dict get {w 6 units 8} $field]
     set changes {}
     foreach row $inputRows {
-        lappend changes $row [string map [list $from $to] $row]
+        regsub "^((?:\\S+\\s+){$skip})\\S+" $row "\\1$value" changed
+        lappend changes $row $changed
     }
     return $changes
 }
@@ -46,17 +49,38 @@ test layout-builds {the committed sizes give a GDS} -body {
 } -result {0 1}
 
 test layout-odd-units {three units a side can't be a common centroid and are refused} -body {
-    lassign [layoutRun odd [inputChanges "  2" "  3"]] status written output
+    lassign [layoutRun odd [inputChanges units 3]] status written output
     list $status $written [string match {*need an even number of units*} $output]
 } -result {1 0 1}
 
 test layout-narrow-input {an input pair too narrow for its three tracks is refused} -body {
-    lassign [layoutRun narrow [inputChanges "2.00" "1.10"]] status written output
+    lassign [layoutRun narrow [inputChanges w 1.10]] status written output
     list $status $written [string match {*needs w of 1.15 um or more*} $output]
 } -result {1 0 1}
 
+# The outer gate of a four-unit chain is M1, so MDI takes its length.
 test layout-four-units {four units a side are drawn} -body {
-    lrange [layoutRun four [inputChanges "  2" "  4"]] 0 1
+    set changes [inputChanges units 4]
+    lappend changes "dummy   MDI   nmos  VSS   2.00  0.13  4" "dummy   MDI   nmos  VSS   2.00  1.30  4"
+    lrange [layoutRun four $changes] 0 1
 } -result {0 1}
+
+# ---- dummy lines ------------------------------------------------------------
+# The message that stopped the script is the last line Magic prints. Matching
+# anywhere in the log would also pass a warning followed by some other error.
+proc lastLine {output} {
+    regsub {\nchild process exited abnormally$} $output {} output
+    lindex [split [string trimright $output] \n] end
+}
+
+test layout-stale-dummy {a dummy line that differs from the drawn dummy stops the build} -body {
+    lassign [layoutRun stale_dummy {"dummy   MDI   nmos  VSS   2.00" "dummy   MDI   nmos  VSS   2.50"}] status written output
+    list $status $written [lastLine $output]
+} -result {1 0 {layout: sizes.tcl should read 'dummy   MDI   nmos  VSS   2.00  0.13  4'}}
+
+test layout-missing-dummy {a drawn dummy without its line stops the build} -body {
+    lassign [layoutRun missing_dummy {"dummy   MDN   nmos  VSS   1.50  0.20  2\n" ""}] status written output
+    list $status $written [lastLine $output]
+} -result {1 0 {layout: sizes.tcl lacks the line 'dummy   MDN   nmos  VSS   1.50  0.20  2'}}
 
 cleanupTests

@@ -73,6 +73,34 @@ test sizes-runaway-loop {a loop is refused, not run} -body {
     sizerCommand netlist --sizes $path --out $scratch/bad.spice
 } -match glob -result {1 {*line 9: not a plain list of words*}}
 
+test sizes-twice {a device given twice fails on its second line} -body {
+    set line "device  M13   nmos  OUTP   XP    VSS     VSS   0.60  0.18  1\n"
+    set path [variant twice $line $line$line]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
+} -match glob -result {1 {*wavefront-sizer: sizes: *line 18: device M13 is given twice*}}
+
+test sizes-bad-name {a name that starts with a digit fails} -body {
+    set path [variant bad_name "device  M7 " "device  7M "]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
+} -match glob -result {1 {*wavefront-sizer: sizes: *line 9: bad device name '7M'*}}
+
+test sizes-units-range {0 and 27 units fail, 1 and 26 pass} -setup {
+    set wavefront::sizes::found [dict create]
+    set wavefront::sizes::order {}
+} -body {
+    set result {}
+    foreach {name units} {MA 0 MB 1 MC 26 MD 27} {
+        lappend result [catch {wavefront::sizes::record device $name nmos D G S B 0.15 0.13 $units} message] $message
+    }
+    set result
+} -result {1 {MA: units '0' is not a whole number from 1 to 26} 0 {} 0 {} 1 {MD: units '27' is not a whole number from 1 to 26}}
+
+test sizes-required-dummy {a comparator device given as a dummy fails} -body {
+    set path [variant required_dummy "device  M13   nmos  OUTP   XP    VSS     VSS   0.60  0.18  1" \
+                                     "dummy   M13   nmos  VSS   0.60  0.18  1"]
+    sizerCommand netlist --sizes $path --out $scratch/bad.spice
+} -match glob -result {1 {*wavefront-sizer: sizes: * gives M13 as a dummy*}}
+
 test sizes-absent-file {a sizes file that does not exist fails} -body {
     sizerCommand netlist --sizes $cases/absent.tcl --out $scratch/bad.spice
 } -match glob -result {1 {*cannot read*absent.tcl*}}
@@ -112,11 +140,46 @@ test kit-known {the ihp-sg13g2 kit is accepted} -body {
 
 test kit-no-root {a kit without PDK_ROOT fails} -body {
     set status [catch {exec env -u PDK_ROOT tclsh sizer/wavefront-sizer netlist --sizes $cases/sizes.tcl --out $scratch/kit.spice 2>@1} output]
-    list $status [string match {*PDK_ROOT is not set*} $output]
+    list $status [string match {*wavefront-sizer: kit ihp-sg13g2: PDK_ROOT is not set*} $output]
 } -result {1 1}
 
+test kit-no-value {--kit without a name fails} -body {
+    sizerCommand --kit
+} -match glob -result {1 {*wavefront-sizer: option --kit needs a value*}}
+
+# ---- command line -----------------------------------------------------------
 test cli-unknown-command {an unknown command fails with the usage} -body {
     sizerCommand resize
 } -match glob -result {1 {*unknown command 'resize'*usage:*}}
+
+test cli-no-value {an option without its value fails} -body {
+    sizerCommand netlist --sizes
+} -match glob -result {1 {*wavefront-sizer: option --sizes needs a value*}}
+
+set usage [string trim {
+usage: wavefront-sizer [--kit ihp-sg13g2] netlist [--sizes FILE] [--out FILE]
+       wavefront-sizer [--kit ihp-sg13g2] cost --bench FILE --netlist FILE --params LIST
+                       [--corner tt|ss|ff] [--temp DEGC] [--samples N] [--folder DIR]
+}]
+
+test cli-help {help prints the usage} -body {
+    sizerCommand help
+} -result [list 0 $usage]
+
+test cli-dash-help {--help prints the usage} -body {
+    sizerCommand --help
+} -result [list 0 $usage]
+
+test cli-cost-no-bench {cost without --bench fails} -body {
+    sizerCommand cost --netlist $cases/sizes.tcl --params {vdd 1.2}
+} -match glob -result [list 1 "wavefront-sizer: cost needs --bench\n*"]
+
+test cli-cost-garbled-params {cost with an odd parameter list fails} -body {
+    sizerCommand cost --bench benches/comparator/offset.sp --netlist comparator/comparator.spice --params {vdd 1.2 vcm}
+} -match glob -result [list 1 "wavefront-sizer: cost: --params 'vdd 1.2 vcm' is not a list of names and values\n*"]
+
+test cli-cost-no-netlist {cost on a missing netlist fails} -body {
+    sizerCommand cost --bench benches/comparator/offset.sp --netlist $cases/absent.spice --params {vdd 1.2}
+} -match glob -result [list 1 "wavefront-sizer: cost: cannot read *absent.spice\n*"]
 
 cleanupTests

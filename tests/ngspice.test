@@ -35,8 +35,63 @@ test ngspice-not-found {a machine without ngspice fails the run} -body {
     list $status [string match {*ngspice: not found on PATH*} $output]
 } -result {1 1}
 
+# ---- run folder -------------------------------------------------------------
+# The child prints nothing but the return code and message of the call, so a
+# refusal that is only printed on the way to another error does not match.
+test ngspice-no-root {a run folder without PDK_ROOT fails} -body {
+    set script $scratch/no_root.tcl
+    set handle [open $script w]
+    puts $handle [list lappend auto_path [file join $projectRoot sizer]]
+    puts $handle {package require wavefront}
+    puts $handle "set code \[[list catch [list wavefront::ngspice::folder $scratch/ngspice_no_root] message]\]"
+    puts $handle {puts [list $code $message]}
+    close $handle
+    exec env -u PDK_ROOT [info nameofexecutable] $script 2>@1
+} -result {1 {ngspice: PDK_ROOT is not set}}
+
+test ngspice-no-spiceinit {a kit folder without .spiceinit fails} -setup {
+    set kitRoot $scratch/no_spiceinit
+    file delete -force $kitRoot
+    file mkdir $kitRoot
+    set savedRoot $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $kitRoot
+} -body {
+    wavefront::ngspice::folder $scratch/ngspice_no_spiceinit
+} -cleanup {
+    set ::env(PDK_ROOT) $savedRoot
+} -returnCodes error -result "ngspice: no kit .spiceinit at [file join $scratch no_spiceinit ihp-sg13g2 libs.tech ngspice .spiceinit]"
+
 test ngspice-values {printed figures are read, other lines are not} -body {
     wavefront::ngspice::values "delay_ps = 3.5e+02\nnoise  text = here\nx = 1.0 targ= 2\nwrong_decisions = 0.000000e+00"
 } -result {delay_ps 3.5e+02 wrong_decisions 0.000000e+00}
+
+# ---- one thread a run --------------------------------------------------------
+test ngspice-one-thread {the run folder holds the kit's .spiceinit and a one-thread line} -body {
+    set folder [wavefront::ngspice::folder $scratch/ngspice_one_thread]
+    set kit [readFile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set copy [readFile $folder/.spiceinit]
+    list [string equal [string range $copy 0 [string length $kit]-1] $kit] \
+         [string trim [string range $copy [string length $kit] end]]
+} -result {1 {set num_threads=1}}
+
+# ---- CPU time ----------------------------------------------------------------
+test ngspice-cpu-seconds {the children's line of times adds user and system} -body {
+    wavefront::ngspice::childSeconds "x = 1\n0m0.010s 0m0.002s\n1m2.500s 0m0.250s\n"
+} -result 62.75
+
+test ngspice-cpu-missing {output without a times line fails} -body {
+    wavefront::ngspice::childSeconds "x = 1\n"
+} -returnCodes error -result {ngspice: no CPU time in the last line 'x = 1'}
+
+test ngspice-cpu-garbled {a garbled times line fails} -body {
+    wavefront::ngspice::childSeconds "0m0.010s 0m0.002s\n1m2.5s0m0.250s"
+} -returnCodes error -match glob -result {ngspice: no CPU time*}
+
+test ngspice-cpu-run {a timed run returns its figures and a CPU time} -body {
+    set folder [wavefront::ngspice::folder $scratch/ngspice_timed]
+    file copy -force tests/cases/ngspice/failed_measure.sp $folder/failed_measure.sp
+    set values [wavefront::ngspice::run $folder failed_measure.sp seconds]
+    list [dict get $values figure] [expr {$seconds >= 0 && $seconds < 60}]
+} -result {7.000000e+00 1}
 
 cleanupTests

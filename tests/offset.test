@@ -1,0 +1,144 @@
+# ============================================================================
+# offset.test - offset testbench bracket, bisection and clamp
+# ============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+set bench benches/comparator/offset.sp
+set standin tests/cases/offset/standin.spice
+
+proc offsetRun {name parameters {netlist ""}} {
+    global bench standin
+    if {$netlist eq ""} {
+        set netlist $standin
+    }
+    set parameters [dict merge {vdd 1.2 vcm 0.7 spolarity 1 sgain 1} $parameters]
+    benchFigures $bench offset_$name $parameters $netlist {offset_mv offset_clamped decisions}
+}
+
+# The bisection stops at a bracket of 0.1 mV, so the midpoint lies within
+# 0.05 mV of a sharp trip point. 0.2 mV leaves room for the stand-in's slope.
+proc nearOffset {expected actual} {
+    lassign $expected wantOffset wantClamped wantDecisions
+    lassign $actual offset clamped decisions
+    return [expr {abs($offset - $wantOffset) <= 0.2 && $clamped == $wantClamped
+                  && $decisions == $wantDecisions}]
+}
+customMatch offset nearOffset
+
+# ---- inside the first bracket ----------------------------------------------
+test offset-positive {a +3.0 mV stand-in reads +3.0 mV in 12 decisions} -body {
+    offsetRun positive {soffset 3.0e-3}
+} -match offset -result {3.0 0 12}
+
+test offset-negative {a -7.3 mV stand-in reads -7.3 mV in 12 decisions} -body {
+    offsetRun negative {soffset -7.3e-3}
+} -match offset -result {-7.3 0 12}
+
+# ---- widened brackets -------------------------------------------------------
+# 150 mV widens the high end to 0.1 and then 0.2 V, and bisects 0.1 to 0.2 V.
+test offset-widen-twice {+150 mV widens the high end twice} -body {
+    offsetRun widen_twice {soffset 0.15}
+} -match offset -result {150.0 0 14}
+
+test offset-widen-low {-150 mV widens the low end twice} -body {
+    offsetRun widen_low {soffset -0.15}
+} -match offset -result {-150.0 0 14}
+
+test offset-just-inside {+590 mV is measured, not clamped} -body {
+    offsetRun just_inside {soffset 0.59}
+} -match offset -result {590.0 0 17}
+
+test offset-just-past {+610 mV clamps at +600 mV} -body {
+    offsetRun just_past {soffset 0.61}
+} -match offset -result {600.0 1 6}
+
+test offset-just-past-low {-610 mV clamps at -600 mV} -body {
+    offsetRun just_past_low {soffset -0.61}
+} -match offset -result {-600.0 1 6}
+
+# ---- broken comparators -----------------------------------------------------
+test offset-swapped-outputs {swapped outputs clamp at +600 mV after two decisions} -body {
+    offsetRun swapped {soffset 0 spolarity -1}
+} -match offset -result {600.0 1 2}
+
+test offset-no-decision {outputs that never rise clamp at +600 mV} -body {
+    offsetRun no_decision {soffset 0 sgain 0}
+} -match offset -result {600.0 1 6}
+
+# ---- broken inputs ----------------------------------------------------------
+test offset-missing-parameter {a run without vcm fails} -body {
+    benchFigures $bench offset_missing {vdd 1.2 soffset 0 spolarity 1 sgain 1} $standin {offset_mv}
+} -returnCodes error -match glob -result {ngspice:*}
+
+test offset-garbled-netlist {a garbled cell netlist fails the run} -body {
+    offsetRun garbled {soffset 0} tests/cases/delay/garbled.spice
+} -returnCodes error -match glob -result {ngspice:*}
+
+# ---- second method ----------------------------------------------------------
+# M1 is made 5 % wider, so the real comparator has a systematic offset near
+# -17 mV. A staircase in 0.1 mV steps, clocked at 500 MHz in one transient,
+# is run up and down through the bisection's result, and the mean of its two
+# trip points must agree within 0.4 mV. The margin holds the 0.1 mV steps and
+# the memory of the 1 ns reset phase, which moved the trip point of a
+# continuous run by 0.15 to 0.25 mV from the reset-state start of each
+# bisection step.
+test offset-staircase {the staircase agrees with the bisection on the real comparator} -body {
+    set netlist [editedCopy comparator/comparator.spice $scratch/offset_wide_m1.spice {
+        "XM1a    DPa   INP   VSS   VSS   sg13_lv_nmos  w=2u " "XM1a    DPa   INP   VSS   VSS   sg13_lv_nmos  w=2.1u"
+        "XM1b    DPb   INP   VSS   VSS   sg13_lv_nmos  w=2u " "XM1b    DPb   INP   VSS   VSS   sg13_lv_nmos  w=2.1u"
+    }]
+    lassign [offsetRun wide_m1 {} $netlist] bisected clamped
+    set trips {}
+    foreach {direction start step} [list up [expr {$bisected - 1.2}] 0.1 down [expr {$bisected + 1.2}] -0.1] {
+        set values [wavefront::bench::run tests/cases/offset/staircase.sp $scratch/offset_stair_$direction tt 27 \
+            [list vdd 1.2 vcm 0.7 vstart [expr {$start / 1000}] vstep [expr {$step / 1000}] steps 24] $netlist]
+        lappend trips [dict get $values staircase_mv]
+    }
+    set staircase [expr {([lindex $trips 0] + [lindex $trips 1]) / 2}]
+    list [expr {$bisected < -10 && $bisected > -25}] $clamped [expr {abs($staircase - $bisected) <= 0.4}]
+} -result {1 0.00 1}
+
+# ---- mismatch decks and cost -----------------------------------------------
+test offset-seed-deck {a seed loads the mismatch section and sets the seed} -body {
+    set text [wavefront::bench::deck $bench ss 85 {vdd 1.2 vcm 0.7} $standin 7]
+    list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss_mismatch$} $text] [regexp -line {^\.option seed=7$} $text]
+} -result {1 1}
+
+test offset-no-seed-deck {without a seed the plain corner section is loaded} -body {
+    set text [wavefront::bench::deck $bench ff -40 {vdd 1.2 vcm 0.7} $standin]
+    list [regexp -line {^\.lib cornerMOSlv\.lib mos_ff$} $text] [regexp -line {^\.option seed} $text]
+} -result {1 0}
+
+test offset-bad-seed {a seed of zero is refused} -body {
+    wavefront::bench::deck $bench tt 27 {vdd 1.2 vcm 0.7} $standin 0
+} -returnCodes error -result {bench: seed '0' is not a whole number above zero}
+
+test offset-median-odd {the median of an odd count is the middle value, in any order} -body {
+    list [wavefront::bench::median {3.0 1.0 2.0}] [wavefront::bench::median {1.0 2.0 3.0}]
+} -result {2.0 2.0}
+
+test offset-median-even {the median of an even count is the mean of the middle two} -body {
+    list [wavefront::bench::median {4.0 1.0 2.0 3.0}] [wavefront::bench::median {1.0 2.0 3.0 4.0}]
+} -result {2.5 2.5}
+
+test offset-median-empty {no values give no median} -body {
+    wavefront::bench::median {}
+} -returnCodes error -result {bench: no values for a median}
+
+test offset-cost {cost runs samples 1 and 2 and counts their decisions} -body {
+    lassign [wavefront::bench::cost $bench $scratch/offset_cost tt 27 \
+                 {vdd 1.2 vcm 0.7 soffset 2e-3 spolarity 1 sgain 1} $standin 2] rows median
+    set result {}
+    foreach row $rows {
+        lassign $row seed seconds figures
+        lappend result $seed [expr {$seconds >= 0}] [format %.0f [dict get $figures decisions]]
+    }
+    lappend result [expr {$median >= 0}]
+} -result {1 1 12 2 1 12 1}
+
+test offset-cost-no-samples {a sample count of zero is refused} -body {
+    wavefront::bench::cost $bench $scratch/offset_cost tt 27 {vdd 1.2 vcm 0.7} $standin 0
+} -returnCodes error -result {bench: sample count '0' is not a whole number above zero}
+
+cleanupTests
