@@ -38,8 +38,9 @@ The findings of the first review are listed in the following table.
        the W/L of M1 and M2 (30.8 against 3.1 per side in the first cut), and
        each M1 unit shares an uncontacted DP diffusion with its M5 unit.
      - tests/netlist.test (sizes-clocked-ratio) holds the W/L ratio. The
-       offset rows at nine points are not run yet
-       (comparator:spec:offset_sigma, offset_band).
+       offset rows of ``signoff run`` hold 40 samples at each of the nine
+       points, and the worst sigma is 4.45 mV at ff and 85 degC. The
+       sizer's offset ratio is not written yet (sizer:ratios).
    * - DR2
      - The offset model left out the current-factor term at the real
        g_m/I_D, the per-instance width and length spread, and M5 and M6, and
@@ -82,9 +83,12 @@ The findings of the first review are listed in the following table.
        the correct output has not crossed before CLK falls. The offset
        bracket widens to 0.6 V and the read testbench counts bit errors.
      - tests/delay.test (delay-just-late, delay-late-minus, delay-never)
-       for the delay rule. The offset and read testbenches and the fault
-       entries are not written yet (fault:half_width_input, fault:long_tail,
-       fault:missing_rom_contact).
+       for the delay rule, and tests/offset.test (offset-widen-twice,
+       offset-just-inside, offset-just-past, offset-just-past-low) for the
+       bracket and the clamp. The faults check of ``signoff run`` catches
+       half_width_input by offset_band and long_tail by delay. The read
+       testbench and its fault are not written yet
+       (fault:missing_rom_contact).
    * - DR7
      - With a systematic offset larger than the noise, at most one level gives
        mixed decisions and the probit fit drives sigma to zero.
@@ -97,8 +101,8 @@ The findings of the first review are listed in the following table.
      - The offset rows named no corners, so mismatch ran only at tt.
      - high
      - The locked offset rows name tt, ss and ff.
-     - The spec table of ``signoff run`` once the offset testbench exists
-       (comparator:spec:offset_sigma).
+     - The spec table of ``signoff run`` lists the offset sigma and band at
+       tt, ss and ff, each at -40, 27 and 85 degC.
    * - DR9
      - A quick second wake of the read path, or an RD edge during a read,
        could latch a wrong word.
@@ -119,8 +123,10 @@ The findings of the first review are listed in the following table.
      - high
      - T_s near a fifth of the integration time, clock edges off the sample
        grid, one sizer run a CI run, and both configurations at once.
-     - .ci/run prints the time of each part. The noise testbench is not
-       written yet (comparator:spec:noise).
+     - .ci/run prints the time of each part. The offset testbench decides
+       in short windows from the reset state, about 1.1 CPU seconds a
+       sample (README section 5.2). The noise testbench is not written yet
+       (comparator:spec:noise).
 
 3 Second review
 ===============
@@ -183,3 +189,62 @@ not built yet, so each is a rule of that part and stands in signoff/pending.
        XP and on XN at the end of reset. It is checked against .noise with
        CLK low and added to the sizing formula.
      - None yet (comparator:spec:noise, sizer:noise_sources).
+
+4 Review of revision 2
+======================
+
+The plan was revised after the first landing and reviewed again, with only
+the requirements and the plan. The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR12
+     - The kick of about 7 fC a side lifts a floating bitline by about
+       0.1 V for the whole integration, so a sense common mode taken at the
+       sense clock reads low and the 0.8 V offset row with ideal sources
+       reads about half the true sigma.
+     - high
+     - sense_vcm is the largest line mean from the sense clock to the
+       decision, and the 0.8 V offset row drives each input from a
+       precharged capacitor equal to the bitline load.
+     - None yet (rompath).
+   * - DR13
+     - The CI estimate grew to 131 to 137 CPU minutes with 3 CPU seconds an
+       offset sample and 17 to 21 decisions a half-width sample, more than
+       two cores give in 60 minutes.
+     - high
+     - One offset sample costs at most 1.5 CPU seconds, the bracket widens
+       only at the end that disagrees, and the read path's own offset row
+       runs at 85 degC only.
+     - The cost table of README section 5.2 (about 1.1 CPU seconds a
+       sample), the decision counts held by tests/offset.test, and the part
+       times that .ci/run prints.
+   * - DR14
+     - With reset steps added, the second-stage noise test that removes only
+       the input sources reads 1.41 times its prediction, and a testbench
+       without output sources passes.
+     - high
+     - The test removes the reset steps with the input sources, and a third
+       test keeps only the steps.
+     - None yet (comparator:spec:noise, sizer:noise_sources).
+   * - DR15
+     - The missing_rom_contact fault named an item that fails on a clean
+       copy while the read path has no layout, so it could never be caught.
+     - high
+     - The entry names the schematic item until the read path is drawn, and
+       every entry's item is confirmed to pass on a clean copy first.
+     - None yet (fault:missing_rom_contact).
+   * - DR16
+     - access_ns was the slowest of words 1 to 7, so a slow word 0 could not
+       fail the access row.
+     - high
+     - access_ns is the slowest of all eight RD reads in both programs.
+     - None yet (rompath).

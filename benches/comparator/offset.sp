@@ -14,6 +14,10 @@ comparator offset testbench
 .param twindow={trise+tedge+thigh}
 .csparam vcm={vcm} supply={vdd} twindow={twindow} tstep={tstep} tclock={trise}
 
+* KLU took about 30 % less CPU time than the default sparse solver on the
+* extracted cell, with the same offset in every sample tried.
+.option klu
+
 * ---- sources ---------------------------------------------------------------
 VDD   vdd   0    {vdd}
 VCLK  clk   0    pulse(0 {vdd} {trise} {tedge} {tedge} {thigh} {4*twindow})

@@ -27,8 +27,10 @@ every matched row, a p+ ring surrounds the nmos devices and an n+ ring in
 NWell surrounds the pmos devices. A bisection on the extracted netlist
 without mismatch, run outside the committed testbenches while the layout was
 drawn, gave a systematic offset of -0.12 mV at tt and 27 degC, +0.03 mV at ss
-and 85 degC and -0.40 mV at ff and -40 degC. The offset testbench will measure
-it in sign-off.
+and 85 degC and -0.40 mV at ff and -40 degC. The committed offset testbench,
+run without mismatch on the extracted netlist of this revision (`signoff sim
+signoff/comparator.toml offset --samples 0`), gives -0.24 mV at tt and 27 degC,
+-0.15 mV at ss and 85 degC and -0.24 mV at ff and -40 degC.
 
 The ports are listed in the following table.
 
@@ -53,6 +55,11 @@ After a change of sizes, `make views` copies the fresh netlist over the
 committed one. `sizer/wavefront-sizer netlist` writes the committed netlist
 directly. The sizer's equation-based sizing and its ratio table are not
 written yet, so `make` does not size the comparator.
+
+`sizer/wavefront-sizer cost` runs a testbench on mismatch samples 1 to N,
+one after another with one thread each, and prints the CPU seconds of every
+sample with its figures and the median. It is how the cost of the offset
+testbench in section 5.2 was measured.
 
 ## 3 Tools
 
@@ -83,26 +90,94 @@ Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
 
 ## 5 Results
 
+### 5.1 Specification rows
+
 The figures below come from `signoff run signoff/comparator.toml` on the
 layout of this revision, with RC parasitics extracted by Magic, over the nine
-points of the specification. The offset and noise testbenches are not written
-yet, so those rows stand in signoff/pending.
+points of the specification. The offset rows hold 40 fixed-seed mismatch
+samples at each point. The noise testbench is not written yet, so that row
+stands in signoff/pending.
 
-| row          | limit        | worst     | where          | range            | status          |
-|--------------|--------------|-----------|----------------|------------------|-----------------|
-| delay        | 500 ps       | 472 ps    | ss, 85 degC    | 264 to 472 ps    | met             |
-| energy       | 200 fJ       | 190 fJ    | ff, 85 degC    | 170 to 190 fJ    | met             |
-| offset_sigma | 5 mV         |           |                |                  | not measured    |
-| offset_band  | +/-15 mV     |           |                |                  | not measured    |
-| noise        | 1.0 mV       |           |                |                  | not measured    |
-| kickback     | 15 mV        | 160 mV    | ff, 85 degC    | 120 to 160 mV    | missed, stretch |
-| area         | 400 um2      | 204 um2   | layout         |                  | met, stretch    |
+| row          | limit        | worst     | where          | range              | status          |
+|--------------|--------------|-----------|----------------|--------------------|-----------------|
+| delay        | 500 ps       | 472 ps    | ss, 85 degC    | 264 to 472 ps      | met             |
+| energy       | 200 fJ       | 190 fJ    | ff, 85 degC    | 170 to 190 fJ      | met             |
+| offset_sigma | 5 mV         | 4.45 mV   | ff, 85 degC    | 3.00 to 4.45 mV    | met             |
+| offset_band  | +/-15 mV     | +14.08 mV | ff, 85 degC    | -12.62 to +14.08 mV | met            |
+| noise        | 1.0 mV       |           |                |                    | not measured    |
+| kickback     | 15 mV        | 160 mV    | ff, 85 degC    | 120 to 160 mV      | missed, stretch |
+| area         | 400 um2      | 204 um2   | layout         |                    | met, stretch    |
 
-Delay and energy are met, but above the sizing targets of 400 ps and 160 fJ.
-Kickback is about ten times its stretch limit. When CLK rises and M5 turns on,
-DP rises and the 5.2 um2 input device a side leaves triode, so its gate charge falls and
-the step reaches the input through the 2 kOhm source. The layout is clean in
-the kit's DRC deck and matches its schematic in LVS with device sizes.
+Delay, energy and offset are met, but above the sizing targets of 400 ps,
+160 fJ and 4.0 mV. The offset sigma rises with temperature and is largest at
+ff, where the input pair runs at the lowest g_m/I_D. The band is the mean
+plus and minus three sigma, and its worst mean of +0.73 mV at ff and 85 degC
+lies within the 0.7 mV standard error of a 40-sample mean. Kickback is about
+ten times its stretch limit. When CLK rises and M5 turns on, DP rises and the
+5.2 um2 input device a side leaves triode, so its gate charge falls and the
+step reaches the input through the 2 kOhm source. The layout is clean in the
+kit's DRC deck and matches its schematic in LVS with device sizes.
+
+The same run plants two faults in copies of the project. Both are caught, as
+listed in the following table.
+
+| fault            | planted in the copy                          | item             | figure in the copy                                  |
+|------------------|----------------------------------------------|------------------|-----------------------------------------------------|
+| half_width_input | both M1 units at 1.00 um instead of 2.00 um  | spec:offset_band | band from +140.6 to +239.6 mV, outside at all nine points |
+| long_tail        | M17 at 0.50 um length instead of 0.25 um     | spec:delay       | 1000 ps, a wrong +10 mV decision at all nine points |
+
+The layout script cannot draw a 1.00 um input island, so the half-width patch
+keeps the islands at M2's width and erases the diffusion along both edges of
+each M1 gate. The copy fails DRC there, which that fault does not judge. Both
+patches lift, in the copy only, the pair checks of the sizes reader that
+their unequal pair meets.
+
+### 5.2 Offset testbench
+
+The offset testbench (benches/comparator/offset.sp) finds the differential
+input at which the decision flips, in one ngspice run per sample. Every
+decision is its own short transient that starts from the reset state, with
+the inputs set by `alter`, so the deck is parsed once and the sample keeps
+its mismatch. A decision is OUTP when OUTP ends above OUTN and above half the
+supply, read when either output passes three quarters of the supply or at
+the end of a 500 MHz evaluation phase. The testbench decides at plus and
+minus 50 mV, widens only the end that disagrees to 0.1, 0.2, 0.4 and 0.6 V,
+and bisects to 0.1 mV. A sample with no flip within 0.6 V prints
+offset_mv = +600 or -600 with offset_clamped = 1. Swapped outputs, and
+outputs that never rise, are clamped at +600 mV. A sample in the first
+bracket takes 12 decisions.
+
+The cost of one sample on the extracted netlist is listed in the following
+table. Each figure is the median over mismatch samples 1 to 9 of
+`sizer/wavefront-sizer cost --bench benches/comparator/offset.sp --netlist
+build/extracted/comparator.spice --params "vdd 1.2 vcm 0.7" --corner C --temp T
+--samples 9`, run alone on an otherwise idle machine after `signoff extract
+signoff/comparator.toml`. The same decks spread from 0.8 to 1.7 CPU seconds
+when other jobs shared the machine.
+
+| point          | CPU seconds a sample, median of 9 |
+|----------------|-----------------------------------|
+| tt, 27 degC    | 1.13                              |
+| ss, 85 degC    | 1.09                              |
+| ff, -40 degC   | 1.08                              |
+
+Three choices keep a sample near 1.1 CPU seconds. Each decision ends as soon
+as an output passes three quarters of the supply. Every ngspice run is held to
+one thread, because ngspice starts two OpenMP threads by default whatever
+OMP_NUM_THREADS says. The deck uses the KLU solver, which took about 30 % less
+time and gave the same offset in all 360 samples of the nine points. A stop
+met on the last point of a window stays pending in ngspice and ends the next
+transient at its first point, so the testbench runs such a window again.
+
+A second method holds the bisection on the real comparator. With both M1
+units made 5 % wider, the schematic reads -16.8 mV at tt and 27 degC. A
+staircase input in 0.1 mV steps, clocked at 500 MHz in one transient
+(tests/cases/offset/staircase.sp), trips at -17.1 mV both upward and
+downward. Near the trip point the staircase decisions alternate for two or
+three cycles, because a 1 ns reset phase leaves a trace of the previous
+decision. With a 5 ns reset phase they stop alternating, and the trip point
+still sits 0.15 mV below the bisection at a 2 ps step. The test
+offset-staircase holds the two methods within 0.4 mV.
 
 ## 6 Repository
 
