@@ -124,7 +124,7 @@ The findings of the first review are listed in the following table.
      - T_s near a fifth of the integration time, clock edges off the sample
        grid, one sizer run a CI run, and both configurations at once.
      - .ci/run prints the time of each part. The offset testbench decides
-       in short windows from the reset state, about 1.1 CPU seconds a
+       in short windows from the reset state, 0.8 to 1.1 CPU seconds a
        sample (README section 5.2). The noise testbench is not written yet
        (comparator:spec:noise).
 
@@ -224,9 +224,9 @@ table.
      - One offset sample costs at most 1.5 CPU seconds, the bracket widens
        only at the end that disagrees, and the read path's own offset row
        runs at 85 degC only.
-     - The cost table of README section 5.2 (about 1.1 CPU seconds a
+     - The cost table of README section 5.2 (0.8 to 1.1 CPU seconds a
        sample), the decision counts held by tests/offset.test, and the part
-       times that .ci/run prints.
+       times that .ci/run prints (817 s on two cores for this revision).
    * - DR14
      - With reset steps added, the second-stage noise test that removes only
        the input sources reads 1.41 times its prediction, and a testbench

@@ -71,6 +71,10 @@ test offset-missing-parameter {a run without vcm fails} -body {
     benchFigures $bench offset_missing {vdd 1.2 soffset 0 spolarity 1 sgain 1} $standin {offset_mv}
 } -returnCodes error -match glob -result {ngspice:*}
 
+test offset-garbled-parameter {a garbled vcm fails before ngspice runs} -body {
+    offsetRun garbled_parameter {vcm 0.7.0 soffset 0}
+} -returnCodes error -result {bench: parameter vcm = '0.7.0' is not a number}
+
 test offset-garbled-netlist {a garbled cell netlist fails the run} -body {
     offsetRun garbled {soffset 0} tests/cases/delay/garbled.spice
 } -returnCodes error -match glob -result {ngspice:*}

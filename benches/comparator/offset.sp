@@ -15,7 +15,7 @@ comparator offset testbench
 .csparam vcm={vcm} supply={vdd} twindow={twindow} tstep={tstep} tclock={trise}
 
 * KLU took about 30 % less CPU time than the default sparse solver on the
-* extracted cell, with the same offset in every sample tried.
+* extracted cell, with the same offset in all 360 samples of the nine points.
 .option klu
 
 * ---- sources ---------------------------------------------------------------
@@ -32,7 +32,7 @@ CLN   outn  0    10f
 .control
 * ---- early end of a decision ------------------------------------------------
 * A decision window stops as soon as one output passes three quarters of the
-* supply, which halves the time points of all but the closest decisions.
+* supply, which cut the CPU time of a sample by about a quarter in a trial.
 let stop_level = 0.75 * supply
 stop when v(outp) > $&stop_level
 stop when v(outn) > $&stop_level
@@ -54,8 +54,9 @@ let decisions = 0
 let offset_clamped = 0
 let clamp_at = 0
 
-* Each tran adds a plot that the next decision destroys. Every vector of the
-* loop is made here first, in the constants plot, so that it outlives them.
+* Each tran adds a plot, which is destroyed once its decision is read. Every
+* vector of the loop is made here first, in the constants plot, so that it
+* outlives those plots.
 let vdiff_now = 0
 let vinp_now = 0
 let vinn_now = 0
@@ -104,6 +105,8 @@ while mode < 5
   let decisions = decisions + 1
 
   * ---- update the bracket ----
+  * The modes are handled from the last to the first, so a mode set in this
+  * pass is not handled again before the next decision.
   if mode = 4
     if decision = 1
       let hi = vdiff_now

@@ -82,6 +82,10 @@ whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, the list of unmet items,
 which CI prints after each run.
 
+.ci/run prints the time of each part. Pinned to two cores (`taskset -c 0,1`)
+on a clean clone, the run of this revision took 817 s in all, of which the
+tests took 16 s and `signoff run` 801 s (spec 339 s, faults 461 s).
+
 ## 4 Specification
 
 The specification is the locked limits file signoff/comparator.limits.toml.
@@ -151,17 +155,18 @@ The cost of one sample on the extracted netlist is listed in the following
 table. Each figure is the median over mismatch samples 1 to 9 of
 `sizer/wavefront-sizer cost --bench benches/comparator/offset.sp --netlist
 build/extracted/comparator.spice --params "vdd 1.2 vcm 0.7" --corner C --temp T
---samples 9`, run alone on an otherwise idle machine after `signoff extract
-signoff/comparator.toml`. The same decks spread from 0.8 to 1.7 CPU seconds
-when other jobs shared the machine.
+--samples 9`, one point after the other on an otherwise idle machine, after
+`signoff extract signoff/comparator.toml`. The same decks spread from 0.8 to 1.7 CPU seconds
+when other jobs shared the machine. The sign-off decks also load the kit's
+other model libraries, which adds about 0.1 CPU seconds of parsing a sample.
 
 | point          | CPU seconds a sample, median of 9 |
 |----------------|-----------------------------------|
-| tt, 27 degC    | 1.13                              |
-| ss, 85 degC    | 1.09                              |
-| ff, -40 degC   | 1.08                              |
+| tt, 27 degC    | 0.95                              |
+| ss, 85 degC    | 1.13                              |
+| ff, -40 degC   | 0.80                              |
 
-Three choices keep a sample near 1.1 CPU seconds. Each decision ends as soon
+Three choices keep a sample near 1 CPU second. Each decision ends as soon
 as an output passes three quarters of the supply. Every ngspice run is held to
 one thread, because ngspice starts two OpenMP threads by default whatever
 OMP_NUM_THREADS says. The deck uses the KLU solver, which took about 30 % less
