@@ -114,4 +114,3 @@ proc wavefront::cli::cost {values} {
     }
     puts [format "median cpu_s: %.2f over %d samples" $median [llength $rows]]
 }
-

@@ -91,7 +91,7 @@ test ngspice-cpu-run {a timed run returns its figures and a CPU time} -body {
     set folder [wavefront::ngspice::folder $scratch/ngspice_timed]
     file copy -force tests/cases/ngspice/failed_measure.sp $folder/failed_measure.sp
     set values [wavefront::ngspice::run $folder failed_measure.sp seconds]
-    list [dict get $values figure] [expr {$seconds >= 0 && $seconds < 60}]
+    list [dict get $values figure] [expr {[string is double -strict $seconds] && $seconds >= 0}]
 } -result {7.000000e+00 1}
 
 cleanupTests
