@@ -83,8 +83,8 @@ everything that failed stands in signoff/pending, the list of unmet items,
 which CI prints after each run.
 
 .ci/run prints the time of each part. Pinned to two cores (`taskset -c 0,1`)
-on a clean clone, the run of this revision took 817 s in all, of which the
-tests took 16 s and `signoff run` 801 s (spec 339 s, faults 461 s).
+on a clean clone of commit e0dadd0, it took 795 s in all, of which the tests
+took 18 s and `signoff run` 776 s (spec 336 s, faults 439 s).
 
 ## 4 Specification
 
@@ -113,8 +113,8 @@ stands in signoff/pending.
 | area         | 400 um2      | 204 um2   | layout         |                    | met, stretch    |
 
 Delay, energy and offset are met, but above the sizing targets of 400 ps,
-160 fJ and 4.0 mV. The offset sigma rises with temperature and is largest at
-ff, where the input pair runs at the lowest g_m/I_D. The band is the mean
+160 fJ and 4.0 mV. The offset sigma rises with temperature at every corner
+and is largest at ff. The band is the mean
 plus and minus three sigma, and its worst mean of +0.73 mV at ff and 85 degC
 lies within the 0.7 mV standard error of a 40-sample mean. Kickback is about
 ten times its stretch limit. When CLK rises and M5 turns on, DP rises and the
