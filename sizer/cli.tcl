@@ -6,7 +6,10 @@ namespace eval wavefront::cli {
     variable kits {ihp-sg13g2}
     variable usage "usage: wavefront-sizer \[--kit ihp-sg13g2\] netlist \[--sizes FILE\] \[--out FILE\]
        wavefront-sizer \[--kit ihp-sg13g2\] cost --bench FILE --netlist FILE --params LIST
-                       \[--corner tt|ss|ff\] \[--temp DEGC\] \[--samples N\] \[--folder DIR\]"
+                       \[--corner tt|ss|ff\] \[--temp DEGC\] \[--samples N\] \[--folder DIR\]
+       wavefront-sizer \[--kit ihp-sg13g2\] mismatch
+       wavefront-sizer \[--kit ihp-sg13g2\] devices \[--sizes FILE\] \[--limits FILE\]
+       wavefront-sizer \[--kit ihp-sg13g2\] ratios \[--sizes FILE\] \[--limits FILE\] \[--samples N\] \[--folder DIR\]"
 }
 
 # ---- kit --------------------------------------------------------------------
@@ -75,6 +78,35 @@ proc wavefront::cli::main {argv} {
             set values [dict merge {--corner tt --temp 27 --samples 9 --folder build/cost} $values]
             cost $values
         }
+        mismatch {
+            options $argv {}
+            set path [file join [wavefront::kit::models $kitName] sg13g2_moslv_mismatch.lib]
+            puts [join [wavefront::kit::describe [wavefront::kit::mismatch $path]] \n]
+        }
+        devices {
+            set values [dict merge {--sizes comparator/sizes.tcl --limits signoff/comparator.limits.toml} \
+                            [options $argv {--sizes --limits}]]
+            set limits [wavefront::limits::read [dict get $values --limits]]
+            lassign [wavefront::sizes::read [dict get $values --sizes]] order sizes
+            set table [wavefront::devices::extract $sizes [wavefront::ratios::points $limits] \
+                           [wavefront::ratios::conditions $limits]]
+            puts [join [wavefront::devices::describe $table] \n]
+        }
+        ratios {
+            set values [dict merge {--sizes comparator/sizes.tcl --limits signoff/comparator.limits.toml
+                                    --samples 40 --folder build/sizer/ratios} \
+                            [options $argv {--sizes --limits --samples --folder}]]
+            set result [wavefront::ratios::run [dict get $values --sizes] [dict get $values --limits] \
+                            [dict get $values --folder] [dict get $values --samples]]
+            puts "ratios: [dict get $values --sizes] against [dict get $values --limits],\
+                [dict get $values --samples] offset samples a point"
+            puts [join [wavefront::ratios::report $result] \n]
+            lassign [wavefront::ratios::exitStatus [dict get $result rows]] status reasons
+            foreach reason $reasons {
+                puts "exit: $reason"
+            }
+            return $status
+        }
         "" - help - --help {
             puts $usage
         }
@@ -82,6 +114,7 @@ proc wavefront::cli::main {argv} {
             error "unknown command '$command'\n$usage"
         }
     }
+    return 0
 }
 
 # ---- cost -------------------------------------------------------------------

@@ -32,24 +32,37 @@ proc wavefront::ngspice::folder {path} {
 # With cpuVariable, the run goes through bash so that its builtin times gives
 # the CPU seconds of ngspice, user and system together.
 proc wavefront::ngspice::run {folder deckName {cpuVariable ""}} {
-    variable errorPattern
+    set command [command $folder $deckName [expr {$cpuVariable ne ""}]]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec {*}$command 2>@1} output options]
+    cd $here
+    set code [expr {$status ? [dict get $options -errorcode] : ""}]
+    if {$cpuVariable eq ""} {
+        return [finish $folder $deckName $output $code]
+    }
+    upvar 1 $cpuVariable cpuSeconds
+    return [finish $folder $deckName $output $code cpuSeconds]
+}
+
+proc wavefront::ngspice::command {folder deckName timed} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice: not found on PATH"
     }
     if {![file readable [file join $folder $deckName]]} {
         error "ngspice: no deck [file join $folder $deckName]"
     }
-    set command [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $deckName]
-    if {$cpuVariable ne ""} {
-        upvar 1 $cpuVariable cpuSeconds
-        set command [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 bash -c \
-            {ngspice -b "$1"; status=$?; times; exit $status} timed $deckName]
+    if {!$timed} {
+        return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $deckName]
     }
-    set here [pwd]
-    cd $folder
-    set status [catch {exec {*}$command 2>@1} output options]
-    cd $here
+    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 bash -c \
+        {ngspice -b "$1"; status=$?; times; exit $status} timed $deckName]
+}
 
+# Keeps the output beside the deck, screens it for errors and returns the
+# printed figures. code is empty for a clean exit.
+proc wavefront::ngspice::finish {folder deckName output code {cpuVariable ""}} {
+    variable errorPattern
     set handle [open [file join $folder [file rootname $deckName].out] w]
     puts $handle $output
     close $handle
@@ -59,13 +72,114 @@ proc wavefront::ngspice::run {folder deckName {cpuVariable ""}} {
             error "ngspice: [string trim $line] (in $folder)"
         }
     }
-    if {$status} {
-        error "ngspice: exited with [dict get $options -errorcode] (in $folder)"
+    if {$code ne ""} {
+        error "ngspice: exited with $code (in $folder)"
     }
     if {$cpuVariable ne ""} {
+        upvar 1 $cpuVariable cpuSeconds
         set cpuSeconds [childSeconds $output]
     }
     return [values $output]
+}
+
+# ---- runs in parallel --------------------------------------------------------
+# Runs each {folder deck} of jobs, as many at once as there are cores, one
+# thread each. Returns, in the order given, {ok figures cpu-seconds} or
+# {failed message} a job.
+proc wavefront::ngspice::many {jobs {workers ""}} {
+    variable pool
+    if {$workers eq ""} {
+        set workers [cores]
+    }
+    set pool [dict create waiting {} running 0 results {}]
+    set index 0
+    foreach job $jobs {
+        lassign $job folder deckName
+        dict lappend pool waiting [list $index $folder $deckName [command $folder $deckName 1]]
+        incr index
+    }
+    set total $index
+
+    while {[llength [dict get $pool waiting]] || [dict get $pool running]} {
+        while {[dict get $pool running] < $workers && [llength [dict get $pool waiting]]} {
+            set rest [lassign [dict get $pool waiting] next]
+            dict set pool waiting $rest
+            start {*}$next
+        }
+        vwait [namespace current]::pool
+    }
+
+    set results {}
+    for {set index 0} {$index < $total} {incr index} {
+        lappend results [dict get $pool results $index]
+    }
+    return $results
+}
+
+# The same, but the first failure is raised once every job has ended.
+proc wavefront::ngspice::all {jobs {workers ""}} {
+    set results [many $jobs $workers]
+    set failed 0
+    set first ""
+    set kept {}
+    foreach result $results {
+        if {[lindex $result 0] ne "ok"} {
+            if {!$failed} {
+                set first [lindex $result 1]
+            }
+            incr failed
+        }
+        lappend kept [lrange $result 1 end]
+    }
+    if {$failed} {
+        error "$first ($failed of [llength $results] runs failed)"
+    }
+    return $kept
+}
+
+proc wavefront::ngspice::start {index folder deckName command} {
+    variable pool
+    variable outputs
+    set here [pwd]
+    cd $folder
+    set channel [open |[concat $command [list 2>@1]] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    set outputs($index) ""
+    fileevent $channel readable [list [namespace current]::collect $channel $index $folder $deckName]
+    dict incr pool running
+}
+
+proc wavefront::ngspice::collect {channel index folder deckName} {
+    variable pool
+    variable outputs
+    append outputs($index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code ""
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {$code eq "NONE"} {
+            set code ""
+        }
+    }
+    set output [string trimright $outputs($index) \n]
+    unset outputs($index)
+    if {[catch {finish $folder $deckName $output $code cpuSeconds} figures]} {
+        dict set pool results $index [list failed $figures]
+    } else {
+        dict set pool results $index [list ok $figures $cpuSeconds]
+    }
+    dict incr pool running -1
+}
+
+proc wavefront::ngspice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "ngspice: cannot count the cores (nproc gave '$count')"
+    }
+    return $count
 }
 
 # The last line of bash's times holds the children's user and system time.

@@ -160,6 +160,9 @@ set usage [string trim {
 usage: wavefront-sizer [--kit ihp-sg13g2] netlist [--sizes FILE] [--out FILE]
        wavefront-sizer [--kit ihp-sg13g2] cost --bench FILE --netlist FILE --params LIST
                        [--corner tt|ss|ff] [--temp DEGC] [--samples N] [--folder DIR]
+       wavefront-sizer [--kit ihp-sg13g2] mismatch
+       wavefront-sizer [--kit ihp-sg13g2] devices [--sizes FILE] [--limits FILE]
+       wavefront-sizer [--kit ihp-sg13g2] ratios [--sizes FILE] [--limits FILE] [--samples N] [--folder DIR]
 }]
 
 test cli-help {help prints the usage} -body {

@@ -94,4 +94,38 @@ test ngspice-cpu-run {a timed run returns its figures and a CPU time} -body {
     list [dict get $values figure] [expr {[string is double -strict $seconds] && $seconds >= 0}]
 } -result {7.000000e+00 1}
 
+# ---- runs in parallel -------------------------------------------------------
+proc parallelJobs {names} {
+    global scratch
+    set jobs {}
+    set index 0
+    foreach name $names {
+        set folder [wavefront::ngspice::folder $scratch/ngspice_many_[incr index]]
+        file copy -force tests/cases/ngspice/$name.sp $folder/$name.sp
+        lappend jobs [list $folder $name.sp]
+    }
+    return $jobs
+}
+
+test ngspice-many-order {parallel results come back in the order given} -body {
+    set results [wavefront::ngspice::many [parallelJobs {failed_measure bad_control failed_measure}] 2]
+    list [lindex $results 0 0] [dict get [lindex $results 0 1] figure] \
+         [lindex $results 1 0] [string match {ngspice: Error:*} [lindex $results 1 1]] \
+         [lindex $results 2 0] [string is double -strict [lindex $results 2 2]]
+} -result {ok 7.000000e+00 failed 1 ok 1}
+
+test ngspice-all-raises {a failed run among many fails the set once all have ended} -body {
+    wavefront::ngspice::all [parallelJobs {failed_measure bad_control failed_measure}] 2
+} -returnCodes error -match glob -result {ngspice: Error:* (1 of 3 runs failed)}
+
+test ngspice-all-clean {a clean set returns figures and CPU seconds} -body {
+    set results [wavefront::ngspice::all [parallelJobs {failed_measure failed_measure}]]
+    lmap result $results {dict get [lindex $result 0] figure}
+} -result {7.000000e+00 7.000000e+00}
+
+test ngspice-cores {the core count is a whole number above zero} -body {
+    set count [wavefront::ngspice::cores]
+    expr {[string is integer -strict $count] && $count >= 1}
+} -result 1
+
 cleanupTests

@@ -1,0 +1,184 @@
+# ============================================================================
+# models.tcl - offset, delay, kickback and energy models
+# ============================================================================
+# Every procedure takes plain numbers in SI units (V, A, F, s, um for sizes)
+# and returns a dict of the result and its terms.
+
+namespace eval wavefront::models {
+    variable boltzmann 1.380649e-23
+}
+
+# ---- node capacitance -------------------------------------------------------
+# A gate adds its intrinsic capacitance and both overlaps. A drain or source
+# adds its junction and one overlap. Dummies sit on the rails and add nothing.
+proc wavefront::models::capacitance {sizes roles node} {
+    set total 0.0
+    set parts {}
+    dict for {name entry} $sizes {
+        if {[dict get $entry kind] ne "device"} {
+            continue
+        }
+        set role [dict get $roles [wavefront::devices::roleOf $name]]
+        set width [expr {[dict get $entry w] * [dict get $entry units]}]
+        set share 0.0
+        if {[dict get $entry gate] eq $node} {
+            set share [expr {$share + $width * ([dict get $role gate_per_um] + 2.0 * [dict get $role overlap_per_um])}]
+        }
+        if {[dict get $entry drain] eq $node} {
+            set share [expr {$share + $width * ([dict get $role drain_junction_per_um] + [dict get $role overlap_per_um])}]
+        }
+        if {[dict get $entry source] eq $node} {
+            set share [expr {$share + $width * ([dict get $role source_junction_per_um] + [dict get $role overlap_per_um])}]
+        }
+        if {$share > 0} {
+            dict set parts $name $share
+            set total [expr {$total + $share}]
+        }
+    }
+    if {$total <= 0} {
+        error "models: no device touches node $node"
+    }
+    return [dict create total $total parts $parts]
+}
+
+# ---- first-stage gain -------------------------------------------------------
+# The reference paper's equation 13 for the differential swing that an input
+# difference leaves on XP and XN when the integration ends, divided by that
+# input: g_m/I_D of the pair times the swing that turns M17 on.
+proc wavefront::models::gain {gmOverId swing} {
+    if {$gmOverId <= 0 || $swing <= 0} {
+        error "models: gain needs a positive g_m/I_D and swing"
+    }
+    return [expr {$gmOverId * $swing}]
+}
+
+# ---- offset -----------------------------------------------------------------
+# Pelgrom's law for each matched pair. Each side has units independent
+# instances of w by l, and every instance draws its own threshold, current
+# factor, width and length. The current terms are referred to the gate by the
+# device's g_m/I_D, and the gate term to the input by the device's weight.
+#   pairs: list of dicts {name type w l units gm_id weight}
+#   coefficients: type -> {avt abeta dw dl} in V um, um, um and um
+proc wavefront::models::offset {pairs coefficients {factor 1.0}} {
+    set sum 0.0
+    set terms {}
+    foreach pair $pairs {
+        foreach key {name type w l units gm_id weight} {
+            if {![dict exists $pair $key]} {
+                error "models: offset pair lacks $key"
+            }
+            set $key [dict get $pair $key]
+        }
+        if {$gm_id <= 0 || $w <= 0 || $l <= 0 || $units < 1} {
+            error "models: offset pair $name has a size or g_m/I_D that is not positive"
+        }
+        set kit [dict get $coefficients $type]
+        set area [expr {$w * $l}]
+        set threshold [expr {[dict get $kit avt] / sqrt($area)}]
+        set factorSpread [expr {[dict get $kit abeta] / sqrt($area)}]
+        set widthSpread [expr {[dict get $kit dw] / $w}]
+        set lengthSpread [expr {[dict get $kit dl] / $l}]
+        set current [expr {sqrt($factorSpread**2 + $widthSpread**2 + $lengthSpread**2)}]
+
+        # two sides of units instances each
+        set scale [expr {sqrt(2.0 / $units) * abs($weight)}]
+        set thresholdTerm [expr {$scale * $threshold}]
+        set currentTerm [expr {$scale * $current / $gm_id}]
+        dict set terms $name [dict create threshold $thresholdTerm current $currentTerm \
+            total [expr {hypot($thresholdTerm, $currentTerm)}]]
+        set sum [expr {$sum + $thresholdTerm**2 + $currentTerm**2}]
+    }
+    return [dict create sigma [expr {$factor * sqrt($sum)}] terms $terms]
+}
+
+# ---- delay ------------------------------------------------------------------
+# The reference paper's equation 15. The first stage integrates until XP and
+# XN have fallen by the swing that turns the second stage on, then the latch
+# regenerates from the imbalance that the second stage hands it.
+#   cx        capacitance of XP
+#   swing     fall of XP that starts the second stage (|V_th| of M17)
+#   beta      current factor of one input side, A/V2
+#   vbias     input common mode
+#   vth       threshold of the input pair
+#   gm_id     g_m/I_D of the input pair
+#   vin       differential input
+#   gm2       second-stage transconductance, XP to the output (M17 and M13)
+#   rout      second-stage output resistance
+#   cout      output capacitance, load included
+#   gmlatch   transconductance of one latch inverter
+#   vfinal    output swing at which the decision is read
+proc wavefront::models::delay {values {factor 1.0}} {
+    foreach key {cx swing beta vbias vth gm_id vin gm2 rout cout gmlatch vfinal} {
+        if {![dict exists $values $key]} {
+            error "models: delay lacks $key"
+        }
+        set $key [dict get $values $key]
+    }
+    set overdrive [expr {$vbias - $vth}]
+    if {$overdrive <= 0} {
+        error "models: the input pair is off (overdrive [format %.3f $overdrive] V)"
+    }
+    set integration [expr {2.0 * $swing * $cx / ($beta * $overdrive**2)}]
+
+    set firstStage [expr {$gm_id * $swing * abs($vin)}]
+    set imbalance [expr {$gm2 * $rout * $firstStage}]
+    set tau [expr {$rout * $cout}]
+    set inverterGain [expr {$gmlatch * $rout}]
+    if {$inverterGain <= 1.0} {
+        error "models: latch inverter gain [format %.2f $inverterGain] does not regenerate"
+    }
+    set latch 0.0
+    if {$imbalance < $vfinal} {
+        set latch [expr {$tau / ($inverterGain - 1.0) * log($vfinal / $imbalance)}]
+    }
+    return [dict create delay [expr {$factor * ($integration + $latch)}] \
+        integration $integration latch $latch first_stage $firstStage \
+        imbalance $imbalance tau $tau inverter_gain $inverterGain]
+}
+
+# ---- kickback ---------------------------------------------------------------
+# The reference paper's equation 17, V = V_amp - R_out i. The kick is a charge
+# q moved in a time tq, so i = q / tq, and the input capacitance cin takes
+# part of it while the source's time constant R_out cin is not short.
+proc wavefront::models::kickback {charge time rout cin {factor 1.0}} {
+    if {$time <= 0 || $rout <= 0 || $cin <= 0} {
+        error "models: kickback needs a positive time, source resistance and input capacitance"
+    }
+    set current [expr {abs($charge) / $time}]
+    set tau [expr {$rout * $cin}]
+    set kick [expr {$factor * $rout * $current * (1.0 - exp(-$time / $tau))}]
+    return [dict create kick $kick current $current tau $tau]
+}
+
+# ---- energy -----------------------------------------------------------------
+# Charge drawn from the supply and the clock in one decision, times VDD. XP
+# and XN fall to VSS in every evaluation and are restored, one output rises
+# to VDD, TP and TN are restored from |V_th| of M9, and the clock charges the
+# gates of M5 to M8.
+#   cx, cout, ct   capacitance of XP, of one output (load included), of TP
+#   vlatch         |V_th| of M9, where TP and TN rest in reset
+#   clock          gate charge that one rising clock edge delivers
+proc wavefront::models::energy {values {factor 1.0}} {
+    foreach key {vdd cx cout ct vlatch clock} {
+        if {![dict exists $values $key]} {
+            error "models: energy lacks $key"
+        }
+        set $key [dict get $values $key]
+    }
+    set terms [dict create \
+        first_stage [expr {2.0 * $cx * $vdd * $vdd}] \
+        output      [expr {$cout * $vdd * $vdd}] \
+        tails       [expr {2.0 * $ct * ($vdd - $vlatch) * $vdd}] \
+        clock       [expr {$clock * $vdd}]]
+    set total 0.0
+    dict for {name value} $terms {
+        set total [expr {$total + $value}]
+    }
+    return [dict create energy [expr {$factor * $total}] terms $terms]
+}
+
+# Gate charge of a device whose gate swings over the whole supply: the channel
+# under strong inversion and both overlaps.
+proc wavefront::models::clockCharge {oxidePerArea overlapPerWidth w l units vth vdd} {
+    return [expr {$units * ($oxidePerArea * $w * $l * ($vdd - $vth) + 2.0 * $overlapPerWidth * $w * $vdd)}]
+}

@@ -1,0 +1,535 @@
+# ============================================================================
+# ratios.tcl - predicted against simulated figures
+# ============================================================================
+
+namespace eval wavefront::ratios {
+    # Sizing targets, inside the specification's limits by the margins that
+    # extraction and the 40-sample estimate need.
+    variable targets {offset_sigma 4.0 delay 400 energy 160 kickback 12}
+    variable weighted {M5 M13 M17 M9 M11}
+    variable step 0.01
+    variable benches {
+        delay      benches/comparator/delay.sp
+        energy     benches/comparator/energy.sp
+        kickback   benches/comparator/kickback.sp
+        offset     benches/comparator/offset.sp
+        kickcharge benches/comparator/kickcharge.sp
+        phases     benches/comparator/phases.sp
+    }
+}
+
+# ---- conditions and points --------------------------------------------------
+# Reads the supply, common mode and row conditions from the limits, and the
+# points as every corner at every temperature of the delay row.
+proc wavefront::ratios::conditions {limits} {
+    set corners [wavefront::limits::corners $limits]
+    set first [lindex $corners 0]
+    set conditions [dict create vdd [dict get $first vdd]]
+    foreach corner $corners {
+        if {![dict exists $corner params vcm]} {
+            error "ratios: corner [dict get $corner name] gives no vcm"
+        }
+        if {[dict get $corner params vcm] != [dict get $first params vcm] || [dict get $corner vdd] != [dict get $first vdd]} {
+            error "ratios: corners differ in vdd or vcm"
+        }
+    }
+    dict set conditions vcm [dict get $first params vcm]
+    foreach {row key} {delay vdiff energy fclk kickback rsource} {
+        set at [dict get [wavefront::limits::row $limits $row] at]
+        if {![dict exists $at $key]} {
+            error "ratios: row $row gives no $key"
+        }
+        dict set conditions $key [dict get $at $key]
+    }
+    dict set conditions cload 10e-15
+    return $conditions
+}
+
+proc wavefront::ratios::points {limits} {
+    set temperatures [dict get [wavefront::limits::row $limits delay] at temp]
+    set points {}
+    foreach corner [wavefront::limits::corners $limits] {
+        foreach temperature $temperatures {
+            lappend points [list [dict get $corner process] $temperature]
+        }
+    }
+    return $points
+}
+
+# ---- predictions at one point -----------------------------------------------
+proc wavefront::ratios::units {sizes name} {
+    return [dict get $sizes $name units]
+}
+
+proc wavefront::ratios::predict {sizes roles conditions} {
+    set vdd [dict get $conditions vdd]
+    set input [dict get $roles input]
+    set tail [dict get $roles tail]
+    set cx [dict get [wavefront::models::capacitance $sizes $roles XP] total]
+    set cout [expr {[dict get [wavefront::models::capacitance $sizes $roles OUTP] total] + [dict get $conditions cload]}]
+    set ct [dict get [wavefront::models::capacitance $sizes $roles TP] total]
+    set cin [dict get [wavefront::models::capacitance $sizes $roles INP] total]
+    set cdp [dict get [wavefront::models::capacitance $sizes $roles DP] total]
+    set swing [dict get $tail vth]
+
+    set gm2 [expr {[dict get $tail gm] * [units $sizes M17] + [dict get $roles reset gm] * [units $sizes M13]}]
+    set gout [expr {[dict get $roles latchp gds] * [units $sizes M9] + [dict get $roles latchn gds] * [units $sizes M11] \
+                    + [dict get $roles reset gds] * [units $sizes M13]}]
+    set gmlatch [expr {[dict get $roles latchp gm] * [units $sizes M9] + [dict get $roles latchn gm] * [units $sizes M11]}]
+    set delay [wavefront::models::delay [dict create cx $cx swing $swing \
+        beta [expr {[dict get $input beta] * [units $sizes M1]}] vbias [dict get $conditions vcm] \
+        vth [dict get $input vth] gm_id [dict get $input gm_id] vin [dict get $conditions vdiff] \
+        gm2 $gm2 rout [expr {1.0 / $gout}] cout $cout gmlatch $gmlatch vfinal [expr {$vdd / 2.0}]]]
+
+    set clock 0.0
+    foreach {name role} {M5 clocked M6 clocked M7 precharge M8 precharge} {
+        set entry [dict get $sizes $name]
+        set clock [expr {$clock + [wavefront::models::clockCharge [dict get $roles $role oxide_per_um2] \
+            [dict get $roles $role overlap_per_um] [dict get $entry w] [dict get $entry l] \
+            [dict get $entry units] [dict get $roles $role vth] $vdd]}]
+    }
+    set energy [wavefront::models::energy [dict create vdd $vdd cx $cx cout $cout ct $ct \
+        vlatch [dict get $roles latchp vth] clock $clock]]
+
+    return [dict create delay $delay energy $energy cx $cx cout $cout ct $ct cin $cin cdp $cdp clock $clock \
+        shared [expr {$vdd * $cx / ($cx + $cdp)}] \
+        gain [wavefront::models::gain [dict get $input gm_id] $swing]]
+}
+
+# Slowest and fastest by the predicted delay, and the point of lowest
+# predicted first-stage gain. The first point wins a tie.
+proc wavefront::ratios::choose {predictions points} {
+    set slowest [lindex $points 0]
+    set fastest $slowest
+    set weakest $slowest
+    foreach point [lrange $points 1 end] {
+        set delay [dict get $predictions [pointName $point] delay delay]
+        if {$delay > [dict get $predictions [pointName $slowest] delay delay]} {
+            set slowest $point
+        }
+        if {$delay < [dict get $predictions [pointName $fastest] delay delay]} {
+            set fastest $point
+        }
+        if {[dict get $predictions [pointName $point] gain] < [dict get $predictions [pointName $weakest] gain]} {
+            set weakest $point
+        }
+    }
+    return [list $slowest $fastest $weakest]
+}
+
+# The offset sum needs the simulated weights of the point.
+proc wavefront::ratios::offsetPairs {sizes roles weights} {
+    set pairs {}
+    foreach name [concat M1 [dict keys $weights]] {
+        set entry [dict get $sizes $name]
+        set role [dict get $roles [wavefront::devices::roleOf $name]]
+        set weight [expr {$name eq "M1" ? 1.0 : [dict get $weights $name]}]
+        lappend pairs [dict create name $name type [dict get $entry type] w [dict get $entry w] \
+            l [dict get $entry l] units [dict get $entry units] gm_id [dict get $role gm_id] weight $weight]
+    }
+    return $pairs
+}
+
+# ---- gate-step netlists -----------------------------------------------------
+# Moves the gate of every unit of one device onto a node of its own, lifted
+# from the old gate by a source, so the device sees a threshold step.
+proc wavefront::ratios::stepped {netlistPath device step outPath} {
+    set handle [open $netlistPath]
+    set lines [split [read $handle] \n]
+    close $handle
+    set out {}
+    set moved 0
+    set gate ""
+    foreach line $lines {
+        if {[regexp "^X${device}\[a-z\]?\\s" $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            if {$gate ne "" && [lindex $words 2] ne $gate} {
+                error "ratios: units of $device have different gates"
+            }
+            set gate [lindex $words 2]
+            set line [regsub {^(\S+\s+\S+\s+)\S+} $line "\\1${device}_STEP"]
+            incr moved
+        } elseif {[regexp -nocase {^\.ends} $line] && $moved} {
+            lappend out "V${device}_STEP ${device}_STEP $gate $step"
+        }
+        lappend out $line
+    }
+    if {!$moved} {
+        error "ratios: no instance of $device in $netlistPath"
+    }
+    set handle [open $outPath w]
+    puts -nonewline $handle [join $out \n]
+    close $handle
+    return $outPath
+}
+
+# ---- jobs -------------------------------------------------------------------
+proc wavefront::ratios::job {folder bench corner temperature parameters netlist {seed ""}} {
+    variable benches
+    wavefront::ngspice::folder $folder
+    set deckName $bench.sp
+    set handle [open [file join $folder $deckName] w]
+    puts -nonewline $handle [wavefront::bench::deck [dict get $benches $bench] $corner $temperature \
+                                 $parameters $netlist $seed]
+    close $handle
+    return [list $folder $deckName]
+}
+
+proc wavefront::ratios::pointName {point} {
+    return [join $point _]
+}
+
+# ---- whole run --------------------------------------------------------------
+# Returns a dict with the rows of the table, the prediction at every point
+# and the cost of the run.
+proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
+    variable weighted
+    variable step
+    variable targets
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "ratios: sample count '$samples' is not a whole number of 2 or more"
+    }
+    set started [clock milliseconds]
+    set limits [wavefront::limits::read $limitsPath]
+    set conditions [conditions $limits]
+    set points [points $limits]
+    lassign [wavefront::sizes::read $sizesPath] order sizes
+    file delete -force $folder
+    file mkdir $folder
+    set netlist [file normalize [file join $folder comparator.spice]]
+    wavefront::netlist::write $sizesPath $netlist
+    set coefficients [wavefront::kit::mismatch \
+        [file join [wavefront::kit::models ihp-sg13g2] sg13g2_moslv_mismatch.lib]]
+
+    # ---- device parameters and predictions at every point
+    set devices [wavefront::devices::extract $sizes $points $conditions]
+    set deviceRuns $wavefront::devices::runs
+    set predictions [dict create]
+    foreach point $points {
+        set name [pointName $point]
+        dict set predictions $name [predict $sizes [dict get $devices $name] $conditions]
+    }
+
+    # ---- points the sizer chooses
+    lassign [choose $predictions $points] slowest fastest weakest
+    set typical {tt 27}
+    set offsetPoints [lsort -unique [list $typical $weakest]]
+
+    # ---- runs
+    set vdd [dict get $conditions vdd]
+    set vcm [dict get $conditions vcm]
+    set jobs {}
+    set keys {}
+    foreach point [list $slowest $fastest] {
+        lappend keys [list delay $point]
+        lappend jobs [job [file join $folder delay_[pointName $point]] delay {*}$point \
+            [list vdd $vdd vcm $vcm vdiff [dict get $conditions vdiff]] $netlist]
+        lappend keys [list energy $point]
+        lappend jobs [job [file join $folder energy_[pointName $point]] energy {*}$point \
+            [list vdd $vdd vcm $vcm fclk [dict get $conditions fclk]] $netlist]
+        set roles [dict get $devices [pointName $point]]
+        lappend keys [list phases $point]
+        lappend jobs [job [file join $folder phases_[pointName $point]] phases {*}$point \
+            [list vdd $vdd vcm $vcm vdiff [dict get $conditions vdiff] fclk [dict get $conditions fclk] \
+                 vswing [dict get $roles tail vth] vlatch [dict get $roles latchn vth]] $netlist]
+    }
+    lappend keys [list kickback $typical]
+    lappend jobs [job [file join $folder kickback_[pointName $typical]] kickback {*}$typical \
+        [list vdd $vdd vcm $vcm rsource [dict get $conditions rsource]] $netlist]
+    lappend keys [list kickcharge $typical]
+    lappend jobs [job [file join $folder kickcharge_[pointName $typical]] kickcharge {*}$typical \
+        [list vdd $vdd vcm $vcm] $netlist]
+    foreach point $offsetPoints {
+        set base [file join $folder weight_[pointName $point]]
+        lappend keys [list weight $point none]
+        lappend jobs [job [file join $base none] offset {*}$point [list vdd $vdd vcm $vcm] $netlist]
+        foreach device $weighted {
+            set steppedNetlist [stepped $netlist $device $step [file join $folder step_$device.spice]]
+            lappend keys [list weight $point $device]
+            lappend jobs [job [file join $base $device] offset {*}$point [list vdd $vdd vcm $vcm] \
+                [file normalize $steppedNetlist]]
+        }
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            lappend keys [list sample $point $seed]
+            lappend jobs [job [file join $folder offset_[pointName $point] seed_$seed] offset {*}$point \
+                [list vdd $vdd vcm $vcm] $netlist $seed]
+        }
+    }
+    set results [wavefront::ngspice::many $jobs]
+
+    set found [dict create]
+    set cpu 0.0
+    set failures {}
+    foreach key $keys result $results {
+        if {[lindex $result 0] eq "ok"} {
+            dict set found $key [lindex $result 1]
+            set cpu [expr {$cpu + [lindex $result 2]}]
+        } else {
+            lappend failures [list $key [lindex $result 1]]
+        }
+    }
+
+    # ---- rows
+    set limitOf [dict create]
+    set stretch [dict create]
+    foreach row [wavefront::limits::rows $limits] {
+        if {[dict exists $row max]} {
+            dict set limitOf [dict get $row name] [dict get $row max]
+        }
+        dict set stretch [dict get $row name] [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
+    }
+    set rows {}
+    foreach {point label} [list $slowest slowest $fastest fastest] {
+        set predicted [expr {[dict get $predictions [pointName $point] delay delay] * 1e12}]
+        lappend rows [row delay $point $label $predicted [figure $found [list delay $point] delay_ps] \
+                          $targets $limitOf $stretch]
+    }
+    foreach {point label} [list $fastest fastest $slowest slowest] {
+        set predicted [expr {[dict get $predictions [pointName $point] energy energy] * 1e15}]
+        lappend rows [row energy $point $label $predicted [figure $found [list energy $point] energy_fj] \
+                          $targets $limitOf $stretch]
+    }
+
+    set kickPrediction ""
+    set kickTerms ""
+    if {[dict exists $found [list kickcharge $typical]]} {
+        set charges [dict get $found [list kickcharge $typical]]
+        set cin [dict get $predictions [pointName $typical] cin]
+        set kickPrediction 0.0
+        foreach edge {rise fall} {
+            if {![dict exists $charges ${edge}_fc] || ![dict exists $charges ${edge}_time_ps]} {
+                set kickPrediction ""
+                break
+            }
+            set kick [wavefront::models::kickback [expr {[dict get $charges ${edge}_fc] * 1e-15}] \
+                [expr {[dict get $charges ${edge}_time_ps] * 1e-12}] [dict get $conditions rsource] $cin]
+            dict set kickTerms $edge [dict merge $kick [dict create charge [dict get $charges ${edge}_fc] \
+                time [dict get $charges ${edge}_time_ps]]]
+            set kickPrediction [expr {max($kickPrediction, [dict get $kick kick] * 1e3)}]
+        }
+    }
+    lappend rows [row kickback $typical typical $kickPrediction \
+                      [figure $found [list kickback $typical] kickback_mv] $targets $limitOf $stretch]
+
+    set offsetTerms [dict create]
+    foreach point $offsetPoints {
+        set label [expr {$point eq $typical ? "typical" : "lowest gain"}]
+        if {$point eq $typical && $point eq $weakest} {
+            set label "typical, lowest gain"
+        }
+        set weights [weights $found $point]
+        set predicted ""
+        if {$weights ne ""} {
+            set model [wavefront::models::offset [offsetPairs $sizes [dict get $devices [pointName $point]] $weights] $coefficients]
+            set predicted [expr {[dict get $model sigma] * 1e3}]
+            dict set offsetTerms [pointName $point] [dict create weights $weights terms [dict get $model terms]]
+        }
+        set offsets {}
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            set value [figure $found [list sample $point $seed] offset_mv]
+            if {$value eq ""} {
+                set offsets ""
+                break
+            }
+            lappend offsets $value
+        }
+        set simulated [expr {$offsets eq "" ? "" : [sigma $offsets]}]
+        lappend rows [row offset_sigma $point $label $predicted $simulated $targets $limitOf $stretch]
+    }
+
+    set phases [dict create]
+    foreach point [list $slowest $fastest] {
+        if {[dict exists $found [list phases $point]]} {
+            dict set phases [pointName $point] [dict get $found [list phases $point]]
+        }
+    }
+
+    return [dict create rows $rows phases $phases predictions $predictions devices $devices failures $failures \
+        runs [llength $jobs] device_runs $deviceRuns cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
+        kick $kickTerms offset $offsetTerms points [dict create slowest $slowest fastest $fastest weakest $weakest] \
+        conditions $conditions coefficients $coefficients]
+}
+
+proc wavefront::ratios::figure {found key name} {
+    if {![dict exists $found $key $name]} {
+        return ""
+    }
+    return [dict get $found $key $name]
+}
+
+# Input shift per volt of gate step, from the offset with and without it.
+proc wavefront::ratios::weights {found point} {
+    variable weighted
+    variable step
+    set base [figure $found [list weight $point none] offset_mv]
+    if {$base eq ""} {
+        return ""
+    }
+    set weights [dict create]
+    foreach device $weighted {
+        set shifted [figure $found [list weight $point $device] offset_mv]
+        if {$shifted eq ""} {
+            return ""
+        }
+        dict set weights $device [expr {($shifted - $base) * 1e-3 / $step}]
+    }
+    return $weights
+}
+
+# ---- statistics -------------------------------------------------------------
+proc wavefront::ratios::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "ratios: a sigma needs two values or more"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean)**2}]
+    }
+    return [expr {sqrt($squares / ($count - 1))}]
+}
+
+# ---- table rows and exit rules ----------------------------------------------
+# An empty predicted or simulated figure is a run or model that was not made.
+proc wavefront::ratios::row {name point label predicted simulated targets limits stretch} {
+    set row [dict create figure $name point [pointName $point] label $label \
+        predicted $predicted simulated $simulated target [dict get $targets $name] \
+        limit [dict get $limits $name] stretch [dict get $stretch $name]]
+    if {$predicted ne "" && $simulated ne "" && $simulated != 0} {
+        dict set row ratio [expr {$predicted / $simulated}]
+    } else {
+        dict set row ratio ""
+    }
+    return $row
+}
+
+# Non-zero only for a run or prediction that is missing, or a binding row
+# simulated past its limit. A missed target and every stretch row only print.
+proc wavefront::ratios::exitStatus {rows} {
+    set status 0
+    set reasons {}
+    foreach row $rows {
+        set name [dict get $row figure]
+        if {[dict get $row simulated] eq "" || [dict get $row predicted] eq ""} {
+            set status 1
+            lappend reasons "$name at [dict get $row point] not run"
+            continue
+        }
+        if {![dict get $row stretch] && [dict get $row simulated] > [dict get $row limit]} {
+            set status 1
+            lappend reasons "$name at [dict get $row point] past its limit"
+        }
+    }
+    return [list $status $reasons]
+}
+
+proc wavefront::ratios::table {rows} {
+    set lines [list [format "%-13s %-20s %10s %10s %7s %9s %9s %s" \
+        figure point predicted simulated ratio to_target to_limit ""]]
+    foreach row $rows {
+        set predicted [dict get $row predicted]
+        set simulated [dict get $row simulated]
+        set shownPredicted "no model"
+        if {$predicted ne ""} {
+            set shownPredicted [format %.2f $predicted]
+        }
+        set shownSimulated "not run"
+        set ratio "-"
+        set toTarget "-"
+        set toLimit "-"
+        if {$simulated ne ""} {
+            set shownSimulated [format %.2f $simulated]
+            if {[dict get $row ratio] ne ""} {
+                set ratio [format %.2f [dict get $row ratio]]
+            }
+            set toTarget [format %+.2f [expr {[dict get $row target] - $simulated}]]
+            set toLimit [format %+.2f [expr {[dict get $row limit] - $simulated}]]
+        }
+        set note ""
+        if {[dict get $row stretch]} {
+            set note stretch
+        }
+        lappend lines [format "%-13s %-20s %10s %10s %7s %9s %9s %s" [dict get $row figure] \
+            "[dict get $row point] ([dict get $row label])" $shownPredicted $shownSimulated \
+            $ratio $toTarget $toLimit $note]
+    }
+    return $lines
+}
+
+# ---- printed report ---------------------------------------------------------
+proc wavefront::ratios::report {result} {
+    set lines {}
+    set conditions [dict get $result conditions]
+    lappend lines "conditions: [join [lmap {key value} $conditions {string cat $key = $value}] {, }]" ""
+
+    lappend lines "predictions at every point (models with factor 1)"
+    lappend lines [format "%-9s %10s %10s %10s %10s %10s %8s" point delay_ps integ_ps latch_ps energy_fj cx_fF gain]
+    dict for {point prediction} [dict get $result predictions] {
+        set delay [dict get $prediction delay]
+        lappend lines [format "%-9s %10.1f %10.1f %10.1f %10.1f %10.2f %8.2f" $point \
+            [expr {[dict get $delay delay] * 1e12}] [expr {[dict get $delay integration] * 1e12}] \
+            [expr {[dict get $delay latch] * 1e12}] [expr {[dict get $prediction energy energy] * 1e15}] \
+            [expr {[dict get $prediction cx] * 1e15}] [dict get $prediction gain]]
+    }
+    set chosen [dict get $result points]
+    lappend lines "" "slowest [join [dict get $chosen slowest] _], fastest [join [dict get $chosen fastest] _],\
+        lowest first-stage gain [join [dict get $chosen weakest] _]" ""
+
+    lappend lines {*}[table [dict get $result rows]] ""
+
+    lappend lines "delay and charge by phase, +vdiff, predicted against simulated"
+    lappend lines "(xp_at_edge is predicted from charge sharing with DP alone, a dash is a term no model has)"
+    lappend lines [format "%-9s %-22s %10s %10s" point term predicted simulated]
+    dict for {point measured} [dict get $result phases] {
+        set delay [dict get $result predictions $point delay]
+        set terms [dict get $result predictions $point energy terms]
+        foreach {label predicted simulated} [list \
+                integration_ps [expr {[dict get $delay integration] * 1e12}] [dict get $measured integration_ps] \
+                common_rise_ps - [dict get $measured common_ps] \
+                regeneration_ps [expr {[dict get $delay latch] * 1e12}] [dict get $measured regeneration_ps] \
+                latch_imbalance_mV [expr {[dict get $delay imbalance] * 1e3}] [dict get $measured split_mv] \
+                xp_at_edge_mV [expr {[dict get $result predictions $point shared] * 1e3}] [dict get $measured edge_mv] \
+                losing_output_mV - [dict get $measured losing_mv] \
+                reset_fJ [expr {[dict get $terms first_stage] * 1e15}] [dict get $measured reset_fj] \
+                evaluation_fJ [expr {([dict get $terms output] + [dict get $terms tails]) * 1e15}] [dict get $measured evaluation_fj] \
+                clock_fJ [expr {[dict get $terms clock] * 1e15}] [dict get $measured clock_fj]] {
+            if {$predicted ne "-"} {
+                set predicted [format %.1f $predicted]
+            }
+            lappend lines [format "%-9s %-22s %10s %10.1f" $point $label $predicted $simulated]
+        }
+    }
+    lappend lines ""
+
+    dict for {point offset} [dict get $result offset] {
+        lappend lines "offset terms at $point, sigma in mV"
+        lappend lines [format "%-6s %8s %10s %10s %10s" device weight threshold current total]
+        dict for {device term} [dict get $offset terms] {
+            set weight [expr {$device eq "M1" ? 1.0 : [dict get $offset weights $device]}]
+            lappend lines [format "%-6s %8.3f %10.3f %10.3f %10.3f" $device $weight \
+                [expr {[dict get $term threshold] * 1e3}] [expr {[dict get $term current] * 1e3}] \
+                [expr {[dict get $term total] * 1e3}]]
+        }
+        lappend lines ""
+    }
+
+    dict for {edge kick} [dict get $result kick] {
+        lappend lines [format "kick at the %s edge: %.2f fC in %.1f ps, i = %.1f uA, R_out C_in = %.1f ps, V = %.1f mV" \
+            $edge [dict get $kick charge] [dict get $kick time] [expr {[dict get $kick current] * 1e6}] \
+            [expr {[dict get $kick tau] * 1e12}] [expr {[dict get $kick kick] * 1e3}]]
+    }
+    lappend lines ""
+
+    foreach failure [dict get $result failures] {
+        lappend lines "failed: [lindex $failure 0]: [lindex $failure 1]"
+    }
+    lappend lines [format "cost: %d bench runs and %d device runs, %.1f CPU s and %.1f CPU s, %.1f s wall" \
+        [dict get $result runs] [dict get $result device_runs] [dict get $result cpu] \
+        [dict get $result device_cpu] [dict get $result seconds]]
+    return $lines
+}

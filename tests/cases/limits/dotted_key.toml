@@ -1,0 +1,7 @@
+# ============================================================================
+# dotted_key.toml - a dotted key
+# ============================================================================
+
+[[spec]]
+name    = "delay"
+at.temp = 27

@@ -1,0 +1,7 @@
+# ============================================================================
+# hex_number.toml - a hexadecimal number
+# ============================================================================
+
+[[spec]]
+name = "area"
+max  = 0x190

@@ -1,0 +1,7 @@
+# ============================================================================
+# inf_number.toml - an infinite limit
+# ============================================================================
+
+[[spec]]
+name = "area"
+max  = inf

@@ -1,0 +1,144 @@
+# ============================================================================
+# devices.test - device parameter runs, derived figures and cache
+# ============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+lassign [wavefront::sizes::read comparator/sizes.tcl] order sizes
+set conditions {vdd 1.2 vcm 0.7}
+
+proc withinPercent {percent expected actual} {
+    expr {abs($actual - $expected) <= 0.01 * $percent * abs($expected)}
+}
+
+# ---- deck ---------------------------------------------------------------------
+test devices-deck-input {the input role is one unit at the integration bias} -body {
+    set deck [wavefront::devices::deck $sizes tt 27 $conditions]
+    list [regexp {\nXinput input_drain input_gate input_source input_bulk sg13_lv_nmos w=2u l=1.3u\n} $deck] \
+         [regexp {\nVinput_gate\s+input_gate 0 \{vcm\}\n} $deck] \
+         [regexp {\nVinput_drain\s+input_drain 0 \{0.75\}\n} $deck] \
+         [regexp {\n\.lib cornerMOSlv\.lib mos_tt\n\.temp 27\n} $deck]
+} -result {1 1 1 1}
+
+test devices-deck-type {a role given the other device type fails} -body {
+    set changed $sizes
+    dict set changed M17 type nmos
+    wavefront::devices::deck $changed tt 27 $conditions
+} -returnCodes error -result {devices: M17 is nmos, the tail role needs pmos}
+
+# ---- derived figures ------------------------------------------------------------
+# Round raw figures for every role: 100 uA at 0.5 V of V_gt gives
+# 2 * 100 uA / 0.25 V2 = 800 uA/V2, 400 uS gives g_m/I_D = 4 /V, and 20 fF of
+# cgg on 2 um of M1 is 10 fF/um.
+proc roundRaw {} {
+    set raw {}
+    foreach role {input clocked precharge tail latchp latchn reset} {
+        foreach {quantity value} {ids 1e-4 vth 0.3 vgt 0.5 gm 4e-4 gds 1e-6 cgg 2e-14 cjd 6e-16
+                                  cjs 8e-16 lp_cgovd 1e-15 lp_cfrd 2e-16 lp_cox 3.9e-14 sid 1e-24} {
+            dict set raw ${role}_$quantity $value
+        }
+    }
+    return $raw
+}
+
+test devices-derive-hand {current factor, g_m/I_D and per-um figures by hand} -body {
+    set input [dict get [wavefront::devices::derive [roundRaw] $sizes] input]
+    list [expr {[dict get $input beta] * 1e6}] [dict get $input gm_id] \
+         [expr {[dict get $input gate_per_um] * 1e15}] [expr {[dict get $input overlap_per_um] * 1e15}] \
+         [expr {[dict get $input drain_junction_per_um] * 1e15}] [expr {[dict get $input oxide_per_um2] * 1e15}]
+} -match within -result {800.0 4.0 10.0 0.6 0.3 15.0}
+
+test devices-derive-weak {a device near threshold has no current factor} -body {
+    set raw [dict replace [roundRaw] tail_vgt 0.02]
+    dict get [wavefront::devices::derive $raw $sizes] tail beta
+} -result {}
+
+test devices-derive-missing {a run without one figure fails} -body {
+    wavefront::devices::derive [dict remove [roundRaw] latchn_gds] $sizes
+} -returnCodes error -result {devices: no latchn_gds in the run}
+
+test devices-derive-no-current {a role without current fails} -body {
+    wavefront::devices::derive [dict replace [roundRaw] reset_ids 0] $sizes
+} -returnCodes error -result {devices: reset carries no current}
+
+test devices-role-partner {the right-hand device takes its partner's role} -body {
+    list [wavefront::devices::roleOf M18] [wavefront::devices::roleOf M2] [wavefront::devices::roleOf M11]
+} -result {tail input latchn}
+
+test devices-role-unknown {a device without a role fails} -body {
+    wavefront::devices::roleOf M99
+} -returnCodes error -result {devices: M99 has no role}
+
+# ---- extraction against a second method -----------------------------------------
+# The run's g_m, g_ds and gate capacitance of the input unit are held against
+# finite differences of its current and the imaginary part of its AC gate
+# current at 100 MHz. The AC figure holds the overlaps, so it is compared
+# with cgg plus both overlaps, as the node sums count a gate.
+set cacheRoot $scratch/devices_cache
+file delete -force $cacheRoot
+set extracted [wavefront::devices::extract $sizes {{tt 27}} $conditions $cacheRoot]
+set firstRuns $wavefront::devices::runs
+set input [dict get $extracted tt_27 input]
+set secondFolder [wavefront::ngspice::folder $scratch/devices_second]
+file copy -force tests/cases/devices/second.sp $secondFolder/second.sp
+set second [wavefront::ngspice::run $secondFolder second.sp]
+
+test devices-second-gm {g_m within 1 % of a finite difference} -body {
+    withinPercent 1 [dict get $second gm_difference] [dict get $input gm]
+} -result 1
+
+test devices-second-gds {g_ds within 2 % of a finite difference} -body {
+    withinPercent 2 [dict get $second gds_difference] [dict get $input gds]
+} -result 1
+
+test devices-second-gate {gate capacitance within 5 % of the AC gate current} -body {
+    set width [dict get $input w]
+    set gate [expr {$width * ([dict get $input gate_per_um] + 2.0 * [dict get $input overlap_per_um])}]
+    withinPercent 5 [dict get $second gate_ac] $gate
+} -result 1
+
+test devices-square-law {the current factor gives the run's current back} -body {
+    set current [expr {[dict get $input beta] / 2.0 * [dict get $input vgt]**2}]
+    withinPercent 0.1 [dict get $input ids] $current
+} -result 1
+
+# ---- cache ----------------------------------------------------------------------
+test devices-cache-reuse {a second extraction reads the cache and runs nothing} -body {
+    set again [wavefront::devices::extract $sizes {{tt 27}} $conditions $cacheRoot]
+    list $firstRuns $wavefront::devices::runs [expr {$again eq $extracted}]
+} -result {1 0 1}
+
+test devices-cache-key {other conditions make another key} -body {
+    set other [wavefront::devices::extract $sizes {{tt 27}} {vdd 1.2 vcm 0.65} $cacheRoot]
+    list $wavefront::devices::runs [llength [glob -directory $cacheRoot *.dict]] \
+         [expr {[dict get $other tt_27 input ids] < [dict get $input ids]}]
+} -result {1 2 1}
+
+test devices-cache-sizer {a change of the role table changes the key} -body {
+    set before [wavefront::devices::cacheKey $sizes {{tt 27}} $conditions]
+    set saved $wavefront::devices::roles
+    set wavefront::devices::roles [string map {{0.75   vcm} {0.70   vcm}} $saved]
+    set after [wavefront::devices::cacheKey $sizes {{tt 27}} $conditions]
+    set wavefront::devices::roles $saved
+    list [expr {$before ne $after}] [expr {$saved ne [string map {{0.75   vcm} {0.70   vcm}} $saved]}]
+} -result {1 1}
+
+test devices-cache-kit {another kit path changes the key} -body {
+    set before [wavefront::devices::cacheKey $sizes {{tt 27}} $conditions]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $scratch/other_kit
+    set after [wavefront::devices::cacheKey $sizes {{tt 27}} $conditions]
+    set ::env(PDK_ROOT) $saved
+    expr {$before ne $after}
+} -result 1
+
+test devices-cache-garbled {a garbled cache file fails} -setup {
+    set key [wavefront::devices::cacheKey $sizes {{tt 27}} $conditions]
+    set handle [open [file join $cacheRoot $key.dict] w]
+    puts $handle "key \{unbalanced"
+    close $handle
+} -body {
+    wavefront::devices::extract $sizes {{tt 27}} $conditions $cacheRoot
+} -returnCodes error -match glob -result {devices: * is not a device table of this key}
+
+cleanupTests
