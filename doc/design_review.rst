@@ -40,7 +40,9 @@ The findings of the first review are listed in the following table.
      - tests/netlist.test (sizes-clocked-ratio) holds the W/L ratio. The
        offset rows of ``signoff run`` hold 40 samples at each of the nine
        points, and the worst sigma is 4.45 mV at ff and 85 degC. The
-       sizer's offset ratio is not written yet (sizer:ratios).
+       sizer's offset ratio at tt and 27 degC and at ff and 85 degC, the
+       point of lowest first-stage gain, is 0.91 and 0.92 (doc/sizing.rst
+       section 5).
    * - DR2
      - The offset model left out the current-factor term at the real
        g_m/I_D, the per-instance width and length spread, and M5 and M6, and
@@ -49,8 +51,12 @@ The findings of the first review are listed in the following table.
      - Every term is summed with weights from simulated gate steps. The
        netlist writer emits each input-pair unit as its own instance, as the
        layout draws it, so both see the same per-instance spread.
-     - tests/netlist.test (netlist-units) holds the units. The offset model
-       is not written yet (sizer:equations).
+     - tests/netlist.test (netlist-units) holds the units.
+       tests/models.test holds each offset term against a hand calculation
+       (models-offset-input-pair, models-offset-two-pairs), and
+       tests/ratios.test the gate-step netlist and weights (ratios-stepped,
+       ratios-weights). The ratio table compares the sum with 40 samples at
+       two points.
    * - DR3
      - No sizing step could raise C_X, although first-stage noise does not
        depend on the pair width, and the energy step only lowered it.
@@ -116,7 +122,9 @@ The findings of the first review are listed in the following table.
      - medium
      - Only a failed or missing run, or a binding row past its limit, sets
        the exit status.
-     - None yet (sizer:ratios).
+     - tests/ratios.test holds each rule on both sides (ratios-exit-inside,
+       -at-limit, -just-past, -target-missed, -stretch, -not-run, -no-model,
+       -stretch-not-run).
    * - DR11
      - The CI estimate was short by half, and ngspice aborted when a clock
        edge fell on the random-source sample grid.

@@ -53,8 +53,17 @@ PDK_ROOT pointing at the kit folder that holds ihp-sg13g2.
 
 After a change of sizes, `make views` copies the fresh netlist over the
 committed one. `sizer/wavefront-sizer netlist` writes the committed netlist
-directly. The sizer's equation-based sizing and its ratio table are not
-written yet, so `make` does not size the comparator.
+directly. The sizer does not choose sizes yet, so `make` does not size the
+comparator.
+
+`sizer/wavefront-sizer ratios` evaluates the offset, delay, kickback and
+energy models on the current sizes.tcl, simulates the schematic netlist at
+the points it chooses, and prints each predicted figure beside the simulated
+one with their ratio. It exits non-zero only for a run that failed or a
+binding row past its limit. `wavefront-sizer mismatch` and `wavefront-sizer
+devices` print the kit's mismatch coefficients and the device parameters
+that the models use. doc/sizing.rst describes the models and holds the ratio
+table of this revision.
 
 `sizer/wavefront-sizer cost` runs a testbench on mismatch samples 1 to N,
 one after another with one thread each, and prints the CPU seconds of every
@@ -195,4 +204,4 @@ The repository is laid out as follows.
 | benches/    | ngspice testbenches run by signoff and by the sizer        |
 | signoff/    | configuration, copies of the locked limits, pending list   |
 | tests/      | tcltest files, cases/ (written here), fixtures/ (taken from elsewhere) |
-| doc/        | design review                                              |
+| doc/        | design review, sizer models and ratio table                |
