@@ -9,7 +9,11 @@ namespace eval wavefront::cli {
                        \[--corner tt|ss|ff\] \[--temp DEGC\] \[--samples N\] \[--folder DIR\]
        wavefront-sizer \[--kit ihp-sg13g2\] mismatch
        wavefront-sizer \[--kit ihp-sg13g2\] devices \[--sizes FILE\] \[--limits FILE\]
-       wavefront-sizer \[--kit ihp-sg13g2\] ratios \[--sizes FILE\] \[--limits FILE\] \[--samples N\] \[--folder DIR\]"
+       wavefront-sizer \[--kit ihp-sg13g2\] ratios \[--sizes FILE\] \[--limits FILE\] \[--samples N\] \[--folder DIR\]
+       wavefront-sizer \[--kit ihp-sg13g2\] noise-sources \[--netlist FILE\] \[--sizes FILE\] \[--limits FILE\] \[--folder DIR\]
+       wavefront-sizer \[--kit ihp-sg13g2\] noise \[--netlist FILE\] \[--corner tt|ss|ff\] \[--temp DEGC\] \[--sizes FILE\]
+                       \[--limits FILE\] \[--folder DIR\] \[--params LIST\]
+       wavefront-sizer \[--kit ihp-sg13g2\] noise --signoff \[--sizes FILE\] \[--limits FILE\]"
 }
 
 # ---- kit --------------------------------------------------------------------
@@ -107,6 +111,24 @@ proc wavefront::cli::main {argv} {
             }
             return $status
         }
+        noise-sources {
+            set values [dict merge {--netlist comparator/comparator.spice --sizes comparator/sizes.tcl
+                                    --limits signoff/comparator.limits.toml --folder build/noise} \
+                            [options $argv {--netlist --sizes --limits --folder}]]
+            noiseSources $values
+        }
+        noise {
+            if {[lindex $argv 0] eq "--signoff"} {
+                set values [dict merge {--sizes comparator/sizes.tcl --limits signoff/comparator.limits.toml} \
+                                [options [lrange $argv 1 end] {--sizes --limits}]]
+                return [noiseSignoff $values]
+            }
+            set values [dict merge {--netlist comparator/comparator.spice --corner tt --temp 27
+                                    --sizes comparator/sizes.tcl --limits signoff/comparator.limits.toml
+                                    --folder build/noise/point --params {}} \
+                            [options $argv {--netlist --corner --temp --sizes --limits --folder --params}]]
+            return [noisePoint $values]
+        }
         "" - help - --help {
             puts $usage
         }
@@ -146,4 +168,118 @@ proc wavefront::cli::cost {values} {
         puts [format "%-8d %8.2f  %s" $seed $seconds [join $shown " "]]
     }
     puts [format "median cpu_s: %.2f over %d samples" $median [llength $rows]]
+}
+
+# ---- noise ------------------------------------------------------------------
+proc wavefront::cli::noiseSetup {values points} {
+    set limits [wavefront::limits::read [dict get $values --limits]]
+    set conditions [wavefront::ratios::conditions $limits]
+    lassign [wavefront::sizes::read [dict get $values --sizes]] order sizes
+    set devices [wavefront::devices::extract $sizes $points $conditions]
+    return [list $conditions $sizes $devices]
+}
+
+proc wavefront::cli::noiseSources {values} {
+    set netlist [dict get $values --netlist]
+    if {![file readable $netlist]} {
+        error "noise-sources: cannot read $netlist"
+    }
+    set limits [wavefront::limits::read [dict get $values --limits]]
+    set points [wavefront::ratios::points $limits]
+    lassign [noiseSetup $values $points] conditions sizes devices
+    set command "sizer/wavefront-sizer noise-sources --netlist $netlist"
+    set folder [dict get $values --folder]
+    file delete -force $folder
+
+    puts "noise-sources: $netlist, densities from 100 MHz to 10 GHz"
+    puts [format "%-9s %10s %10s %9s %8s %8s %9s %9s %8s %8s %8s" point S_in_V2/Hz S_out_A2/Hz \
+              reset_mV C_X_fF T_s_ps in_mV out_uA first_mV latch_mV reset_mV]
+    foreach point $points {
+        lassign $point corner temperature
+        set name ${corner}_$temperature
+        set roles [dict get $devices $name]
+        set header [wavefront::noise::header $corner $temperature $conditions]
+        set vdd [dict get $conditions vdd]
+        set measured [wavefront::noise::measure [file join $folder $name static] $header $netlist \
+                          [expr {$vdd - [dict get $roles tail vth]}] [dict get $roles latchn vth]]
+        set prediction [wavefront::ratios::predict $sizes $roles $conditions]
+        set sized [wavefront::noise::size $measured [dict get $prediction delay integration] \
+                       [dict get $prediction gain] [dict get $roles precharge vth] $vdd]
+        set handle [open [file join $folder $name noise_sources.inc] w]
+        puts -nonewline $handle [wavefront::noise::include [dict get $sized parameters] $command]
+        close $handle
+        set parameters [dict get $sized parameters]
+        set predicted [dict get $sized predicted]
+        puts [format "%-9s %10.3e %10.3e %9.3f %8.2f %8.1f %9.3f %9.3f %8.3f %8.3f %8.3f" $name \
+            [dict get $measured input_density] [dict get $measured output_density] \
+            [expr {sqrt([dict get $measured reset_variance]) * 1e3}] \
+            [expr {[dict get $measured reset_capacitance] * 1e15}] \
+            [expr {[dict get $parameters ts_noise] * 1e12}] [expr {[dict get $parameters sigma_in] * 1e3}] \
+            [expr {[dict get $parameters sigma_out] * 1e6}] [expr {[dict get $predicted first] * 1e3}] \
+            [expr {[dict get $predicted latch] * 1e3}] [expr {[dict get $predicted reset] * 1e3}]]
+    }
+    puts "noise-sources: wrote $folder/<point>/noise_sources.inc"
+}
+
+proc wavefront::cli::noiseReport {result} {
+    set fit [dict get $result fit]
+    set predicted [dict get $result sized predicted]
+    puts [format "noise_mv = %.6g" [dict get $fit sigma]]
+    puts [format "noise_error_mv = %.6g" [dict get $fit sigma_error]]
+    puts [format "noise_offset_mv = %.6g" [dict get $fit offset]]
+    puts [format "noise_mixed_levels = %d" [dict get $fit mixed]]
+    puts [format "noise_step_variance_v2 = %.6g" [dict get $result figures step_variance]]
+    puts [format "noise_reset_variance_v2 = %.6g" [dict get $result measured reset_variance]]
+    foreach term {first latch reset total} {
+        puts [format "noise_predicted_%s_mv = %.6g" $term [expr {[dict get $predicted $term] * 1e3}]]
+    }
+    puts [format "noise_cpu_s = %.2f" [dict get $result cpu]]
+}
+
+proc wavefront::cli::noisePoint {values} {
+    set netlist [dict get $values --netlist]
+    if {![file readable $netlist]} {
+        error "noise: cannot read $netlist"
+    }
+    set extra [dict get $values --params]
+    if {[catch {dict size $extra}]} {
+        error "noise: --params '$extra' is not a list of names and values"
+    }
+    set corner [dict get $values --corner]
+    set temperature [dict get $values --temp]
+    lassign [noiseSetup $values [list [list $corner $temperature]]] conditions sizes devices
+    set header [wavefront::noise::header $corner $temperature $conditions]
+    set folder [dict get $values --folder]
+    file delete -force $folder
+    set result [wavefront::noise::point benches/comparator/noise.sp $folder $header $netlist $sizes \
+        [dict get $devices ${corner}_$temperature] $conditions \
+        "sizer/wavefront-sizer noise --netlist $netlist --corner $corner --temp $temperature" $extra]
+    noiseReport $result
+    return 0
+}
+
+# Under signoff the command runs once a point, with the corner in the
+# environment and the models and netlist in the files that signoff names.
+proc wavefront::cli::noiseSignoff {values} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_VCM} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "noise: $name is not set, so this is no signoff run"
+        }
+    }
+    set corner $::env(SIGNOFF_PROCESS)
+    set temperature $::env(SIGNOFF_TEMP)
+    set netlist $::env(SIGNOFF_NETLIST)
+    if {![file readable $::env(SIGNOFF_HEADER)] || ![file readable $netlist]} {
+        error "noise: cannot read the header or netlist that signoff names"
+    }
+    lassign [noiseSetup $values [list [list $corner $temperature]]] conditions sizes devices
+    if {$::env(SIGNOFF_VDD) != [dict get $conditions vdd] || $::env(SIGNOFF_VCM) != [dict get $conditions vcm]} {
+        error "noise: signoff's vdd or vcm differs from the limits"
+    }
+    set header ".include [file normalize $::env(SIGNOFF_HEADER)]"
+    set result [wavefront::noise::point benches/comparator/noise.sp [file join $::env(SIGNOFF_DIR) noise] \
+        $header $netlist $sizes [dict get $devices ${corner}_$temperature] $conditions \
+        "sizer/wavefront-sizer noise --signoff, $corner $temperature degC"]
+    noiseReport $result
+    return 0
 }

@@ -5,7 +5,7 @@
 namespace eval wavefront::ratios {
     # Sizing targets, inside the specification's limits by the margins that
     # extraction and the 40-sample estimate need.
-    variable targets {offset_sigma 4.0 delay 400 energy 160 kickback 12}
+    variable targets {offset_sigma 4.0 noise 0.7 delay 400 energy 160 kickback 12}
     variable weighted {M5 M13 M17 M9 M11}
     variable step 0.01
     variable benches {
@@ -15,6 +15,7 @@ namespace eval wavefront::ratios {
         offset     benches/comparator/offset.sp
         kickcharge benches/comparator/kickcharge.sp
         phases     benches/comparator/phases.sp
+        noise      benches/comparator/noise.sp
     }
 }
 
@@ -117,6 +118,22 @@ proc wavefront::ratios::choose {predictions points} {
     return [list $slowest $fastest $weakest]
 }
 
+# The hottest point with the largest noise estimate. The first wins a tie.
+proc wavefront::ratios::hottest {predictions points} {
+    set hottest [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        set temperature [lindex $point 1]
+        set best [lindex $hottest 1]
+        if {$temperature > $best} {
+            set hottest $point
+        } elseif {$temperature == $best && [dict get $predictions [pointName $point] noise sigma] \
+                      > [dict get $predictions [pointName $hottest] noise sigma]} {
+            set hottest $point
+        }
+    }
+    return $hottest
+}
+
 # The offset sum needs the simulated weights of the point.
 proc wavefront::ratios::offsetPairs {sizes roles weights} {
     set pairs {}
@@ -186,6 +203,7 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
     variable weighted
     variable step
     variable targets
+    variable benches
     if {![string is integer -strict $samples] || $samples < 2} {
         error "ratios: sample count '$samples' is not a whole number of 2 or more"
     }
@@ -207,19 +225,40 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
     set predictions [dict create]
     foreach point $points {
         set name [pointName $point]
-        dict set predictions $name [predict $sizes [dict get $devices $name] $conditions]
+        set prediction [predict $sizes [dict get $devices $name] $conditions]
+        dict set prediction noise [wavefront::noise::estimate [dict get $devices $name] \
+            [dict get $prediction cx] [dict get $prediction gain] [dict get $conditions vcm] \
+            [expr {[lindex $point 1] + 273.15}]]
+        dict set predictions $name $prediction
     }
 
     # ---- points the sizer chooses
     lassign [choose $predictions $points] slowest fastest weakest
+    set noisiest [hottest $predictions $points]
     set typical {tt 27}
     set offsetPoints [lsort -unique [list $typical $weakest]]
 
     # ---- runs
+    # The noise testbench is the longest run, so it goes first. Its static
+    # cases run before the others, because they size its sources.
     set vdd [dict get $conditions vdd]
     set vcm [dict get $conditions vcm]
     set jobs {}
     set keys {}
+    set noisePrepared ""
+    set noiseFailure ""
+    if {[catch {
+        lassign $noisiest corner temperature
+        set noisePrepared [wavefront::noise::prepare [dict get $benches noise] \
+            [file join $folder noise_[pointName $noisiest]] [wavefront::noise::header $corner $temperature $conditions] \
+            $netlist $sizes [dict get $devices [pointName $noisiest]] $conditions \
+            "sizer/wavefront-sizer ratios, [pointName $noisiest]"]
+    } message]} {
+        set noiseFailure $message
+    } else {
+        lappend keys [list noise $noisiest]
+        lappend jobs [dict get $noisePrepared job]
+    }
     foreach point [list $slowest $fastest] {
         lappend keys [list delay $point]
         lappend jobs [job [file join $folder delay_[pointName $point]] delay {*}$point \
@@ -311,6 +350,20 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
     lappend rows [row kickback $typical typical $kickPrediction \
                       [figure $found [list kickback $typical] kickback_mv] $targets $limitOf $stretch]
 
+    set noiseSimulated ""
+    if {$noisePrepared ne "" && [dict exists $found [list noise $noisiest]]} {
+        if {[catch {wavefront::noise::finish $noisePrepared} fit]} {
+            set noiseFailure $fit
+        } else {
+            set noiseSimulated [dict get $fit fit sigma]
+        }
+    }
+    if {$noiseFailure ne ""} {
+        lappend failures [list [list noise $noisiest] $noiseFailure]
+    }
+    lappend rows [row noise $noisiest hottest [expr {[dict get $predictions [pointName $noisiest] noise sigma] * 1e3}] \
+                      $noiseSimulated $targets $limitOf $stretch]
+
     set offsetTerms [dict create]
     foreach point $offsetPoints {
         set label [expr {$point eq $typical ? "typical" : "lowest gain"}]
@@ -345,8 +398,10 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
     }
 
     return [dict create rows $rows phases $phases predictions $predictions devices $devices failures $failures \
-        runs [llength $jobs] device_runs $deviceRuns cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
-        kick $kickTerms offset $offsetTerms points [dict create slowest $slowest fastest $fastest weakest $weakest] \
+        runs [llength $jobs] device_runs $deviceRuns \
+        static_runs [expr {$noisePrepared eq "" ? 0 : 4}] \
+        static_cpu [expr {$noisePrepared eq "" ? 0.0 : [dict get $noisePrepared measured cpu]}] cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
+        kick $kickTerms offset $offsetTerms points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest] \
         conditions $conditions coefficients $coefficients]
 }
 
@@ -468,17 +523,19 @@ proc wavefront::ratios::report {result} {
     lappend lines "conditions: [join [lmap {key value} $conditions {string cat $key = $value}] {, }]" ""
 
     lappend lines "predictions at every point (models with factor 1)"
-    lappend lines [format "%-9s %10s %10s %10s %10s %10s %8s" point delay_ps integ_ps latch_ps energy_fj cx_fF gain]
+    lappend lines [format "%-9s %10s %10s %10s %10s %10s %8s %9s" point delay_ps integ_ps latch_ps energy_fj cx_fF gain noise_mV]
     dict for {point prediction} [dict get $result predictions] {
         set delay [dict get $prediction delay]
-        lappend lines [format "%-9s %10.1f %10.1f %10.1f %10.1f %10.2f %8.2f" $point \
+        lappend lines [format "%-9s %10.1f %10.1f %10.1f %10.1f %10.2f %8.2f %9.3f" $point \
             [expr {[dict get $delay delay] * 1e12}] [expr {[dict get $delay integration] * 1e12}] \
             [expr {[dict get $delay latch] * 1e12}] [expr {[dict get $prediction energy energy] * 1e15}] \
-            [expr {[dict get $prediction cx] * 1e15}] [dict get $prediction gain]]
+            [expr {[dict get $prediction cx] * 1e15}] [dict get $prediction gain] \
+            [expr {[dict get $prediction noise sigma] * 1e3}]]
     }
     set chosen [dict get $result points]
     lappend lines "" "slowest [join [dict get $chosen slowest] _], fastest [join [dict get $chosen fastest] _],\
-        lowest first-stage gain [join [dict get $chosen weakest] _]" ""
+        lowest first-stage gain [join [dict get $chosen weakest] _], noisiest at the hottest\
+        [join [dict get $chosen noisiest] _]" ""
 
     lappend lines {*}[table [dict get $result rows]] ""
 
@@ -528,8 +585,9 @@ proc wavefront::ratios::report {result} {
     foreach failure [dict get $result failures] {
         lappend lines "failed: [lindex $failure 0]: [lindex $failure 1]"
     }
-    lappend lines [format "cost: %d bench runs and %d device runs, %.1f CPU s and %.1f CPU s, %.1f s wall" \
-        [dict get $result runs] [dict get $result device_runs] [dict get $result cpu] \
-        [dict get $result device_cpu] [dict get $result seconds]]
+    lappend lines [format "cost: %d bench runs, %d static noise runs and %d device runs,\
+        %.1f, %.1f and %.1f CPU s, %.1f s wall" \
+        [dict get $result runs] [dict get $result static_runs] [dict get $result device_runs] \
+        [dict get $result cpu] [dict get $result static_cpu] [dict get $result device_cpu] [dict get $result seconds]]
     return $lines
 }

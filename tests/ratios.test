@@ -5,9 +5,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set limits [wavefront::limits::read signoff/comparator.limits.toml]
-set targets {offset_sigma 4.0 delay 400 energy 160 kickback 12}
-set limitOf {offset_sigma 5.0 delay 500 energy 200 kickback 15}
-set stretch {offset_sigma 0 delay 0 energy 0 kickback 1}
+set targets {offset_sigma 4.0 noise 0.7 delay 400 energy 160 kickback 12}
+set limitOf {offset_sigma 5.0 noise 1.0 delay 500 energy 200 kickback 15}
+set stretch {offset_sigma 0 noise 0 delay 0 energy 0 kickback 1}
 
 proc tableRow {name predicted simulated} {
     global targets limitOf stretch
@@ -56,6 +56,23 @@ test ratios-choose-reversed {the same values in the other order} -body {
 test ratios-choose-first {the first point is slowest when it is the largest} -body {
     wavefront::ratios::choose [predictions {4e-10 1e-10 3e-10} {1.4 1.5 1.7}] $threePoints
 } -result {{tt 27} {ss 85} {tt 27}}
+
+proc noisePredictions {estimates} {
+    set result {}
+    foreach point {tt_85 ss_85 ff_85 tt_27} estimate $estimates {
+        dict set result $point [dict create noise [dict create sigma $estimate]]
+    }
+    return $result
+}
+set hotPoints {{tt 85} {ss 85} {ff 85} {tt 27}}
+
+test ratios-hottest {the noisiest of the hottest points} -body {
+    wavefront::ratios::hottest [noisePredictions {0.8e-3 0.7e-3 0.9e-3 1.5e-3}] $hotPoints
+} -result {ff 85}
+
+test ratios-hottest-reversed {the same estimates in the other order} -body {
+    wavefront::ratios::hottest [noisePredictions {0.9e-3 0.7e-3 0.8e-3 1.5e-3}] $hotPoints
+} -result {tt 85}
 
 # ---- rows and ratio -------------------------------------------------------------
 test ratios-row-ratio {the ratio is predicted over simulated} -body {
@@ -108,6 +125,14 @@ test ratios-exit-no-model {a prediction that was not made exits 1} -body {
 test ratios-exit-stretch-not-run {a stretch row that was not run exits 1} -body {
     status [tableRow kickback 150 ""]
 } -result 1
+
+test ratios-noise-past-limit {a noise row just past its limit exits 1} -body {
+    status [tableRow noise 0.8 1.01]
+} -result 1
+
+test ratios-noise-target-missed {a noise row between target and limit exits 0} -body {
+    status [tableRow noise 0.8 0.95]
+} -result 0
 
 test ratios-exit-reasons {each reason is named} -body {
     lindex [wavefront::ratios::exitStatus [list [tableRow delay 300 501] [tableRow energy 100 ""]]] 1
@@ -186,8 +211,8 @@ test ratios-cli-devices {the devices command prints seven roles at nine points} 
 # a ratio on each row and the cost line counts the runs.
 test ratios-cli-short {a two-sample run fills every row} -body {
     lassign [sizerCommand ratios --samples 2 --folder $scratch/ratios_cli_short] status output
-    set rows [regexp -all -line {^(delay|energy|kickback|offset_sigma)\s+\S+ \([a-z, ]+\)\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+\s} $output]
-    list $rows [regexp {not run} $output] [regexp {cost: 24 bench runs} $output]
-} -result {7 0 1}
+    set rows [regexp -all -line {^(delay|energy|kickback|offset_sigma|noise)\s+\S+ \([a-z, ]+\)\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+\s} $output]
+    list $rows [regexp {not run} $output] [regexp {cost: 25 bench runs} $output]
+} -result {8 0 1}
 
 cleanupTests

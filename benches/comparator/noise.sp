@@ -1,0 +1,193 @@
+comparator input-referred noise testbench
+* ============================================================================
+* noise.sp - input-referred noise from decision probabilities
+* ============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.include ../../comparator/comparator.spice
+.include noise_sources.inc
+
+* ---- one decision window ---------------------------------------------------
+* Each decision is its own short transient from the reset state, as in the
+* offset testbench. trrandom keeps drawing across the transients of one run,
+* so every decision sees new noise while the run repeats under its seed.
+.param tedge=50p trise=20p thigh=950p tstep_max={ts_noise}
+.param twindow={trise+tedge+thigh}
+.param use_in=1 use_out=1 use_reset=1 levels=7 per_level=64
+.csparam vcm={vcm} supply={vdd} twindow={twindow} tstep_max={tstep_max} tclock={trise}
+.csparam level_step={level_step} levels={levels} per_level={per_level}
+.csparam use_in={use_in} use_out={use_out} use_reset={use_reset}
+.csparam step_read={tstep_at+tstep_width+3p}
+.option klu
+
+* ---- sources ---------------------------------------------------------------
+VDD   vdd   0    {vdd}
+VCLK  clk   0    pulse(0 {vdd} {trise} {tedge} {tedge} {thigh} {4*twindow})
+VINP  inp0  0    dc {vcm}
+VINN  inn0  0    dc {vcm}
+
+* ---- random sources --------------------------------------------------------
+* Unit sources are scaled by gains that the control script sets, so the
+* noiseless trip point is found with every gain at zero and no reparse.
+VRIP  rip   0    dc 0 trrandom(2 {ts_noise} {td_noise} 1 0)
+VRIN  rin   0    dc 0 trrandom(2 {ts_noise} {td_noise} 1 0)
+VROP  rop   0    dc 0 trrandom(2 {ts_noise} {td_noise} 1 0)
+VRON  ron   0    dc 0 trrandom(2 {ts_noise} {td_noise} 1 0)
+VRXP  rxp   0    dc 0 trrandom(2 {4*twindow} 0 1 0)
+VRXN  rxn   0    dc 0 trrandom(2 {4*twindow} 0 1 0)
+VGIN  gin   0    dc 0
+VGOUT gout  0    dc 0
+VGRST grst  0    dc 0
+VWIN  win   0    pulse(0 1 {tstep_at} 1p 1p {tstep_width} {4*twindow})
+
+BNIP  inp   inp0 v = v(rip) * v(gin) * {sigma_in}
+BNIN  inn   inn0 v = v(rin) * v(gin) * {sigma_in}
+BNOP  0     outp i = v(rop) * v(gout) * {sigma_out}
+BNON  0     outn i = v(ron) * v(gout) * {sigma_out}
+
+* The reset step is a charge pulse into XP and XN, placed after M7 and M8
+* have turned off, because a step on the clock edge partly drains back.
+BSXP  0     xdut.xp i = v(rxp) * v(grst) * v(win) * {charge_step / (tstep_width + 1p)}
+BSXN  0     xdut.xn i = v(rxn) * v(grst) * v(win) * {charge_step / (tstep_width + 1p)}
+
+* ---- device under test -----------------------------------------------------
+XDUT  inp inn clk outp outn vdd 0 comparator
+CLP   outp  0    10f
+CLN   outn  0    10f
+
+.control
+let stop_level = 0.75 * supply
+stop when v(outp) > $&stop_level
+stop when v(outn) > $&stop_level
+
+let vdiff_now = 0
+let vinp_now = 0
+let vinn_now = 0
+let points = 0
+let decision = 0
+let decisions = 0
+
+* ---- noiseless trip point ---------------------------------------------------
+* Bisection between -50 and +50 mV with every gain at zero. A comparator
+* whose trip point lies outside that bracket fails the run.
+let lo = -0.05
+let hi = 0.05
+let probe = 0
+while probe < 2
+  let vdiff_now = hi
+  if probe = 1
+    let vdiff_now = lo
+  end
+  let vinp_now = vcm + vdiff_now / 2
+  let vinn_now = vcm - vdiff_now / 2
+  alter vinp dc = $&vinp_now
+  alter vinn dc = $&vinn_now
+  tran $&tstep_max $&twindow
+  if vecmax(time) < tclock
+    tran $&tstep_max $&twindow
+  end
+  let points = length(v(outp))
+  let decision = 0
+  if v(outp)[points - 1] > v(outn)[points - 1]
+    if v(outp)[points - 1] > supply / 2
+      let decision = 1
+    end
+  end
+  destroy all
+  let decisions = decisions + 1
+  if probe = 0
+    if decision = 0
+      echo noise: no OUTP decision at +50 mV
+      quit 1
+    end
+  else
+    if decision = 1
+      echo noise: an OUTP decision at -50 mV
+      quit 1
+    end
+  end
+  let probe = probe + 1
+end
+while hi - lo > 0.5e-4
+  let vdiff_now = (lo + hi) / 2
+  let vinp_now = vcm + vdiff_now / 2
+  let vinn_now = vcm - vdiff_now / 2
+  alter vinp dc = $&vinp_now
+  alter vinn dc = $&vinn_now
+  tran $&tstep_max $&twindow
+  if vecmax(time) < tclock
+    tran $&tstep_max $&twindow
+  end
+  let points = length(v(outp))
+  let decision = 0
+  if v(outp)[points - 1] > v(outn)[points - 1]
+    if v(outp)[points - 1] > supply / 2
+      let decision = 1
+    end
+  end
+  destroy all
+  let decisions = decisions + 1
+  if decision = 1
+    let hi = vdiff_now
+  else
+    let lo = vdiff_now
+  end
+end
+let trip = (lo + hi) / 2
+let trip_mv = trip * 1000
+
+* ---- levels about the trip point ----------------------------------------------
+alter vgin dc = $&use_in
+alter vgout dc = $&use_out
+alter vgrst dc = $&use_reset
+echo decision_levels = $&levels
+let step_sum = 0
+let step_squares = 0
+let step_split = 0
+let level = 0
+let ones = 0
+let taken = 0
+let level_mv = 0
+while level < levels
+  let vdiff_now = trip + (level - (levels - 1) / 2) * level_step
+  let vinp_now = vcm + vdiff_now / 2
+  let vinn_now = vcm - vdiff_now / 2
+  alter vinp dc = $&vinp_now
+  alter vinn dc = $&vinn_now
+  let ones = 0
+  let taken = 0
+  while taken < per_level
+    tran $&tstep_max $&twindow
+    if vecmax(time) < tclock
+      tran $&tstep_max $&twindow
+    end
+    let points = length(v(outp))
+    let split = v(xdut.xp) - v(xdut.xn)
+    meas tran step_split find split at=step_read
+    let step_sum = step_sum + step_split
+    let step_squares = step_squares + step_split^2
+    if v(outp)[points - 1] > v(outn)[points - 1]
+      if v(outp)[points - 1] > supply / 2
+        let ones = ones + 1
+      end
+    end
+    destroy all
+    let taken = taken + 1
+  end
+  let decisions = decisions + per_level
+  let level = level + 1
+  let level_mv = vdiff_now * 1000
+  echo decision_record $&level $&level_mv $&ones $&per_level
+end
+
+* ---- figures ---------------------------------------------------------------
+* The split of XP and XN just after the reset step, over every decision of
+* the levels, holds the injected steps against the reset .noise.
+let counted = levels * per_level
+let step_variance = step_squares / counted - (step_sum / counted)^2
+print trip_mv
+print decisions
+print step_variance
+.endc
+
+.end
