@@ -72,14 +72,21 @@ The findings of the first review are listed in the following table.
      - vcm is 0.7 V, gamma comes from the kit's .noise at the integration
        bias, and the energy testbench adds the rising-edge clock charge times
        VDD.
-     - None yet (comparator:spec:energy, comparator:spec:noise).
+     - tests/energy.test (energy-clock-capacitor, energy-clock-resistor)
+       holds the clock charge against a hand count. The energy and noise
+       rows of ``signoff run`` are both met at nine points, and gamma comes
+       from the kit's channel noise of M1 (tests/noise.test,
+       noise-estimate-hand). The sizer's noise against energy sweep is not
+       written yet (sizer:equations).
    * - DR5
      - The noise testbench held XP and XN, so latch and output noise never
        reached the transient.
      - high
      - A second static case holds OUTP and OUTN at the metastable point and
        sizes random current sources at the outputs.
-     - None yet (sizer:noise_sources).
+     - tests/noise.test (noise-latch-sigma): the output sources alone give
+       0.904 mV at tt and 27 degC against 0.954 mV predicted from the latch
+       case. The noise row of ``signoff run`` includes them at nine points.
    * - DR6
      - The planted faults voided their runs instead of failing a row. A
        halved M1 moved the offset past the bisection range, a doubled M17
@@ -102,7 +109,10 @@ The findings of the first review are listed in the following table.
      - The noise testbench finds its noiseless trip point first, and the fit
        fails with fewer than three mixed levels or a sigma below a tenth of
        the step.
-     - None yet (comparator:spec:noise).
+     - tests/probit.test (probit-fit-all-zero, probit-fit-one-mixed,
+       probit-fit-two-mixed, probit-fit-systematic-offset, probit-fit-order,
+       probit-fit-floor-below, probit-fit-floor-above), and the parse tests
+       of garbled and truncated decision records.
    * - DR8
      - The offset rows named no corners, so mismatch ran only at tt.
      - high
@@ -133,8 +143,10 @@ The findings of the first review are listed in the following table.
        grid, one sizer run a CI run, and both configurations at once.
      - .ci/run prints the time of each part. The offset testbench decides
        in short windows from the reset state, 0.8 to 1.1 CPU seconds a
-       sample (README section 5.2). The noise testbench is not written yet
-       (comparator:spec:noise).
+       sample (README section 5.2). The noise testbench places its first
+       sample at 3 ps or later and keeps every clock and step corner 1 ps off
+       the sample grid (tests/noise.test, noise-grid-clear,
+       noise-grid-step-edge). Its cost a point is in README section 5.3.
 
 3 Second review
 ===============
@@ -196,7 +208,10 @@ not built yet, so each is a rule of that part and stands in signoff/pending.
      - Each decision gets an independent random voltage of variance kT/C_X on
        XP and on XN at the end of reset. It is checked against .noise with
        CLK low and added to the sizing formula.
-     - None yet (comparator:spec:noise, sizer:noise_sources).
+     - tests/noise.test (noise-reset-steps-variance, 0.91 of the CLK-low
+       .noise) and the noise row of ``signoff run``, which holds the steps
+       at nine points. The sizer's noise estimate adds 2 k T / C_X over the
+       first-stage gain (tests/noise.test, noise-estimate-hand).
 
 4 Review of revision 2
 ======================
@@ -242,7 +257,11 @@ table.
      - high
      - The test removes the reset steps with the input sources, and a third
        test keeps only the steps.
-     - None yet (comparator:spec:noise, sizer:noise_sources).
+     - tests/noise.test: noise-latch-sigma (input sources and steps
+       removed, within 25 %), noise-reset-steps-variance (steps against the
+       CLK-low .noise, within 10 %) and noise-reset-steps-sigma, a listed
+       miss (the steps alone reach the decision through more gain than the
+       trip point has).
    * - DR15
      - The missing_rom_contact fault named an item that fails on a clean
        copy while the read path has no layout, so it could never be caught.

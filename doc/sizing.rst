@@ -6,7 +6,7 @@ Sizer, models and ratios
 ========
 
 The sizer reads the specification and the kit, extracts device parameters
-from single-device ngspice runs, evaluates four models of the comparator and
+from single-device ngspice runs, evaluates the models of the comparator and
 simulates the netlist at the points it chooses. ``sizer/wavefront-sizer
 ratios`` prints every predicted figure beside the simulated one, with their
 ratio. The models follow *An 8-Bit 600-MSps Flash ADC Using Interpolating and
@@ -26,6 +26,9 @@ command                       what it does
 ``wavefront-sizer devices``   prints the device parameters of every role at nine points
 ``wavefront-sizer ratios``    simulates the current sizes.tcl and prints the ratio table
 ============================  =====================================================
+
+The noise testbench and its source sizes are described in README.md
+section 5.3.
 
 ``ratios`` takes ``--sizes`` (comparator/sizes.tcl), ``--limits``
 (signoff/comparator.limits.toml), ``--samples`` (40 offset samples a point)
@@ -52,6 +55,7 @@ a 40-sample estimate need. They are listed in the following table.
 row           target   limit
 ============  =======  ======
 offset_sigma  4.0 mV   5.0 mV
+noise         0.7 mV   1.0 mV
 delay         400 ps   500 ps
 energy        160 fJ   200 fJ
 kickback      12 mV    15 mV
@@ -166,14 +170,27 @@ and TN are restored from the magnitude of V_th of M9 (2 C_T (VDD - V_th)), and t
 charges the gates of M5 to M8 (C_ox W L (VDD - V_th) plus both overlaps,
 times VDD).
 
+4.5 Noise
+---------
+
+The noise estimate adds the first stage and the reset noise of XP and XN::
+
+    sigma^2 = 2 k T gamma V_ov / (C_X dV) + (2 k T / C_X) / A_1^2
+
+V_ov is the input pair's overdrive at vcm, dV the fall of XP that turns M17
+on, and A_1 the first-stage gain of equation 13. gamma is the kit's channel
+noise of the input unit at its integration bias, sid / (4 k T g_m), which is
+0.82 at tt and 27 degC and 0.84 at ff and 85 degC. The estimate holds no
+latch noise.
+
 5 Ratio table
 =============
 
 The table below was printed by ``sizer/wavefront-sizer ratios`` (40 samples
-a point) on commit 2283c26, on the schematic netlist of the first cut. The
-sizer chose ss and 85 degC as slowest, ff and -40 degC as fastest, and ff
-and 85 degC as the point of lowest first-stage gain (1.07, against 1.62 at
-tt and 27 degC).
+a point) on commit 1834f4e, on the schematic netlist of the first cut. The
+sizer chose ss and 85 degC as slowest, ff and -40 degC as fastest, ff and
+85 degC as the point of lowest first-stage gain (1.07, against 1.62 at tt
+and 27 degC), and ff and 85 degC as the noisiest of the hottest points.
 
 ============  ===========  =========  =========  =====  =========  ========
 figure        point        predicted  simulated  ratio  to target  to limit
@@ -183,15 +200,18 @@ delay         ff, -40 C    80.0 ps    238.0 ps   0.34   +162.1     +262.1
 energy        ff, -40 C    114.8 fJ   153.8 fJ   0.75   +6.2       +46.2
 energy        ss, 85 C     108.0 fJ   145.0 fJ   0.75   +15.0      +55.0
 kickback      tt, 27 C     158.0 mV   132.6 mV   1.19   -120.6     -117.6
+noise         ff, 85 C     1.16 mV    1.34 mV    0.87   -0.64      -0.34
 offset_sigma  ff, 85 C     5.15 mV    5.61 mV    0.92   -1.61      -0.61
 offset_sigma  tt, 27 C     4.05 mV    4.45 mV    0.91   -0.45      +0.55
 ============  ===========  =========  =========  =====  =========  ========
 
-The run exits with 1, because the offset sigma at ff and 85 degC is past its
-limit on the schematic netlist. Kickback is a stretch row and does not set
-the exit status. The sizer exits non-zero only for a run or prediction that
-is missing or a binding row past its limit. A missed target is printed with
-its margin.
+The run exits with 1, because the noise and the offset sigma at ff and
+85 degC are past their limits on the schematic netlist. Section 6.3 shows
+why the extracted netlist meets both. Kickback is a stretch row and does not
+set the exit status. The sizer exits non-zero only for a run or prediction
+that is missing or a binding row past its limit. A missed target is printed
+with its margin. The noise estimate at ff and 85 degC is 0.92 mV from the
+first stage and 0.70 mV from the reset noise over a gain of 1.07.
 
 The offset terms at ff and 85 degC are listed in the following table, in mV.
 
@@ -253,52 +273,60 @@ latch pulls it back, worth about 12 fJ (C_out times that peak times VDD).
 The rest of the gap, about 19 fJ, is not split by this run. The clock draws
 27.9 fJ against 22.8 fJ.
 
-6.3 Kickback and offset
------------------------
+6.3 Kickback, noise and offset
+------------------------------
 
-Both ratios lie within 0.8 to 1.25.
+The three ratios lie within 0.8 to 1.25.
 
-Note that the offset sigma on the schematic netlist is higher than on the
-extracted netlist. At ff and 85 degC the schematic gives 5.61 mV over seeds 1
-to 40 and 5.75 mV over seeds 1 to 120, while ``signoff run`` gave 4.45 mV on
-the extracted netlist, and the same offset testbench on
-build/extracted/comparator.spice gave 4.42 mV over seeds 1 to 119. The
-extracted netlist holds about 9.5 fF of wiring at the XP nodes, which the
-schematic lacks. In a trial outside the committed runs (the schematic with
-capacitors added inside the cell, seeds 1 to 40 at ff and 85 degC), 5 fF on
-XP and on XN lowered the sigma from 5.61 to 4.57 mV, and 5 fF on each output
-raised it to 6.00 mV. The offset at the point of lowest gain therefore
-depends on how long XP takes to reach the trip point against the latch's
-speed, and the sizer's C_X must count the wiring once the sizing is written.
-Seed 39 of the extracted netlist stopped with a singular-matrix warning at
-an isolated VDD label node of a dummy, and the sizer's error screen counts
-that warning as a failed run.
+Note that the offset sigma and the noise on the schematic netlist are higher
+than on the extracted netlist. At ff and 85 degC the schematic gives an
+offset sigma of 5.61 mV over seeds 1 to 40 and 5.75 mV over seeds 1 to 120,
+while ``signoff run`` gave 4.45 mV on the extracted netlist, and the same
+offset testbench on build/extracted/comparator.spice gave 4.42 mV over seeds
+1 to 119. The noise at the same point is 1.34 mV on the schematic and
+0.83 mV on the extracted netlist (README.md section 5.3). The extracted
+netlist holds about 9.5 fF of wiring at the XP nodes, which the schematic
+lacks. In a trial outside the committed runs (the schematic with capacitors
+added inside the cell, seeds 1 to 40 at ff and 85 degC), 5 fF on XP and on
+XN lowered the offset sigma from 5.61 to 4.57 mV, and 5 fF on each output
+raised it to 6.00 mV. Both rows at the point of lowest gain therefore depend
+on how long XP takes to reach the trip point against the latch's speed, and
+the sizer's C_X must count the wiring once the sizing is written. Seed 39 of
+the extracted netlist stopped with a singular-matrix warning at an isolated
+VDD label node of a dummy, and the sizer's error screen counts that warning
+as a failed run.
 
 7 Cost of a ratios run
 ======================
 
-One ``ratios`` run with 40 samples a point makes 100 testbench runs: two
-delay, two energy, two phase, one kickback and one kick-charge run, six
-offset runs for the gate-step weights at each of the two offset points, and
-40 offset samples at each. The device table adds nine runs when it is not
-cached. On commit 2283c26, with an empty build/sizer on an otherwise idle
-machine with eight cores, the run took 88.8 CPU seconds in its testbenches
-and 1.3 CPU seconds in its device runs, 12.2 s of wall time (91.3 CPU seconds
-by ``/usr/bin/time``). The CPU time of each kind of run, summed from the
-``times`` line that each run's output keeps, is listed in the following
-table.
+One ``ratios`` run with 40 samples a point makes 101 testbench runs: one
+noise run, two delay, two energy, two phase, one kickback and one
+kick-charge run, six offset runs for the gate-step weights at each of the
+two offset points, and 40 offset samples at each. The noise run needs four
+static runs first, and the device table adds nine runs when it is not
+cached. On commit 1834f4e, with an empty build/sizer, on six cores
+(``taskset -c 2-7``) while a CI run used the other two, the run took
+184.7 CPU seconds in its testbenches, 0.8 in its static runs and 1.6 in its
+device runs, 63.8 s of wall time. The CPU time of each kind of run, summed
+from the ``times`` line that each run's output keeps, is listed in the
+following table.
 
 ==================  ====  ============
 run                 runs  CPU seconds
 ==================  ====  ============
-offset samples      80    44.3
-energy              2     22.6
-gate-step weights   12    6.5
-delay               2     5.7
-phase               2     5.4
-kickback            1     2.6
-kick charge         1     1.7
+offset samples      80    62.1
+noise               1     62.8
+energy              2     30.7
+gate-step weights   12    8.7
+delay               2     8.3
+phase               2     6.3
+kickback            1     3.7
+kick charge         1     2.2
+noise static        4     0.8
 ==================  ====  ============
 
-Each energy run simulates 18 cycles at a 1 ps step and takes about 11 CPU
-seconds, so the two energy runs set the wall time on eight cores.
+The noise run and the two energy runs set the wall time. The same run without
+the noise row, on commit 2283c26 on an idle machine with eight cores, took
+88.8 CPU seconds (44.3 in the offset samples and 22.6 in the energy runs) and
+12.2 s of wall time, so the figures above run about 40 % high from the shared
+machine.

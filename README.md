@@ -56,14 +56,20 @@ committed one. `sizer/wavefront-sizer netlist` writes the committed netlist
 directly. The sizer does not choose sizes yet, so `make` does not size the
 comparator.
 
-`sizer/wavefront-sizer ratios` evaluates the offset, delay, kickback and
-energy models on the current sizes.tcl, simulates the schematic netlist at
-the points it chooses, and prints each predicted figure beside the simulated
-one with their ratio. It exits non-zero only for a run that failed or a
+`sizer/wavefront-sizer ratios` evaluates the offset, noise, delay, kickback
+and energy models on the current sizes.tcl, simulates the schematic netlist
+at the points it chooses, and prints each predicted figure beside the
+simulated one with their ratio. It exits non-zero only for a run that failed or a
 binding row past its limit. `wavefront-sizer mismatch` and `wavefront-sizer
 devices` print the kit's mismatch coefficients and the device parameters
 that the models use. doc/sizing.rst describes the models and holds the ratio
 table of this revision.
+
+`sizer/wavefront-sizer noise-sources` runs the static noise cases on a
+netlist at every point and writes the random source sizes of the noise
+testbench to build/noise. `sizer/wavefront-sizer noise` measures the noise of
+one point, and `noise --signoff` is the command that sign-off runs at each
+point (section 5.3).
 
 `sizer/wavefront-sizer cost` runs a testbench on mismatch samples 1 to N,
 one after another with one thread each, and prints the CPU seconds of every
@@ -192,6 +198,73 @@ three cycles, because a 1 ns reset phase leaves a trace of the previous
 decision. With a 5 ns reset phase they stop alternating, and the trip point
 still sits 0.15 mV below the bisection at a 2 ps step. The test
 offset-staircase holds the two methods within 0.4 mV.
+
+### 5.3 Noise testbench
+
+ngspice devices make no noise in a transient, so the noise testbench
+(benches/comparator/noise.sp) injects held random sources sized from .noise
+on static cases of the netlist under test. Sign-off runs it at each point as
+the command `sizer/wavefront-sizer noise --signoff`. The command runs the
+static cases on the extracted netlist that signoff names, writes the source
+sizes beside the deck as noise_sources.inc (its banner names the command),
+runs the deck and fits its decisions. The static cases are listed in the
+following table. Sources on the hierarchical names xdut.xp and xdut.xn hold
+the internal nodes.
+
+| case        | bias                                                        | figure                                                |
+|-------------|-------------------------------------------------------------|-------------------------------------------------------|
+| first stage | CLK high, XP and XN at VDD minus V_th of M17                 | input-referred density, mean from 100 MHz to 10 GHz   |
+| latch       | as above, OUTP and OUTN held at V_th of M11                  | density of the difference of the output currents, also referred to XP and XN |
+| reset       | CLK low, XP and XN free                                     | variance of XP minus XN, integrated up to 10 GHz      |
+| capacitance | CLK low                                                     | capacitance of XP from its admittance at 1 MHz        |
+
+The sample interval T_s is a fifth of the delay model's integration time,
+rounded to 0.1 ps. Each input gets a held Gaussian voltage (trrandom type 2)
+of sigma = sqrt(S / (2 T_s) / (1 - T_s / (3 T_int))) from half the
+first-stage density, and each output a held current of the same form from
+half the latch density. XP and XN each receive a charge pulse of 2 ps in
+every decision, 5 ps after CLK passes VDD minus V_th of M7, of sigma C_X
+times the root of half the reset variance. The random values drive B
+sources, so the control script can set every gain to zero without a
+reparse.
+
+Each decision is a short transient from the reset state, as in the offset
+testbench. trrandom keeps drawing across the transients of one run, so
+every decision sees new noise while the run repeats under its seed. The
+noiseless trip point is bisected to 0.05 mV within plus and minus 50 mV,
+then 7 levels are placed about it, 0.7 times the predicted sigma apart, with
+64 decisions each. The probit fit (sizer/probit.tcl) gives offset and sigma
+by maximum likelihood with their standard errors. It refuses fewer than
+three mixed levels and a sigma below a tenth of the step, and the command
+then exits with 1, so the run fails.
+
+Two ngspice hazards set the sample grid. A first sample within 2.4 ps of the
+start made the transient about ten times slower, and a sample on a corner of
+the reset step's pulse stopped a run at ss and 85 degC with 'Timestep too
+small'. The first sample is therefore placed at 3 ps or later, with every
+corner of the clock and of the step at least 1 ps off the grid. trrandom in a
+current source does not start when given a delay, so the output currents are
+B sources driven by held voltages.
+
+The tests that hold the sources against .noise are listed in the following
+table (tests/noise_rc.test and tests/noise.test, tt and 27 degC on the
+schematic).
+
+| test                      | holds                                                            | result                  |
+|---------------------------|------------------------------------------------------------------|-------------------------|
+| noise-rc-analysis         | .noise of a 10 kOhm, 1 pF RC against k T / C                     | 0.9998                  |
+| noise-rc-held             | a held source sized from 4 k T R, 3,200 RC, against k T / C      | 1.006, within 10 %      |
+| noise-reset-steps-variance | XP minus XN 3 ps after each step, 448 steps, against the reset .noise | 0.91, within 10 % |
+| noise-latch-sigma         | output sources alone against the latch density over T_int and the trip-point gain of 0.82 | 0.904 against 0.954 mV, within 25 % |
+| noise-reset-steps-sigma   | reset steps alone against sqrt(2 k T / C_X) over that gain       | listed miss             |
+
+The reset steps alone leave mixed decisions at only 2 of 7 levels, so their
+sigma lies well below the 0.975 mV that sqrt(2 k T / C_X) over the trip-point
+gain gives. The injected variance matches the reset .noise, so a step on XP
+reaches the decision through more gain than the trip point has. The miss
+stays in tests/misses. The input sources alone give 0.616 mV against
+0.581 mV for the first-stage density over T_int (a run with unseeded sources,
+outside the committed tests).
 
 ## 6 Repository
 
