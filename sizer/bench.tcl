@@ -27,6 +27,24 @@ proc wavefront::bench::deck {benchPath corner temperature parameters netlistPath
         }
         append section _mismatch
     }
+    set out [body $benchPath ".lib cornerMOSlv.lib $section" $netlistPath]
+    lappend out ".temp $temperature"
+    if {$seed ne ""} {
+        lappend out ".option seed=$seed"
+    }
+    dict for {name value} $parameters {
+        if {![string is double -strict $value]} {
+            error "bench: parameter $name = '$value' is not a number"
+        }
+        lappend out ".param $name=$value"
+    }
+    lappend out .end
+    return [join $out \n]\n
+}
+
+# The bench's lines with its model line and netlist include replaced, and
+# without its .end, so that lines can follow.
+proc wavefront::bench::body {benchPath modelLines netlistPath} {
     if {![file readable $benchPath]} {
         error "bench: cannot read $benchPath"
     }
@@ -39,7 +57,7 @@ proc wavefront::bench::deck {benchPath corner temperature parameters netlistPath
     set includes 0
     foreach line $lines {
         if {[regexp -nocase {^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$} $line]} {
-            lappend out ".lib cornerMOSlv.lib $section"
+            lappend out $modelLines
             incr libraries
         } elseif {[regexp -nocase {^\.include\s+\S*comparator\.spice\s*$} $line]} {
             lappend out ".include [file normalize $netlistPath]"
@@ -53,18 +71,7 @@ proc wavefront::bench::deck {benchPath corner temperature parameters netlistPath
     if {$libraries != 1 || $includes != 1} {
         error "bench: $benchPath must load cornerMOSlv.lib and comparator.spice once each"
     }
-    lappend out ".temp $temperature"
-    if {$seed ne ""} {
-        lappend out ".option seed=$seed"
-    }
-    dict for {name value} $parameters {
-        if {![string is double -strict $value]} {
-            error "bench: parameter $name = '$value' is not a number"
-        }
-        lappend out ".param $name=$value"
-    }
-    lappend out .end
-    return [join $out \n]\n
+    return $out
 }
 
 # ---- run --------------------------------------------------------------------

@@ -254,32 +254,11 @@ proc wavefront::noise::include {parameters command} {
 # lines are replaced by the point's header and the netlist under test, and
 # extra parameters follow the bench so that the last definition wins.
 proc wavefront::noise::deck {benchPath header netlist {extra {}}} {
-    if {![file readable $benchPath]} {
-        error "noise: cannot read $benchPath"
-    }
-    set handle [open $benchPath]
-    set lines [split [read $handle] \n]
-    close $handle
-    set out {}
-    set libraries 0
-    set includes 0
-    foreach line $lines {
-        if {[regexp -nocase {^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$} $line]} {
-            lappend out $header
-            incr libraries
-        } elseif {[regexp -nocase {^\.include\s+\S*comparator\.spice\s*$} $line]} {
-            lappend out ".include [file normalize $netlist]"
-            incr includes
-        } elseif {[regexp -nocase {^\.end\s*$} $line]} {
-            continue
-        } else {
-            lappend out $line
-        }
-    }
-    if {$libraries != 1 || $includes != 1} {
-        error "noise: $benchPath must load cornerMOSlv.lib and comparator.spice once each"
-    }
+    set out [wavefront::bench::body $benchPath $header $netlist]
     dict for {name value} $extra {
+        if {![string is double -strict $value]} {
+            error "noise: parameter $name = '$value' is not a number"
+        }
         lappend out ".param $name=$value"
     }
     lappend out .end

@@ -41,7 +41,7 @@ proc roundRaw {} {
     return $raw
 }
 
-test devices-derive-hand {current factor, g_m/I_D and per-um figures by hand} -body {
+test devices-derive-hand {current factor, g_m/I_D and per-um figures against a hand calculation} -body {
     set input [dict get [wavefront::devices::derive [roundRaw] $sizes] input]
     list [expr {[dict get $input beta] * 1e6}] [dict get $input gm_id] \
          [expr {[dict get $input gate_per_um] * 1e15}] [expr {[dict get $input overlap_per_um] * 1e15}] \

@@ -8,7 +8,7 @@ set fixturePath tests/fixtures/ihp-sg13g2/sg13g2_moslv_mismatch.lib
 set cases       tests/cases/kit
 
 # Lists of numbers that agree within 0.0005, element by element, for values
-# worked out by hand to three decimals.
+# worked out to three decimals.
 proc withinThousandth {expected actual} {
     if {[llength $expected] != [llength $actual]} {
         return 0

@@ -41,7 +41,7 @@ proc millivolts {model args} {
 #              root sum of squares                          = 0.39978 %
 #              over g_m/I_D of 4 /V                         = 0.99945 mV
 #   total      sqrt(2.4187^2 + 0.99945^2)                   = 2.6171 mV
-test models-offset-input-pair {the input pair term by hand} -body {
+test models-offset-input-pair {the input pair term against a hand calculation} -body {
     set model [wavefront::models::offset [list $inputPair] $kit]
     millivolts $model {terms M1 threshold} {terms M1 current} sigma
 } -match near -result {2.4187 0.99945 2.6171}
@@ -99,7 +99,7 @@ proc picoseconds {model args} {
     return $result
 }
 
-test models-delay-hand {both terms of the two-term delay by hand} -body {
+test models-delay-hand {both terms of the two-term delay against a hand calculation} -body {
     picoseconds [wavefront::models::delay $delayValues] integration latch delay
 } -match near -result {63.210 293.72 356.93}
 
@@ -137,7 +137,7 @@ test models-delay-missing {a missing term fails} -body {
 # ---- kickback -----------------------------------------------------------------
 # 8 fC in 25 ps is 320 uA. R_out C_in = 2 kOhm * 50 fF = 100 ps, so
 # V = 2 kOhm * 320 uA * (1 - exp(-0.25)) = 0.64 V * 0.22120 = 141.57 mV.
-test models-kickback-hand {equation 17 with the source's time constant by hand} -body {
+test models-kickback-hand {equation 17 with the source's time constant against a hand calculation} -body {
     set model [wavefront::models::kickback 8e-15 25e-12 2000 50e-15]
     list [expr {[dict get $model current] * 1e6}] [expr {[dict get $model kick] * 1e3}]
 } -match near -result {320.0 141.57}
@@ -167,7 +167,7 @@ test models-kickback-zero-time {a zero charge time fails} -body {
 # clock        20 fC * 1.2 V                   = 24.00 fJ
 set energyValues {vdd 1.2 cx 16e-15 cout 20e-15 ct 5e-15 vlatch 0.4 clock 20e-15}
 
-test models-energy-hand {the charge of every node times VDD by hand} -body {
+test models-energy-hand {the charge of every node times VDD against a hand calculation} -body {
     set model [wavefront::models::energy $energyValues]
     set terms [dict get $model terms]
     lmap key {first_stage output tails clock} {expr {[dict get $terms $key] * 1e15}}
@@ -183,7 +183,7 @@ test models-energy-missing {a missing capacitance fails} -body {
 
 # Two units of 2 um by 0.13 um, 15 fF/um2 of oxide, 0.6 fF/um of overlap:
 #   2 * (15 fF * 0.26 * (1.2 - 0.5) + 2 * 0.6 fF * 2 * 1.2) = 11.22 fC
-test models-clock-charge {gate charge of a clocked device by hand} -body {
+test models-clock-charge {gate charge of a clocked device against a hand calculation} -body {
     expr {[wavefront::models::clockCharge 15e-15 0.6e-15 2.0 0.13 2 0.5 1.2] * 1e15}
 } -match near -result {11.22}
 
@@ -209,7 +209,7 @@ foreach role {input clocked precharge tail latchp latchn reset} {
     dict set roundRoles $role $roundRole
 }
 
-test models-capacitance-xp {XP sums drains, gates and overlaps by hand} -body {
+test models-capacitance-xp {XP sums drains, gates and overlaps against a hand calculation} -body {
     lassign [wavefront::sizes::read comparator/sizes.tcl] order sizes
     set node [wavefront::models::capacitance $sizes $roundRoles XP]
     list [expr {[dict get $node total] * 1e15}] [lsort [dict keys [dict get $node parts]]]

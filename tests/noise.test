@@ -18,7 +18,7 @@ proc near {tolerance expected actual} {
 proc nearTenth {expected actual} {near 0.001 $expected $actual}
 customMatch near nearTenth
 
-# ---- source sizes by hand ---------------------------------------------------------
+# ---- source sizes, hand calculation ------------------------------------------
 # T_int 50 ps gives T_s = 10 ps, and the window correction 1 - 10 / 150.
 #   input source   sqrt(2e-17 / 2e-11 / 0.933333)          = 1.03510 mV
 #   output source  sqrt(1e-23 / 2e-11 / 0.933333)          = 0.73193 uA
@@ -32,14 +32,14 @@ customMatch near nearTenth
 set measured {input_density 4e-17 output_density 2e-23 latch_referred 5e-17
               reset_variance 1e-6 reset_capacitance 1.6e-14}
 
-test noise-size-sources {source sizes by hand} -body {
+test noise-size-sources {source sizes against a hand calculation} -body {
     set parameters [dict get [wavefront::noise::size $measured 50e-12 2.0 0.4 1.2] parameters]
     list [expr {[dict get $parameters ts_noise] * 1e12}] [expr {[dict get $parameters sigma_in] * 1e3}] \
          [expr {[dict get $parameters sigma_out] * 1e6}] [expr {[dict get $parameters charge_step] * 1e18}] \
          [expr {[dict get $parameters tstep_at] * 1e12}] [expr {[dict get $parameters level_step] * 1e3}]
 } -match near -result {10.0 1.03510 0.73193 11.3137 58.3 0.61624}
 
-test noise-size-predicted {predicted terms by hand} -body {
+test noise-size-predicted {predicted terms against a hand calculation} -body {
     set predicted [dict get [wavefront::noise::size $measured 50e-12 2.0 0.4 1.2] predicted]
     lmap term {first latch reset total} {expr {[dict get $predicted $term] * 1e3}}
 } -match near -result {0.63246 0.35355 0.50000 0.88034}
@@ -116,7 +116,7 @@ test noise-deck-no-netlist-line {a bench that loads no netlist fails} -body {
     set copy [editedCopy benches/comparator/noise.sp $scratch/noise/no_include.sp \
                   [list {.include ../../comparator/comparator.spice} {* no netlist}]]
     wavefront::noise::deck $copy ".include /x/header.spice" comparator/comparator.spice
-} -returnCodes error -match glob -result {noise: * must load cornerMOSlv.lib and comparator.spice once each}
+} -returnCodes error -match glob -result {bench: * must load cornerMOSlv.lib and comparator.spice once each}
 
 test noise-header-seed {the sizer's own header fixes the seed} -body {
     list [regexp {\n\.option seed=1\n} [wavefront::noise::header tt 27 {vdd 1.2 vcm 0.7}]] \
@@ -152,7 +152,7 @@ test noise-cli-sources {noise-sources sizes every point and writes its include} 
 #   first  sqrt(2e-21 * 0.45 V / (20 fF * 0.4 V))     = 0.33541 mV
 #   reset  sqrt(2 k T / 20 fF) / 2, at 300.15 K       = 0.32187 mV
 #   total                                             = 0.46487 mV
-test noise-estimate-hand {the sizing estimate by hand} -body {
+test noise-estimate-hand {the sizing estimate against a hand calculation} -body {
     set roles {input {sid 4e-24 gm 1e-3 vth 0.25} tail {vth 0.4}}
     set estimate [wavefront::noise::estimate $roles 20e-15 2.0 0.7 300.15]
     lmap term {first reset sigma} {expr {[dict get $estimate $term] * 1e3}}

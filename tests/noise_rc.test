@@ -120,7 +120,7 @@ test noise-refuse-node {an empty node name} -body {
 } -returnCodes error -result {sources: node name '' is empty or holds a space}
 
 # ---- RC by .noise -----------------------------------------------------------
-# By hand, kT/C = 1.380649e-23 J/K * 300.15 K / 1 pF = 4.1440e-9 V^2, which is
+# kT/C = 1.380649e-23 J/K * 300.15 K / 1 pF = 4.1440e-9 V^2, which is
 # 64.37 uV rms. Only R1 makes noise in rc_noise.sp.
 test noise-rc-analysis {.noise of the RC integrates to kT/C within 2 %} -body {
     set values [noiseRun rc_noise rc_noise.sp]

@@ -173,7 +173,7 @@ test probit-parse-empty {output without any record fails} -body {
 } -returnCodes error -result {probit: no decision_levels line}
 
 # ---- mixed levels -----------------------------------------------------------
-# Step 0.7 mV about zero. The counts at the outer levels are set by hand to
+# Step 0.7 mV about zero. The counts at the outer levels are chosen to
 # leave exactly the number of mixed levels named.
 test probit-fit-all-zero {no level with a one fails} -body {
     wavefront::probit::fit {{-2.1 0 64} {-1.4 0 64} {-0.7 0 64} {0.0 0 64} {0.7 0 64} {1.4 0 64} {2.1 0 64}}

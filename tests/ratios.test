@@ -140,7 +140,7 @@ test ratios-exit-reasons {each reason is named} -body {
 
 # ---- sigma and weights ------------------------------------------------------------
 # 1, 2, 3 and 4 mV: mean 2.5, squares 5, sqrt(5 / 3) = 1.29099
-test ratios-sigma-hand {the sample sigma by hand} -body {
+test ratios-sigma-hand {the sample sigma against a hand calculation} -body {
     format %.5f [wavefront::ratios::sigma {1 2 3 4}]
 } -result 1.29099
 
