@@ -208,7 +208,7 @@ not built yet, so each is a rule of that part and stands in signoff/pending.
      - Each decision gets an independent random voltage of variance kT/C_X on
        XP and on XN at the end of reset. It is checked against .noise with
        CLK low and added to the sizing formula.
-     - tests/noise.test (noise-reset-steps-variance, 0.91 of the CLK-low
+     - tests/noise.test (noise-reset-steps-charge, 0.905 of the CLK-low
        .noise) and the noise row of ``signoff run``, which holds the steps
        at nine points. The sizer's noise estimate adds 2 k T / C_X over the
        first-stage gain (tests/noise.test, noise-estimate-hand).
@@ -258,10 +258,11 @@ table.
      - The test removes the reset steps with the input sources, and a third
        test keeps only the steps.
      - tests/noise.test: noise-latch-sigma (input sources and steps
-       removed, within 25 %), noise-reset-steps-variance (steps against the
-       CLK-low .noise, within 10 %) and noise-reset-steps-sigma, a listed
-       miss (the steps alone reach the decision through more gain than the
-       trip point has).
+       removed, within 25 %), noise-reset-steps-charge (drawn step charges
+       against the CLK-low .noise, within 10 %), and two listed misses,
+       noise-reset-steps-variance (0.864 of the .noise on XP 1 ps after the
+       step) and noise-reset-steps-sigma (the steps alone reach the decision
+       through more gain than the trip point has).
    * - DR15
      - The missing_rom_contact fault named an item that fails on a clean
        copy while the read path has no layout, so it could never be caught.

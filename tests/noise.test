@@ -212,8 +212,20 @@ test noise-static-positive {the static cases give positive densities} -body {
     }
 } -result {1 1 1 1 1}
 
-# The split of XP and XN read 3 ps after each reset step, over 448
-# decisions, holds the injected steps against the CLK-low .noise.
+# The drawn charges of the steps, over 448 decisions, against the CLK-low
+# .noise. The two nodes draw apart, so XP minus XN has the variance of the
+# drawn difference times (charge / C_X)^2.
+test noise-reset-steps-charge {the drawn reset charges give the CLK-low .noise variance within 10 %} -body {
+    set measured [dict get $runs reset measured]
+    set parameters [dict get $runs reset sized parameters]
+    set draws [dict get $outcome reset figures draw_variance]
+    set injected [expr {$draws * ([dict get $parameters charge_step] / [dict get $measured reset_capacitance])**2}]
+    set expected [dict get $measured reset_variance]
+    list [within 10 $expected $injected] [format %.3g $injected] [format %.3g $expected]
+} -match glob -result {1 *}
+
+# The split of XP and XN read 1 ps after each reset step ends, pooled within
+# the levels, against the CLK-low .noise.
 test noise-reset-steps-variance {the reset steps alone give the CLK-low .noise variance within 10 %} -body {
     set injected [dict get $outcome reset figures step_variance]
     set expected [dict get $runs reset measured reset_variance]

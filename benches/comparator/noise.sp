@@ -141,6 +141,10 @@ alter vgin dc = $&use_in
 alter vgout dc = $&use_out
 alter vgrst dc = $&use_reset
 echo decision_levels = $&levels
+let step_pooled = 0
+let draw_sum = 0
+let draw_squares = 0
+let draw_now = 0
 let step_sum = 0
 let step_squares = 0
 let step_split = 0
@@ -156,6 +160,8 @@ while level < levels
   alter vinn dc = $&vinn_now
   let ones = 0
   let taken = 0
+  let step_sum = 0
+  let step_squares = 0
   while taken < per_level
     tran $&tstep_max $&twindow
     if vecmax(time) < tclock
@@ -166,6 +172,10 @@ while level < levels
     meas tran step_split find split at=step_read
     let step_sum = step_sum + step_split
     let step_squares = step_squares + step_split^2
+    let draw = v(rxp) - v(rxn)
+    meas tran draw_now find draw at=step_read
+    let draw_sum = draw_sum + draw_now
+    let draw_squares = draw_squares + draw_now^2
     if v(outp)[points - 1] > v(outn)[points - 1]
       if v(outp)[points - 1] > supply / 2
         let ones = ones + 1
@@ -175,19 +185,23 @@ while level < levels
     let taken = taken + 1
   end
   let decisions = decisions + per_level
+  let step_pooled = step_pooled + step_squares - step_sum^2 / per_level
   let level = level + 1
   let level_mv = vdiff_now * 1000
   echo decision_record $&level $&level_mv $&ones $&per_level
 end
 
 * ---- figures ---------------------------------------------------------------
-* The split of XP and XN just after the reset step, over every decision of
-* the levels, holds the injected steps against the reset .noise.
+* The split of XP and XN just after the reset step, pooled within the levels
+* so that the input steps add nothing, holds the injected steps against the
+* reset .noise.
+let step_variance = step_pooled / (levels * (per_level - 1))
 let counted = levels * per_level
-let step_variance = step_squares / counted - (step_sum / counted)^2
+let draw_variance = (draw_squares - draw_sum^2 / counted) / (counted - 1)
 print trip_mv
 print decisions
 print step_variance
+print draw_variance
 .endc
 
 .end

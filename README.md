@@ -254,15 +254,21 @@ schematic).
 |---------------------------|------------------------------------------------------------------|-------------------------|
 | noise-rc-analysis         | .noise of a 10 kOhm, 1 pF RC against k T / C                     | 0.9998                  |
 | noise-rc-held             | a held source sized from 4 k T R, 3,200 RC, against k T / C      | 1.006, within 10 %      |
-| noise-reset-steps-variance | XP minus XN 3 ps after each step, 448 steps, against the reset .noise | 0.91, within 10 % |
+| noise-reset-steps-charge  | the drawn step charges, 448 decisions, against the reset .noise  | 0.905, within 10 %      |
+| noise-reset-steps-variance | XP minus XN 1 ps after each step, pooled within the levels, against the reset .noise | 0.864, listed miss |
 | noise-latch-sigma         | output sources alone against the latch density over T_int and the trip-point gain of 0.82 | 0.904 against 0.954 mV, within 25 % |
 | noise-reset-steps-sigma   | reset steps alone against sqrt(2 k T / C_X) over that gain       | listed miss             |
 
-The reset steps alone leave mixed decisions at only 2 of 7 levels, so their
-sigma lies well below the 0.975 mV that sqrt(2 k T / C_X) over the trip-point
-gain gives. The injected variance matches the reset .noise, so a step on XP
-reaches the decision through more gain than the trip point has. The miss
-stays in tests/misses. The input sources alone give 0.616 mV against
+The drawn charges come out 0.905 of the reset .noise over 448 decisions,
+where one sigma of such a variance is 6.7 %. The voltage that they leave on
+XP minus XN 1 ps after each step is 0.864 of it, because M5 is already on
+and XP shares the step with DP. In a trial outside the committed runs, the
+AC capacitance of XP at 1 GHz was 13.0 fF with CLK low and 44.4 fF with CLK
+held at 0.89 V. The reset steps alone leave
+mixed decisions at only 2 of 7 levels, so their sigma lies well below the
+0.975 mV that sqrt(2 k T / C_X) over the trip-point gain gives, and a step
+on XP reaches the decision through more gain than the trip point has. Both
+misses stay in tests/misses. The input sources alone give 0.616 mV against
 0.581 mV for the first-stage density over T_int (a run with unseeded sources,
 outside the committed tests).
 
