@@ -114,8 +114,7 @@ Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
 The figures below come from `signoff run signoff/comparator.toml` on the
 layout of this revision, with RC parasitics extracted by Magic, over the nine
 points of the specification. The offset rows hold 40 fixed-seed mismatch
-samples at each point. The noise testbench is not written yet, so that row
-stands in signoff/pending.
+samples at each point, and the noise row 448 decisions at each point.
 
 | row          | limit        | worst     | where          | range              | status          |
 |--------------|--------------|-----------|----------------|--------------------|-----------------|
@@ -123,7 +122,7 @@ stands in signoff/pending.
 | energy       | 200 fJ       | 190 fJ    | ff, 85 degC    | 170 to 190 fJ      | met             |
 | offset_sigma | 5 mV         | 4.45 mV   | ff, 85 degC    | 3.00 to 4.45 mV    | met             |
 | offset_band  | +/-15 mV     | +14.08 mV | ff, 85 degC    | -12.62 to +14.08 mV | met            |
-| noise        | 1.0 mV       |           |                |                    | not measured    |
+| noise        | 1.0 mV       | 0.833 mV  | ff, 85 degC    | 0.422 to 0.833 mV  | met             |
 | kickback     | 15 mV        | 160 mV    | ff, 85 degC    | 120 to 160 mV      | missed, stretch |
 | area         | 400 um2      | 204 um2   | layout         |                    | met, stretch    |
 
@@ -271,6 +270,34 @@ on XP reaches the decision through more gain than the trip point has. Both
 misses stay in tests/misses. The input sources alone give 0.616 mV against
 0.581 mV for the first-stage density over T_int (a run with unseeded sources,
 outside the committed tests).
+
+The noise of every point is listed in the following table, from the
+`signoff run` of CI on commit 1834f4e (extracted netlist, seed 1). The error
+is the standard error of the fitted sigma, and the CPU seconds are those of
+the testbench run alone, on two cores shared by two runs at a time.
+
+| point          | noise    | standard error | CPU seconds |
+|----------------|----------|----------------|-------------|
+| tt, -40 degC   | 0.553 mV | 0.045 mV       | 140         |
+| tt, 27 degC    | 0.726 mV | 0.058 mV       | 132         |
+| tt, 85 degC    | 0.796 mV | 0.068 mV       | 131         |
+| ss, -40 degC   | 0.422 mV | 0.036 mV       | 199         |
+| ss, 27 degC    | 0.503 mV | 0.044 mV       | 100         |
+| ss, 85 degC    | 0.576 mV | 0.052 mV       | 207         |
+| ff, -40 degC   | 0.662 mV | 0.054 mV       | 112         |
+| ff, 27 degC    | 0.670 mV | 0.062 mV       | 161         |
+| ff, 85 degC    | 0.833 mV | 0.084 mV       | 120         |
+
+The worst point, ff and 85 degC, was run again with one group of sources at
+a time (`sizer/wavefront-sizer noise --netlist` on the extracted netlist of
+that corner, with `--params`, outside CI). With all sources it gives the
+same 0.833 mV. The output sources alone give 0.703 mV (standard error
+0.077 mV), the input sources alone 0.500 mV (0.038 mV) and the reset steps
+alone 0.313 mV (0.028 mV), the last two with a level step of 0.35 mV, because
+the sized step of 1.19 mV left one mixed level. Of the sum of their
+variances, the latch takes 59 %, the first stage 30 % and the reset 12 %.
+The schematic netlist, without the wiring at XP, gives 1.34 mV at the same
+point (doc/sizing.rst section 6.3).
 
 ## 6 Repository
 
