@@ -98,8 +98,9 @@ everything that failed stands in signoff/pending, the list of unmet items,
 which CI prints after each run.
 
 .ci/run prints the time of each part. Pinned to two cores (`taskset -c 0,1`)
-on a clean clone of commit e0dadd0, it took 795 s in all, of which the tests
-took 18 s and `signoff run` 776 s (spec 336 s, faults 439 s).
+on a clean clone of commit 1834f4e, with an empty HOME, it took 1872 s in
+all. The tests took 279 s and `signoff run` 1593 s (spec 1030 s, of which
+the noise row is about 1,300 CPU seconds, and faults 562 s).
 
 ## 4 Specification
 
@@ -113,7 +114,8 @@ Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
 
 The figures below come from `signoff run signoff/comparator.toml` on the
 layout of this revision, with RC parasitics extracted by Magic, over the nine
-points of the specification. The offset rows hold 40 fixed-seed mismatch
+points of the specification. The run ends with SIGNOFF PASS for the
+comparator. The offset rows hold 40 fixed-seed mismatch
 samples at each point, and the noise row 448 decisions at each point.
 
 | row          | limit        | worst     | where          | range              | status          |
@@ -127,8 +129,9 @@ samples at each point, and the noise row 448 decisions at each point.
 | area         | 400 um2      | 204 um2   | layout         |                    | met, stretch    |
 
 Delay, energy and offset are met, but above the sizing targets of 400 ps,
-160 fJ and 4.0 mV. The offset sigma rises with temperature at every corner
-and is largest at ff. The band is the mean
+160 fJ and 4.0 mV. The noise is met, and above its 0.7 mV target at tt and
+85 degC and at ff and 85 degC. The offset sigma rises with temperature at
+every corner and is largest at ff. The band is the mean
 plus and minus three sigma, and its worst mean of +0.73 mV at ff and 85 degC
 lies within the 0.7 mV standard error of a 40-sample mean. Kickback is about
 ten times its stretch limit. When CLK rises and M5 turns on, DP rises and the
