@@ -130,7 +130,7 @@ samples at each point, and the noise row 448 decisions at each point.
 
 Delay, energy and offset are met, but above the sizing targets of 400 ps,
 160 fJ and 4.0 mV. The noise is met, and above its 0.7 mV target at tt and
-85 degC and at ff and 85 degC. The offset sigma rises with temperature at
+27 degC, tt and 85 degC and ff and 85 degC. The offset sigma rises with temperature at
 every corner and is largest at ff. The band is the mean
 plus and minus three sigma, and its worst mean of +0.73 mV at ff and 85 degC
 lies within the 0.7 mV standard error of a 40-sample mean. Kickback is about
