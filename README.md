@@ -300,7 +300,10 @@ alone 0.313 mV (0.028 mV), the last two with a level step of 0.35 mV, because
 the sized step of 1.19 mV left one mixed level. Of the sum of their
 variances, the latch takes 59 %, the first stage 30 % and the reset 12 %.
 The schematic netlist, without the wiring at XP, gives 1.34 mV at the same
-point (doc/sizing.rst section 6.3).
+point (doc/sizing.rst section 6.3). Note that the level step follows the
+predicted sigma, which at ff and 85 degC is 1.69 mV, twice the measured one.
+The levels there lie 1.4 measured sigma apart and only 3 of 7 are mixed, the
+least that the fit accepts.
 
 ## 6 Repository
 
