@@ -249,7 +249,7 @@ table.
        runs at 85 degC only.
      - The cost table of README section 5.2 (0.8 to 1.1 CPU seconds a
        sample), the decision counts held by tests/offset.test, and the part
-       times that .ci/run prints (817 s on two cores for this revision).
+       times that .ci/run prints (1780 s on two cores for commit 886e210).
    * - DR14
      - With reset steps added, the second-stage noise test that removes only
        the input sources reads 1.41 times its prediction, and a testbench

@@ -98,9 +98,9 @@ everything that failed stands in signoff/pending, the list of unmet items,
 which CI prints after each run.
 
 .ci/run prints the time of each part. Pinned to two cores (`taskset -c 0,1`)
-on a clean clone of commit 1834f4e, with an empty HOME, it took 1872 s in
-all. The tests took 279 s and `signoff run` 1593 s (spec 1030 s, of which
-the noise row is about 1,300 CPU seconds, and faults 562 s).
+on a clean clone of commit 886e210, with an empty HOME, it took 1780 s in
+all. The tests took 296 s and `signoff run` 1483 s (spec 992 s, of which
+the noise row is about 1,230 CPU seconds, and faults 491 s).
 
 ## 4 Specification
 
@@ -275,21 +275,22 @@ misses stay in tests/misses. The input sources alone give 0.616 mV against
 outside the committed tests).
 
 The noise of every point is listed in the following table, from the
-`signoff run` of CI on commit 1834f4e (extracted netlist, seed 1). The error
-is the standard error of the fitted sigma, and the CPU seconds are those of
-the testbench run alone, on two cores shared by two runs at a time.
+`signoff run` of CI on commit 886e210 (extracted netlist, seed 1), which
+gave the same figures as on commit 1834f4e. The error is the standard error
+of the fitted sigma, and the CPU seconds are those of the testbench run
+alone, two runs at a time on two cores.
 
 | point          | noise    | standard error | CPU seconds |
 |----------------|----------|----------------|-------------|
-| tt, -40 degC   | 0.553 mV | 0.045 mV       | 140         |
-| tt, 27 degC    | 0.726 mV | 0.058 mV       | 132         |
-| tt, 85 degC    | 0.796 mV | 0.068 mV       | 131         |
-| ss, -40 degC   | 0.422 mV | 0.036 mV       | 199         |
-| ss, 27 degC    | 0.503 mV | 0.044 mV       | 100         |
-| ss, 85 degC    | 0.576 mV | 0.052 mV       | 207         |
-| ff, -40 degC   | 0.662 mV | 0.054 mV       | 112         |
-| ff, 27 degC    | 0.670 mV | 0.062 mV       | 161         |
-| ff, 85 degC    | 0.833 mV | 0.084 mV       | 120         |
+| tt, -40 degC   | 0.553 mV | 0.045 mV       | 139         |
+| tt, 27 degC    | 0.726 mV | 0.058 mV       | 136         |
+| tt, 85 degC    | 0.796 mV | 0.068 mV       | 118         |
+| ss, -40 degC   | 0.422 mV | 0.036 mV       | 185         |
+| ss, 27 degC    | 0.503 mV | 0.044 mV       | 99          |
+| ss, 85 degC    | 0.576 mV | 0.052 mV       | 177         |
+| ff, -40 degC   | 0.662 mV | 0.054 mV       | 109         |
+| ff, 27 degC    | 0.670 mV | 0.062 mV       | 146         |
+| ff, 85 degC    | 0.833 mV | 0.084 mV       | 116         |
 
 The worst point, ff and 85 degC, was run again with one group of sources at
 a time (`sizer/wavefront-sizer noise --netlist` on the extracted netlist of
