@@ -32,14 +32,21 @@ proc wavefront::bench::deck {benchPath corner temperature parameters netlistPath
     if {$seed ne ""} {
         lappend out ".option seed=$seed"
     }
+    lappend out {*}[parameterLines $parameters] .end
+    return [join $out \n]\n
+}
+
+# Each parameter as a .param line after the bench, so that it wins over the
+# bench's own definition.
+proc wavefront::bench::parameterLines {parameters} {
+    set lines {}
     dict for {name value} $parameters {
         if {![string is double -strict $value]} {
             error "bench: parameter $name = '$value' is not a number"
         }
-        lappend out ".param $name=$value"
+        lappend lines ".param $name=$value"
     }
-    lappend out .end
-    return [join $out \n]\n
+    return $lines
 }
 
 # The bench's lines with its model line and netlist include replaced, and

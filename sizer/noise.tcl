@@ -255,13 +255,7 @@ proc wavefront::noise::include {parameters command} {
 # extra parameters follow the bench so that the last definition wins.
 proc wavefront::noise::deck {benchPath header netlist {extra {}}} {
     set out [wavefront::bench::body $benchPath $header $netlist]
-    dict for {name value} $extra {
-        if {![string is double -strict $value]} {
-            error "noise: parameter $name = '$value' is not a number"
-        }
-        lappend out ".param $name=$value"
-    }
-    lappend out .end
+    lappend out {*}[wavefront::bench::parameterLines $extra] .end
     return [join $out \n]\n
 }
 

@@ -10,6 +10,16 @@ namespace eval wavefront::probit {
     variable mixedLeast 3
 }
 
+# ---- polynomial ---------------------------------------------------------------
+# Horner's rule, highest power first.
+proc wavefront::probit::polynomial {coefficients x} {
+    set value 0.0
+    foreach coefficient $coefficients {
+        set value [expr {$value * $x + $coefficient}]
+    }
+    return $value
+}
+
 # ---- normal distribution ----------------------------------------------------
 # The upper tail Q(x) = 1 - Phi(x) is kept apart from Phi, because a fit with
 # large counts needs both tails to full relative precision. ratio returns
@@ -18,17 +28,11 @@ namespace eval wavefront::probit {
 # above. Q comes out within a relative 1e-8 in either tail.
 proc wavefront::probit::ratio {x} {
     if {$x < 7.07106781186547} {
-        set numerator 3.52624965998911e-02
-        foreach coefficient {0.700383064443688 6.37396220353165 33.912866078383
-                             112.079291497871 221.213596169931 220.206867912376} {
-            set numerator [expr {$numerator * $x + $coefficient}]
-        }
-        set denominator 8.83883476483184e-02
-        foreach coefficient {1.75566716318264 16.064177579207 86.7807322029461
-                             296.564248779674 637.333633378831 793.826512519948
-                             440.413735824752} {
-            set denominator [expr {$denominator * $x + $coefficient}]
-        }
+        set numerator [polynomial {3.52624965998911e-02 0.700383064443688 6.37396220353165
+            33.912866078383 112.079291497871 221.213596169931 220.206867912376} $x]
+        set denominator [polynomial {8.83883476483184e-02 1.75566716318264 16.064177579207
+            86.7807322029461 296.564248779674 637.333633378831 793.826512519948
+            440.413735824752} $x]
         return [expr {$numerator / $denominator}]
     }
     set fraction [expr {$x + 0.65}]
@@ -90,30 +94,14 @@ proc wavefront::probit::quantile {p} {
     if {$p < $low || $p > 1.0 - $low} {
         set tail [expr {$p < $low ? $p : 1.0 - $p}]
         set q [expr {sqrt(-2.0 * log($tail))}]
-        set top 0.0
-        foreach coefficient $c {
-            set top [expr {$top * $q + $coefficient}]
-        }
-        set bottom 0.0
-        foreach coefficient $d {
-            set bottom [expr {$bottom * $q + $coefficient}]
-        }
-        set x [expr {$top / ($bottom * $q + 1.0)}]
+        set x [expr {[polynomial $c $q] / ([polynomial $d $q] * $q + 1.0)}]
         if {$p > 1.0 - $low} {
             set x [expr {-$x}]
         }
     } else {
         set q [expr {$p - 0.5}]
         set r [expr {$q * $q}]
-        set top 0.0
-        foreach coefficient $a {
-            set top [expr {$top * $r + $coefficient}]
-        }
-        set bottom 0.0
-        foreach coefficient $b {
-            set bottom [expr {$bottom * $r + $coefficient}]
-        }
-        set x [expr {$top * $q / ($bottom * $r + 1.0)}]
+        set x [expr {[polynomial $a $r] * $q / ([polynomial $b $r] * $r + 1.0)}]
     }
 
     # Halley refinement

@@ -112,6 +112,11 @@ test noise-deck-lines {the bench takes the point's header and the netlist under 
          [regexp {cornerMOSlv} $text]
 } -result {1 1 1 1 0}
 
+test noise-deck-garbled-parameter {a parameter that is not a number fails} -body {
+    wavefront::noise::deck benches/comparator/noise.sp ".include /x/header.spice" \
+        comparator/comparator.spice {use_in on}
+} -returnCodes error -result {bench: parameter use_in = 'on' is not a number}
+
 test noise-deck-no-netlist-line {a bench that loads no netlist fails} -body {
     set copy [editedCopy benches/comparator/noise.sp $scratch/noise/no_include.sp \
                   [list {.include ../../comparator/comparator.spice} {* no netlist}]]
