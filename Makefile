@@ -13,9 +13,9 @@ SIZER_SRC  := $(wildcard sizer/*.tcl) $(SIZER)
 export PDK        := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlist layout views test signoff clean
+.PHONY: all netlist layout wiring views test signoff clean
 
-all: netlist layout
+all: netlist layout wiring
 
 # ---- comparator views -------------------------------------------------------
 netlist: $(BUILD)/comparator.spice
@@ -33,9 +33,19 @@ $(BUILD)/comparator.gds: comparator/layout.tcl comparator/sizes.tcl sizer/sizes.
 	    || { tail -n 30 $(BUILD)/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: no $@ written"; tail -n 30 $(BUILD)/magic.log; exit 1; }
 
-# Copies the fresh netlist over the committed one, after a change of sizes.
-views: netlist
+# signoff extract matches the drawn layout against the fresh netlist and
+# writes the flat RC netlist that the wiring table is read from.
+wiring: $(BUILD)/wiring.tcl
+
+$(BUILD)/wiring.tcl: $(BUILD)/comparator.spice $(BUILD)/comparator.gds $(SIZER_SRC)
+	signoff extract signoff/comparator.toml
+	$(SIZER) wiring --netlist build/extracted/comparator.spice --out $@ --against comparator/wiring.tcl
+
+# Copies the fresh netlist and wiring table over the committed ones, after a
+# change of sizes or layout.
+views: netlist wiring
 	cp $(BUILD)/comparator.spice comparator/comparator.spice
+	cp $(BUILD)/wiring.tcl comparator/wiring.tcl
 
 # ---- tests and sign-off -----------------------------------------------------
 test:

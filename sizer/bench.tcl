@@ -11,8 +11,9 @@ namespace eval wavefront::bench {
 # temperature and the row parameters. The same lines are added here, after the
 # bench, so that the last definition wins as it does under signoff.
 # With a seed, the corner's mismatch section is loaded and the seed set, as
-# for one Monte Carlo sample.
-proc wavefront::bench::deck {benchPath corner temperature parameters netlistPath {seed ""}} {
+# for one Monte Carlo sample. A wiring table bound to the netlist's sizes adds
+# its capacitors on the nodes of the comparator instance.
+proc wavefront::bench::deck {benchPath corner temperature parameters netlistPath {seed ""} {wiring ""}} {
     variable corners
     if {$corner ni $corners} {
         error "bench: corner '$corner' is not one of $corners"
@@ -27,7 +28,7 @@ proc wavefront::bench::deck {benchPath corner temperature parameters netlistPath
         }
         append section _mismatch
     }
-    set out [body $benchPath ".lib cornerMOSlv.lib $section" $netlistPath]
+    set out [body $benchPath ".lib cornerMOSlv.lib $section" $netlistPath $wiring]
     lappend out ".temp $temperature"
     if {$seed ne ""} {
         lappend out ".option seed=$seed"
@@ -51,7 +52,7 @@ proc wavefront::bench::parameterLines {parameters} {
 
 # The bench's lines with its model line and netlist include replaced, and
 # without its .end, so that lines can follow.
-proc wavefront::bench::body {benchPath modelLines netlistPath} {
+proc wavefront::bench::body {benchPath modelLines netlistPath {wiring ""}} {
     if {![file readable $benchPath]} {
         error "bench: cannot read $benchPath"
     }
@@ -62,7 +63,11 @@ proc wavefront::bench::body {benchPath modelLines netlistPath} {
     set out {}
     set libraries 0
     set includes 0
+    set instances {}
     foreach line $lines {
+        if {[regexp -nocase {^X\S*\s.*\scomparator\s*$} $line]} {
+            lappend instances $line
+        }
         if {[regexp -nocase {^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$} $line]} {
             lappend out $modelLines
             incr libraries
@@ -77,6 +82,12 @@ proc wavefront::bench::body {benchPath modelLines netlistPath} {
     }
     if {$libraries != 1 || $includes != 1} {
         error "bench: $benchPath must load cornerMOSlv.lib and comparator.spice once each"
+    }
+    if {$wiring ne ""} {
+        if {[llength $instances] != 1} {
+            error "bench: $benchPath must hold one comparator instance to take the wiring"
+        }
+        lappend out {*}[wavefront::wiring::lines $wiring [lindex $instances 0]]
     }
     return $out
 }

@@ -7,12 +7,14 @@ namespace eval wavefront::cli {
     variable usage "usage: wavefront-sizer \[--kit ihp-sg13g2\] netlist \[--sizes FILE\] \[--out FILE\]
        wavefront-sizer \[--kit ihp-sg13g2\] cost --bench FILE --netlist FILE --params LIST
                        \[--corner tt|ss|ff\] \[--temp DEGC\] \[--samples N\] \[--folder DIR\]
+       wavefront-sizer \[--kit ihp-sg13g2\] wiring --netlist FILE \[--sizes FILE\] \[--out FILE\] \[--against FILE\]
        wavefront-sizer \[--kit ihp-sg13g2\] mismatch
        wavefront-sizer \[--kit ihp-sg13g2\] devices \[--sizes FILE\] \[--limits FILE\]
-       wavefront-sizer \[--kit ihp-sg13g2\] ratios \[--sizes FILE\] \[--limits FILE\] \[--samples N\] \[--folder DIR\]
+       wavefront-sizer \[--kit ihp-sg13g2\] ratios \[--sizes FILE\] \[--wiring FILE|none\] \[--limits FILE\] \[--samples N\]
+                       \[--folder DIR\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise-sources \[--netlist FILE\] \[--sizes FILE\] \[--limits FILE\] \[--folder DIR\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise \[--netlist FILE\] \[--corner tt|ss|ff\] \[--temp DEGC\] \[--sizes FILE\]
-                       \[--limits FILE\] \[--folder DIR\] \[--params LIST\]
+                       \[--limits FILE\] \[--folder DIR\] \[--params LIST\] \[--wiring FILE|none\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise --signoff \[--sizes FILE\] \[--limits FILE\]"
 }
 
@@ -82,6 +84,14 @@ proc wavefront::cli::main {argv} {
             set values [dict merge {--corner tt --temp 27 --samples 9 --folder build/cost} $values]
             cost $values
         }
+        wiring {
+            set values [dict merge {--sizes comparator/sizes.tcl --out comparator/wiring.tcl --against ""} \
+                            [options $argv {--netlist --sizes --out --against}]]
+            if {![dict exists $values --netlist]} {
+                error "wiring needs --netlist"
+            }
+            wiring $values
+        }
         mismatch {
             options $argv {}
             set path [file join [wavefront::kit::models $kitName] sg13g2_moslv_mismatch.lib]
@@ -98,14 +108,18 @@ proc wavefront::cli::main {argv} {
         }
         ratios {
             set values [dict merge {--sizes comparator/sizes.tcl --limits signoff/comparator.limits.toml
-                                    --samples 40 --folder build/sizer/ratios} \
-                            [options $argv {--sizes --limits --samples --folder}]]
+                                    --samples 40 --folder build/sizer/ratios --wiring comparator/wiring.tcl} \
+                            [options $argv {--sizes --limits --samples --folder --wiring}]]
+            set wiringPath [dict get $values --wiring]
+            if {$wiringPath eq "none"} {
+                set wiringPath ""
+            }
             set result [wavefront::ratios::run [dict get $values --sizes] [dict get $values --limits] \
-                            [dict get $values --folder] [dict get $values --samples]]
+                            [dict get $values --folder] [dict get $values --samples] $wiringPath]
             puts "ratios: [dict get $values --sizes] against [dict get $values --limits],\
                 [dict get $values --samples] offset samples a point"
             puts [join [wavefront::ratios::report $result] \n]
-            lassign [wavefront::ratios::exitStatus [dict get $result rows]] status reasons
+            lassign [wavefront::ratios::exitStatus [dict get $result rows] [dict get $result failures]] status reasons
             foreach reason $reasons {
                 puts "exit: $reason"
             }
@@ -125,8 +139,8 @@ proc wavefront::cli::main {argv} {
             }
             set values [dict merge {--netlist comparator/comparator.spice --corner tt --temp 27
                                     --sizes comparator/sizes.tcl --limits signoff/comparator.limits.toml
-                                    --folder build/noise/point --params {}} \
-                            [options $argv {--netlist --corner --temp --sizes --limits --folder --params}]]
+                                    --folder build/noise/point --params {} --wiring none} \
+                            [options $argv {--netlist --corner --temp --sizes --limits --folder --params --wiring}]]
             return [noisePoint $values]
         }
         "" - help - --help {
@@ -170,6 +184,37 @@ proc wavefront::cli::cost {values} {
     puts [format "median cpu_s: %.2f over %d samples" $median [llength $rows]]
 }
 
+# ---- wiring -----------------------------------------------------------------
+proc wavefront::cli::wiring {values} {
+    set against [dict get $values --against]
+    set old ""
+    if {$against ne ""} {
+        set old [wavefront::wiring::read $against]
+    }
+    set outPath [dict get $values --out]
+    wavefront::wiring::write [dict get $values --netlist] [dict get $values --sizes] $outPath
+    set new [wavefront::wiring::read $outPath]
+
+    puts "wiring: [dict get $values --netlist], capacitance of each node to every other net"
+    puts [format "%-6s %9s %9s" node total_fF table_fF]
+    foreach node $wavefront::wiring::nodes {
+        set shown -
+        if {$old ne ""} {
+            set shown [format %.3f [expr {[wavefront::wiring::total $old $node] * 1e15}]]
+        }
+        puts [format "%-6s %9.3f %9s" $node [expr {[wavefront::wiring::total $new $node] * 1e15}] $shown]
+    }
+    if {$old ne ""} {
+        set moves [wavefront::wiring::moved $old $new]
+        if {[llength $moves]} {
+            puts "wiring: moved from $against past the larger of 20 % and 0.5 fF: [join $moves {, }]"
+        } else {
+            puts "wiring: no node moved from $against past the larger of 20 % and 0.5 fF"
+        }
+    }
+    puts "wiring: wrote $outPath"
+}
+
 # ---- noise ------------------------------------------------------------------
 proc wavefront::cli::noiseSetup {values points} {
     set limits [wavefront::limits::read [dict get $values --limits]]
@@ -192,8 +237,7 @@ proc wavefront::cli::noiseSources {values} {
     file delete -force $folder
 
     puts "noise-sources: $netlist, densities from 100 MHz to 10 GHz"
-    puts [format "%-9s %10s %10s %9s %8s %8s %9s %9s %8s %8s %8s" point S_in_V2/Hz S_out_A2/Hz \
-              reset_mV C_X_fF T_s_ps in_mV out_uA first_mV latch_mV reset_mV]
+    puts [wavefront::noise::sourceHeading]
     foreach point $points {
         lassign $point corner temperature
         set name ${corner}_$temperature
@@ -208,32 +252,13 @@ proc wavefront::cli::noiseSources {values} {
         set handle [open [file join $folder $name noise_sources.inc] w]
         puts -nonewline $handle [wavefront::noise::include [dict get $sized parameters] $command]
         close $handle
-        set parameters [dict get $sized parameters]
-        set predicted [dict get $sized predicted]
-        puts [format "%-9s %10.3e %10.3e %9.3f %8.2f %8.1f %9.3f %9.3f %8.3f %8.3f %8.3f" $name \
-            [dict get $measured input_density] [dict get $measured output_density] \
-            [expr {sqrt([dict get $measured reset_variance]) * 1e3}] \
-            [expr {[dict get $measured reset_capacitance] * 1e15}] \
-            [expr {[dict get $parameters ts_noise] * 1e12}] [expr {[dict get $parameters sigma_in] * 1e3}] \
-            [expr {[dict get $parameters sigma_out] * 1e6}] [expr {[dict get $predicted first] * 1e3}] \
-            [expr {[dict get $predicted latch] * 1e3}] [expr {[dict get $predicted reset] * 1e3}]]
+        puts [wavefront::noise::sourceLine $name $measured $sized]
     }
     puts "noise-sources: wrote $folder/<point>/noise_sources.inc"
 }
 
 proc wavefront::cli::noiseReport {result} {
-    set fit [dict get $result fit]
-    set predicted [dict get $result sized predicted]
-    puts [format "noise_mv = %.6g" [dict get $fit sigma]]
-    puts [format "noise_error_mv = %.6g" [dict get $fit sigma_error]]
-    puts [format "noise_offset_mv = %.6g" [dict get $fit offset]]
-    puts [format "noise_mixed_levels = %d" [dict get $fit mixed]]
-    puts [format "noise_step_variance_v2 = %.6g" [dict get $result figures step_variance]]
-    puts [format "noise_reset_variance_v2 = %.6g" [dict get $result measured reset_variance]]
-    foreach term {first latch reset total} {
-        puts [format "noise_predicted_%s_mv = %.6g" $term [expr {[dict get $predicted $term] * 1e3}]]
-    }
-    puts [format "noise_cpu_s = %.2f" [dict get $result cpu]]
+    puts [join [wavefront::noise::reportLines $result] \n]
 }
 
 proc wavefront::cli::noisePoint {values} {
@@ -249,11 +274,19 @@ proc wavefront::cli::noisePoint {values} {
     set temperature [dict get $values --temp]
     lassign [noiseSetup $values [list [list $corner $temperature]]] conditions sizes devices
     set header [wavefront::noise::header $corner $temperature $conditions]
+    set wiring ""
+    set command "sizer/wavefront-sizer noise --netlist $netlist --corner $corner --temp $temperature"
+    if {[dict get $values --wiring] ne "none"} {
+        set wiring [wavefront::wiring::forSizes [wavefront::wiring::read [dict get $values --wiring]] $sizes]
+        append command " --wiring [dict get $values --wiring]"
+    }
     set folder [dict get $values --folder]
     file delete -force $folder
+    if {$wiring ne ""} {
+        set netlist [wavefront::wiring::layoutCopy $netlist [file join $folder comparator_wired.spice]]
+    }
     set result [wavefront::noise::point benches/comparator/noise.sp $folder $header $netlist $sizes \
-        [dict get $devices ${corner}_$temperature] $conditions \
-        "sizer/wavefront-sizer noise --netlist $netlist --corner $corner --temp $temperature" $extra]
+        [dict get $devices ${corner}_$temperature] $conditions $command $extra $wiring]
     noiseReport $result
     return 0
 }

@@ -11,7 +11,8 @@ namespace eval wavefront::models {
 # ---- node capacitance -------------------------------------------------------
 # A gate adds its intrinsic capacitance and both overlaps. A drain or source
 # adds its junction and one overlap. Dummies sit on the rails and add nothing.
-proc wavefront::models::capacitance {sizes roles node} {
+# A wiring table adds the node's extracted wiring to every other net.
+proc wavefront::models::capacitance {sizes roles node {wiring ""}} {
     set total 0.0
     set parts {}
     dict for {name entry} $sizes {
@@ -37,6 +38,13 @@ proc wavefront::models::capacitance {sizes roles node} {
     }
     if {$total <= 0} {
         error "models: no device touches node $node"
+    }
+    if {$wiring ne ""} {
+        set wire [wavefront::wiring::total $wiring $node]
+        if {$wire > 0} {
+            dict set parts wiring $wire
+            set total [expr {$total + $wire}]
+        }
     }
     return [dict create total $total parts $parts]
 }

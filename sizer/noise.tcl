@@ -42,7 +42,7 @@ proc wavefront::noise::header {corner temperature conditions {seed 1}} {
 # ---- static cases -----------------------------------------------------------
 # Every case holds CLK and both inputs at DC. XP and XN are reached by their
 # hierarchical names, OUTP and OUTN by the ports.
-proc wavefront::noise::cases {header netlist trip meta} {
+proc wavefront::noise::cases {header netlist trip meta {wiring ""}} {
     variable band
     variable resetTop
     lassign $band low high
@@ -51,6 +51,9 @@ proc wavefront::noise::cases {header netlist trip meta} {
         "XDUT  inp inn clk outp outn vdd 0 comparator" \
         "CLP   outp 0  10f" \
         "CLN   outn 0  10f"]
+    if {$wiring ne ""} {
+        lappend common {*}[wavefront::wiring::lines $wiring "XDUT inp inn clk outp outn vdd 0 comparator"]
+    }
     set differential [list \
         "VCM   cm   0  {vcm}" \
         "VID   d    0  dc 0 ac 1" \
@@ -117,8 +120,8 @@ proc wavefront::noise::cases {header netlist trip meta} {
 }
 
 # Runs the four static cases in parallel and returns their figures.
-proc wavefront::noise::measure {folder header netlist trip meta} {
-    set decks [cases $header $netlist $trip $meta]
+proc wavefront::noise::measure {folder header netlist trip meta {wiring ""}} {
+    set decks [cases $header $netlist $trip $meta $wiring]
     set jobs {}
     dict for {name text} $decks {
         set run [wavefront::ngspice::folder [file join $folder $name]]
@@ -253,8 +256,8 @@ proc wavefront::noise::include {parameters command} {
 # The committed bench loads the tt models and the committed netlist. Both
 # lines are replaced by the point's header and the netlist under test, and
 # extra parameters follow the bench so that the last definition wins.
-proc wavefront::noise::deck {benchPath header netlist {extra {}}} {
-    set out [wavefront::bench::body $benchPath $header $netlist]
+proc wavefront::noise::deck {benchPath header netlist {extra {}} {wiring ""}} {
+    set out [wavefront::bench::body $benchPath $header $netlist $wiring]
     lappend out {*}[wavefront::bench::parameterLines $extra] .end
     return [join $out \n]\n
 }
@@ -264,13 +267,13 @@ proc wavefront::noise::deck {benchPath header netlist {extra {}}} {
 # deck of one point. It returns the run folder and deck with the sizes, so
 # the testbench can join a set of parallel runs. finish reads its decision
 # record and fits it.
-proc wavefront::noise::prepare {benchPath folder header netlist sizes roles conditions command {extra {}}} {
+proc wavefront::noise::prepare {benchPath folder header netlist sizes roles conditions command {extra {}} {wiring ""}} {
     set vdd [dict get $conditions vdd]
     set trip [expr {$vdd - [dict get $roles tail vth]}]
     set meta [dict get $roles latchn vth]
-    set measured [measure [file join $folder static] $header $netlist $trip $meta]
+    set measured [measure [file join $folder static] $header $netlist $trip $meta $wiring]
 
-    set prediction [wavefront::ratios::predict $sizes $roles $conditions]
+    set prediction [wavefront::ratios::predict $sizes $roles $conditions $wiring]
     set integration [dict get $prediction delay integration]
     set sized [size $measured $integration [dict get $prediction gain] [dict get $roles precharge vth] $vdd]
 
@@ -279,7 +282,7 @@ proc wavefront::noise::prepare {benchPath folder header netlist sizes roles cond
     puts -nonewline $handle [include [dict get $sized parameters] $command]
     close $handle
     set handle [open [file join $run noise.sp] w]
-    puts -nonewline $handle [deck $benchPath $header $netlist $extra]
+    puts -nonewline $handle [deck $benchPath $header $netlist $extra $wiring]
     close $handle
     return [dict create job [list $run noise.sp] measured $measured sized $sized \
         integration $integration gain [dict get $prediction gain]]
@@ -299,8 +302,8 @@ proc wavefront::noise::finish {prepared} {
     return [dict create fit [wavefront::probit::fit $levels $step] levels $levels]
 }
 
-proc wavefront::noise::point {benchPath folder header netlist sizes roles conditions command {extra {}}} {
-    set prepared [prepare $benchPath $folder $header $netlist $sizes $roles $conditions $command $extra]
+proc wavefront::noise::point {benchPath folder header netlist sizes roles conditions command {extra {}} {wiring ""}} {
+    set prepared [prepare $benchPath $folder $header $netlist $sizes $roles $conditions $command $extra $wiring]
     lassign [lindex [wavefront::ngspice::all [list [dict get $prepared job]]] 0] figures cpu
     return [dict merge $prepared [finish $prepared] [dict create figures $figures cpu $cpu]]
 }
@@ -318,4 +321,42 @@ proc wavefront::noise::estimate {roles cx gain vcm kelvin} {
     set first [expr {sqrt(2.0 * $boltzmann * $kelvin * $gamma * $overdrive / ($cx * $swing))}]
     set reset [expr {sqrt(2.0 * $boltzmann * $kelvin / $cx) / $gain}]
     return [dict create sigma [expr {hypot($first, $reset)}] first $first reset $reset gamma $gamma]
+}
+
+# ---- printed figures --------------------------------------------------------
+proc wavefront::noise::sourceHeading {} {
+    return [format "%-9s %10s %10s %9s %8s %8s %9s %9s %8s %8s %8s" point S_in_V2/Hz S_out_A2/Hz \
+        reset_mV C_X_fF T_s_ps in_mV out_uA first_mV latch_mV reset_mV]
+}
+
+# One row of noise-sources, from the static figures and the sized sources of
+# a point.
+proc wavefront::noise::sourceLine {name measured sized} {
+    set parameters [dict get $sized parameters]
+    set predicted [dict get $sized predicted]
+    return [format "%-9s %10.3e %10.3e %9.3f %8.2f %8.1f %9.3f %9.3f %8.3f %8.3f %8.3f" $name \
+        [dict get $measured input_density] [dict get $measured output_density] \
+        [expr {sqrt([dict get $measured reset_variance]) * 1e3}] \
+        [expr {[dict get $measured reset_capacitance] * 1e15}] \
+        [expr {[dict get $parameters ts_noise] * 1e12}] [expr {[dict get $parameters sigma_in] * 1e3}] \
+        [expr {[dict get $parameters sigma_out] * 1e6}] [expr {[dict get $predicted first] * 1e3}] \
+        [expr {[dict get $predicted latch] * 1e3}] [expr {[dict get $predicted reset] * 1e3}]]
+}
+
+# The figures of one noise point, as the noise command prints them.
+proc wavefront::noise::reportLines {result} {
+    set fit [dict get $result fit]
+    set predicted [dict get $result sized predicted]
+    set lines [list \
+        [format "noise_mv = %.6g" [dict get $fit sigma]] \
+        [format "noise_error_mv = %.6g" [dict get $fit sigma_error]] \
+        [format "noise_offset_mv = %.6g" [dict get $fit offset]] \
+        [format "noise_mixed_levels = %d" [dict get $fit mixed]] \
+        [format "noise_step_variance_v2 = %.6g" [dict get $result figures step_variance]] \
+        [format "noise_reset_variance_v2 = %.6g" [dict get $result measured reset_variance]]]
+    foreach term {first latch reset total} {
+        lappend lines [format "noise_predicted_%s_mv = %.6g" $term [expr {[dict get $predicted $term] * 1e3}]]
+    }
+    lappend lines [format "noise_cpu_s = %.2f" [dict get $result cpu]]
+    return $lines
 }

@@ -62,15 +62,15 @@ proc wavefront::ratios::units {sizes name} {
     return [dict get $sizes $name units]
 }
 
-proc wavefront::ratios::predict {sizes roles conditions} {
+proc wavefront::ratios::predict {sizes roles conditions {wiring ""}} {
     set vdd [dict get $conditions vdd]
     set input [dict get $roles input]
     set tail [dict get $roles tail]
-    set cx [dict get [wavefront::models::capacitance $sizes $roles XP] total]
-    set cout [expr {[dict get [wavefront::models::capacitance $sizes $roles OUTP] total] + [dict get $conditions cload]}]
-    set ct [dict get [wavefront::models::capacitance $sizes $roles TP] total]
-    set cin [dict get [wavefront::models::capacitance $sizes $roles INP] total]
-    set cdp [dict get [wavefront::models::capacitance $sizes $roles DP] total]
+    set cx [dict get [wavefront::models::capacitance $sizes $roles XP $wiring] total]
+    set cout [expr {[dict get [wavefront::models::capacitance $sizes $roles OUTP $wiring] total] + [dict get $conditions cload]}]
+    set ct [dict get [wavefront::models::capacitance $sizes $roles TP $wiring] total]
+    set cin [dict get [wavefront::models::capacitance $sizes $roles INP $wiring] total]
+    set cdp [dict get [wavefront::models::capacitance $sizes $roles DP $wiring] total]
     set swing [dict get $tail vth]
 
     set gm2 [expr {[dict get $tail gm] * [units $sizes M17] + [dict get $roles reset gm] * [units $sizes M13]}]
@@ -147,6 +147,18 @@ proc wavefront::ratios::offsetPairs {sizes roles weights} {
     return $pairs
 }
 
+# Sigma in mV, and the terms of each pair in V.
+proc wavefront::ratios::offsetPredicted {sizes roles weights coefficients} {
+    variable weighted
+    foreach device $weighted {
+        if {![dict exists $weights $device]} {
+            error "ratios: no offset weight for $device"
+        }
+    }
+    set model [wavefront::models::offset [offsetPairs $sizes $roles $weights] $coefficients]
+    return [list [expr {[dict get $model sigma] * 1e3}] [dict get $model terms]]
+}
+
 # ---- gate-step netlists -----------------------------------------------------
 # Moves the gate of every unit of one device onto a node of its own, lifted
 # from the old gate by a source, so the device sees a threshold step.
@@ -181,13 +193,13 @@ proc wavefront::ratios::stepped {netlistPath device step outPath} {
 }
 
 # ---- jobs -------------------------------------------------------------------
-proc wavefront::ratios::job {folder bench corner temperature parameters netlist {seed ""}} {
+proc wavefront::ratios::job {folder bench corner temperature parameters netlist wiring {seed ""}} {
     variable benches
     wavefront::ngspice::folder $folder
     set deckName $bench.sp
     set handle [open [file join $folder $deckName] w]
     puts -nonewline $handle [wavefront::bench::deck [dict get $benches $bench] $corner $temperature \
-                                 $parameters $netlist $seed]
+                                 $parameters $netlist $seed $wiring]
     close $handle
     return [list $folder $deckName]
 }
@@ -199,7 +211,8 @@ proc wavefront::ratios::pointName {point} {
 # ---- whole run --------------------------------------------------------------
 # Returns a dict with the rows of the table, the prediction at every point
 # and the cost of the run.
-proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
+# A wiring path of "" runs the schematic without wiring.
+proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}} {
     variable weighted
     variable step
     variable targets
@@ -212,10 +225,19 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
     set conditions [conditions $limits]
     set points [points $limits]
     lassign [wavefront::sizes::read $sizesPath] order sizes
+    set wiring ""
+    set wiringNote "none"
+    if {$wiringPath ne ""} {
+        set wiring [wavefront::wiring::forSizes [wavefront::wiring::read $wiringPath] $sizes]
+        set wiringNote "$wiringPath, extracted from [expr {[wavefront::wiring::sameSizes $wiring $sizes] ? "these" : "other"}] sizes"
+    }
     file delete -force $folder
     file mkdir $folder
     set netlist [file normalize [file join $folder comparator.spice]]
     wavefront::netlist::write $sizesPath $netlist
+    if {$wiring ne ""} {
+        set netlist [wavefront::wiring::layoutCopy $netlist [file join $folder comparator_wired.spice]]
+    }
     set coefficients [wavefront::kit::mismatch \
         [file join [wavefront::kit::models ihp-sg13g2] sg13g2_moslv_mismatch.lib]]
 
@@ -225,7 +247,7 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
     set predictions [dict create]
     foreach point $points {
         set name [pointName $point]
-        set prediction [predict $sizes [dict get $devices $name] $conditions]
+        set prediction [predict $sizes [dict get $devices $name] $conditions $wiring]
         dict set prediction noise [wavefront::noise::estimate [dict get $devices $name] \
             [dict get $prediction cx] [dict get $prediction gain] [dict get $conditions vcm] \
             [expr {[lindex $point 1] + 273.15}]]
@@ -252,7 +274,7 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
         set noisePrepared [wavefront::noise::prepare [dict get $benches noise] \
             [file join $folder noise_[pointName $noisiest]] [wavefront::noise::header $corner $temperature $conditions] \
             $netlist $sizes [dict get $devices [pointName $noisiest]] $conditions \
-            "sizer/wavefront-sizer ratios, [pointName $noisiest]"]
+            "sizer/wavefront-sizer ratios, [pointName $noisiest]" {} $wiring]
     } message]} {
         set noiseFailure $message
     } else {
@@ -262,36 +284,36 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
     foreach point [list $slowest $fastest] {
         lappend keys [list delay $point]
         lappend jobs [job [file join $folder delay_[pointName $point]] delay {*}$point \
-            [list vdd $vdd vcm $vcm vdiff [dict get $conditions vdiff]] $netlist]
+            [list vdd $vdd vcm $vcm vdiff [dict get $conditions vdiff]] $netlist $wiring]
         lappend keys [list energy $point]
         lappend jobs [job [file join $folder energy_[pointName $point]] energy {*}$point \
-            [list vdd $vdd vcm $vcm fclk [dict get $conditions fclk]] $netlist]
+            [list vdd $vdd vcm $vcm fclk [dict get $conditions fclk]] $netlist $wiring]
         set roles [dict get $devices [pointName $point]]
         lappend keys [list phases $point]
         lappend jobs [job [file join $folder phases_[pointName $point]] phases {*}$point \
             [list vdd $vdd vcm $vcm vdiff [dict get $conditions vdiff] fclk [dict get $conditions fclk] \
-                 vswing [dict get $roles tail vth] vlatch [dict get $roles latchn vth]] $netlist]
+                 vswing [dict get $roles tail vth] vlatch [dict get $roles latchn vth]] $netlist $wiring]
     }
     lappend keys [list kickback $typical]
     lappend jobs [job [file join $folder kickback_[pointName $typical]] kickback {*}$typical \
-        [list vdd $vdd vcm $vcm rsource [dict get $conditions rsource]] $netlist]
+        [list vdd $vdd vcm $vcm rsource [dict get $conditions rsource]] $netlist $wiring]
     lappend keys [list kickcharge $typical]
     lappend jobs [job [file join $folder kickcharge_[pointName $typical]] kickcharge {*}$typical \
-        [list vdd $vdd vcm $vcm] $netlist]
+        [list vdd $vdd vcm $vcm] $netlist $wiring]
     foreach point $offsetPoints {
         set base [file join $folder weight_[pointName $point]]
         lappend keys [list weight $point none]
-        lappend jobs [job [file join $base none] offset {*}$point [list vdd $vdd vcm $vcm] $netlist]
+        lappend jobs [job [file join $base none] offset {*}$point [list vdd $vdd vcm $vcm] $netlist $wiring]
         foreach device $weighted {
             set steppedNetlist [stepped $netlist $device $step [file join $folder step_$device.spice]]
             lappend keys [list weight $point $device]
             lappend jobs [job [file join $base $device] offset {*}$point [list vdd $vdd vcm $vcm] \
-                [file normalize $steppedNetlist]]
+                [file normalize $steppedNetlist] $wiring]
         }
         for {set seed 1} {$seed <= $samples} {incr seed} {
             lappend keys [list sample $point $seed]
             lappend jobs [job [file join $folder offset_[pointName $point] seed_$seed] offset {*}$point \
-                [list vdd $vdd vcm $vcm] $netlist $seed]
+                [list vdd $vdd vcm $vcm] $netlist $wiring $seed]
         }
     }
     set results [wavefront::ngspice::many $jobs]
@@ -373,9 +395,8 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
         set weights [weights $found $point]
         set predicted ""
         if {$weights ne ""} {
-            set model [wavefront::models::offset [offsetPairs $sizes [dict get $devices [pointName $point]] $weights] $coefficients]
-            set predicted [expr {[dict get $model sigma] * 1e3}]
-            dict set offsetTerms [pointName $point] [dict create weights $weights terms [dict get $model terms]]
+            lassign [offsetPredicted $sizes [dict get $devices [pointName $point]] $weights $coefficients] predicted terms
+            dict set offsetTerms [pointName $point] [dict create weights $weights terms $terms]
         }
         set offsets {}
         for {set seed 1} {$seed <= $samples} {incr seed} {
@@ -402,7 +423,7 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples} {
         static_runs [expr {$noisePrepared eq "" ? 0 : 4}] \
         static_cpu [expr {$noisePrepared eq "" ? 0.0 : [dict get $noisePrepared measured cpu]}] cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
         kick $kickTerms offset $offsetTerms points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest] \
-        conditions $conditions coefficients $coefficients]
+        conditions $conditions coefficients $coefficients wiring $wiringNote]
 }
 
 proc wavefront::ratios::figure {found key name} {
@@ -463,24 +484,44 @@ proc wavefront::ratios::row {name point label predicted simulated targets limits
     return $row
 }
 
-# Non-zero only for a run or prediction that is missing, or a binding row
-# simulated past its limit. A missed target and every stretch row only print.
-proc wavefront::ratios::exitStatus {rows} {
+# Non-zero only for a run that failed or did not converge, or a figure that no
+# run gave. A figure past its target or limit is marked in the table and never
+# sets the status, because sign-off judges every row.
+proc wavefront::ratios::exitStatus {rows {failures {}}} {
     set status 0
     set reasons {}
+    foreach failure $failures {
+        set status 1
+        lappend reasons "run [join [lindex $failure 0] { }] failed"
+    }
     foreach row $rows {
         set name [dict get $row figure]
-        if {[dict get $row simulated] eq "" || [dict get $row predicted] eq ""} {
+        if {[dict get $row simulated] eq ""} {
             set status 1
             lappend reasons "$name at [dict get $row point] not run"
-            continue
-        }
-        if {![dict get $row stretch] && [dict get $row simulated] > [dict get $row limit]} {
+        } elseif {[dict get $row predicted] eq ""} {
             set status 1
-            lappend reasons "$name at [dict get $row point] past its limit"
+            lappend reasons "$name at [dict get $row point] has no prediction, because a run it needs is missing"
         }
     }
     return [list $status $reasons]
+}
+
+# The mark of a simulated figure against its target and limit.
+proc wavefront::ratios::mark {row} {
+    set marks {}
+    if {[dict get $row stretch]} {
+        lappend marks stretch
+    }
+    set simulated [dict get $row simulated]
+    if {$simulated ne ""} {
+        if {$simulated > [dict get $row limit]} {
+            lappend marks "past limit"
+        } elseif {$simulated > [dict get $row target]} {
+            lappend marks "past target"
+        }
+    }
+    return [join $marks ", "]
 }
 
 proc wavefront::ratios::table {rows} {
@@ -505,13 +546,9 @@ proc wavefront::ratios::table {rows} {
             set toTarget [format %+.2f [expr {[dict get $row target] - $simulated}]]
             set toLimit [format %+.2f [expr {[dict get $row limit] - $simulated}]]
         }
-        set note ""
-        if {[dict get $row stretch]} {
-            set note stretch
-        }
-        lappend lines [format "%-13s %-20s %10s %10s %7s %9s %9s %s" [dict get $row figure] \
+        lappend lines [string trimright [format "%-13s %-20s %10s %10s %7s %9s %9s %s" [dict get $row figure] \
             "[dict get $row point] ([dict get $row label])" $shownPredicted $shownSimulated \
-            $ratio $toTarget $toLimit $note]
+            $ratio $toTarget $toLimit [mark $row]]]
     }
     return $lines
 }
@@ -520,7 +557,8 @@ proc wavefront::ratios::table {rows} {
 proc wavefront::ratios::report {result} {
     set lines {}
     set conditions [dict get $result conditions]
-    lappend lines "conditions: [join [lmap {key value} $conditions {string cat $key = $value}] {, }]" ""
+    lappend lines "conditions: [join [lmap {key value} $conditions {string cat $key = $value}] {, }]"
+    lappend lines "wiring: [dict get $result wiring]" ""
 
     lappend lines "predictions at every point (models with factor 1)"
     lappend lines [format "%-9s %10s %10s %10s %10s %10s %8s %9s" point delay_ps integ_ps latch_ps energy_fj cx_fF gain noise_mV]

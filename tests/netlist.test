@@ -160,12 +160,14 @@ set usage [string trim {
 usage: wavefront-sizer [--kit ihp-sg13g2] netlist [--sizes FILE] [--out FILE]
        wavefront-sizer [--kit ihp-sg13g2] cost --bench FILE --netlist FILE --params LIST
                        [--corner tt|ss|ff] [--temp DEGC] [--samples N] [--folder DIR]
+       wavefront-sizer [--kit ihp-sg13g2] wiring --netlist FILE [--sizes FILE] [--out FILE] [--against FILE]
        wavefront-sizer [--kit ihp-sg13g2] mismatch
        wavefront-sizer [--kit ihp-sg13g2] devices [--sizes FILE] [--limits FILE]
-       wavefront-sizer [--kit ihp-sg13g2] ratios [--sizes FILE] [--limits FILE] [--samples N] [--folder DIR]
+       wavefront-sizer [--kit ihp-sg13g2] ratios [--sizes FILE] [--wiring FILE|none] [--limits FILE] [--samples N]
+                       [--folder DIR]
        wavefront-sizer [--kit ihp-sg13g2] noise-sources [--netlist FILE] [--sizes FILE] [--limits FILE] [--folder DIR]
        wavefront-sizer [--kit ihp-sg13g2] noise [--netlist FILE] [--corner tt|ss|ff] [--temp DEGC] [--sizes FILE]
-                       [--limits FILE] [--folder DIR] [--params LIST]
+                       [--limits FILE] [--folder DIR] [--params LIST] [--wiring FILE|none]
        wavefront-sizer [--kit ihp-sg13g2] noise --signoff [--sizes FILE] [--limits FILE]
 }]
 

@@ -90,53 +90,83 @@ test ratios-table-not-run {the table prints not run and no ratio} -body {
 } -result {1 1}
 
 # ---- exit rules -------------------------------------------------------------------
-proc status {args} {
-    lindex [wavefront::ratios::exitStatus $args] 0
+# The status is set only by a run that failed or a figure that no run gave. A
+# figure past its target or limit is marked and exits 0, because sign-off
+# judges every row.
+proc status {rows {failures {}}} {
+    lindex [wavefront::ratios::exitStatus $rows $failures] 0
 }
 
 test ratios-exit-inside {binding rows inside their limits exit 0} -body {
-    status [tableRow offset_sigma 4.0 3.9] [tableRow delay 300 450]
+    status [list [tableRow offset_sigma 4.0 3.9] [tableRow delay 300 450]]
 } -result 0
 
-test ratios-exit-at-limit {a binding row exactly at its limit exits 0} -body {
-    status [tableRow offset_sigma 4.0 5.0]
+test ratios-exit-just-past {a binding row just past its limit exits 0} -body {
+    status [list [tableRow offset_sigma 4.0 5.01]]
 } -result 0
 
-test ratios-exit-just-past {a binding row just past its limit exits 1} -body {
-    status [tableRow offset_sigma 4.0 5.01]
-} -result 1
-
-test ratios-exit-target-missed {a target missed inside the limit exits 0} -body {
-    status [tableRow delay 300 480]
+test ratios-exit-far-past {a binding row far past its limit exits 0} -body {
+    status [list [tableRow noise 0.8 1.34] [tableRow offset_sigma 4.0 5.61]]
 } -result 0
 
 test ratios-exit-stretch {a stretch row far past its limit exits 0} -body {
-    status [tableRow kickback 150 132]
+    status [list [tableRow kickback 150 132]]
 } -result 0
 
 test ratios-exit-not-run {a run that was not made exits 1} -body {
-    status [tableRow delay 300 450] [tableRow energy 100 ""]
+    status [list [tableRow delay 300 450] [tableRow energy 100 ""]]
 } -result 1
 
-test ratios-exit-no-model {a prediction that was not made exits 1} -body {
-    status [tableRow energy "" 150]
+test ratios-exit-no-model {a prediction whose runs are missing exits 1} -body {
+    status [list [tableRow energy "" 150]]
 } -result 1
 
 test ratios-exit-stretch-not-run {a stretch row that was not run exits 1} -body {
-    status [tableRow kickback 150 ""]
+    status [list [tableRow kickback 150 ""]]
 } -result 1
 
-test ratios-noise-past-limit {a noise row just past its limit exits 1} -body {
-    status [tableRow noise 0.8 1.01]
+test ratios-exit-failed {a failed run exits 1 although every row holds a figure} -body {
+    status [list [tableRow delay 300 450]] [list [list {weight {tt 27} M5} "ngspice: timestep too small"]]
 } -result 1
 
-test ratios-noise-target-missed {a noise row between target and limit exits 0} -body {
-    status [tableRow noise 0.8 0.95]
+test ratios-exit-no-failure {no failure and every figure made exits 0} -body {
+    status [list [tableRow delay 300 450] [tableRow energy 100 150]] {}
 } -result 0
 
-test ratios-exit-reasons {each reason is named} -body {
-    lindex [wavefront::ratios::exitStatus [list [tableRow delay 300 501] [tableRow energy 100 ""]]] 1
-} -result {{delay at tt_27 past its limit} {energy at tt_27 not run}}
+test ratios-exit-reasons {each reason is named, and a figure past its limit is none} -body {
+    lindex [wavefront::ratios::exitStatus [list [tableRow delay 300 501] [tableRow energy 100 ""] [tableRow noise "" 0.5]] \
+                [list [list {noise {ff 85}} "noise: fewer than three mixed levels"]]] 1
+} -result {{run noise ff 85 failed} {energy at tt_27 not run} {noise at tt_27 has no prediction, because a run it needs is missing}}
+
+# ---- marks --------------------------------------------------------------------------
+test ratios-mark-at-target {a figure at its target has no mark} -body {
+    wavefront::ratios::mark [tableRow delay 300 400]
+} -result {}
+
+test ratios-mark-past-target {a figure just past its target is marked} -body {
+    wavefront::ratios::mark [tableRow delay 300 400.01]
+} -result {past target}
+
+test ratios-mark-at-limit {a figure at its limit is past its target only} -body {
+    wavefront::ratios::mark [tableRow offset_sigma 4.0 5.0]
+} -result {past target}
+
+test ratios-mark-past-limit {a figure just past its limit is marked so} -body {
+    wavefront::ratios::mark [tableRow offset_sigma 4.0 5.01]
+} -result {past limit}
+
+test ratios-mark-stretch {a stretch row keeps its note beside the mark} -body {
+    list [wavefront::ratios::mark [tableRow kickback 150 132]] [wavefront::ratios::mark [tableRow kickback 150 10]]
+} -result {{stretch, past limit} stretch}
+
+test ratios-mark-not-run {a row that was not run has no mark} -body {
+    wavefront::ratios::mark [tableRow delay 300 ""]
+} -result {}
+
+test ratios-table-past-limit {the table prints the margin and the mark of a figure past its limit} -body {
+    set lines [wavefront::ratios::table [list [tableRow noise 0.9 1.34]]]
+    regexp {^noise\s+tt_27 \(typical\)\s+0.90\s+1.34\s+0.67\s+-0.64\s+-0.34 past limit$} [lindex $lines 1]
+} -result 1
 
 # ---- sigma and weights ------------------------------------------------------------
 # 1, 2, 3 and 4 mV: mean 2.5, squares 5, sqrt(5 / 3) = 1.29099
@@ -207,12 +237,14 @@ test ratios-cli-devices {the devices command prints seven roles at nine points} 
     list $status [regexp -all -line {^(tt|ss|ff)_-?\d+\s+(input|clocked|precharge|tail|latchp|latchn|reset)\s+M\d+\s} $output]
 } -result {0 63}
 
-# A short run with two samples a point: every row is made, so the table holds
-# a ratio on each row and the cost line counts the runs.
-test ratios-cli-short {a two-sample run fills every row} -body {
+# A short run with two samples a point on the schematic with the committed
+# wiring: every row is made, so the table holds a ratio on each row, the cost
+# line counts the runs and the run exits 0.
+test ratios-cli-short {a two-sample run fills every row and exits 0} -body {
     lassign [sizerCommand ratios --samples 2 --folder $scratch/ratios_cli_short] status output
     set rows [regexp -all -line {^(delay|energy|kickback|offset_sigma|noise)\s+\S+ \([a-z, ]+\)\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+\s} $output]
-    list $rows [regexp {not run} $output] [regexp {cost: 25 bench runs} $output]
-} -result {8 0 1}
+    list $status $rows [regexp {not run} $output] [regexp {cost: 25 bench runs} $output] \
+         [regexp -line {^wiring: comparator/wiring.tcl, extracted from these sizes$} $output]
+} -result {0 8 0 1 1}
 
 cleanupTests
