@@ -307,4 +307,46 @@ test probit-fit-iteration-limit {one pass is too few to converge} -setup {
     set wavefront::probit::iterations $saved
 } -returnCodes error -result {probit: no convergence in 1 iterations}
 
+# ---- quantile to full precision ---------------------------------------------
+# Reference quantiles of the binary value of each P, from the inverse error
+# function at 40 digits. Acklam's first guess alone is off by up to 1.15e-9,
+# so a relative tolerance of 1e-10 holds the Halley step itself. Above
+# P = 1 - 1e-5 the spacing of doubles near 1 sets the accuracy instead.
+proc nearQuantile {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > 1e-10 * abs($want)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch quantile nearQuantile
+
+test probit-quantile-low-tail {quantiles in the low tail to 1e-10} -body {
+    lmap p {1e-10 1e-5 0.0242} {wavefront::probit::quantile $p}
+} -match quantile -result {-6.3613409024040562 -4.2648907939228246 -1.9738394633131993}
+
+test probit-quantile-low-boundary {quantiles at and just above the low boundary 0.02425} -body {
+    lmap p {0.02425 0.0243} {wavefront::probit::quantile $p}
+} -match quantile -result {-1.9729610513118848 -1.9720841590292885}
+
+test probit-quantile-centre {quantiles in the centre to 1e-10} -body {
+    lmap p {0.3 0.975} {wavefront::probit::quantile $p}
+} -match quantile -result {-0.52440051270804082 1.9599639845400539}
+
+test probit-quantile-half {the quantile of one half is zero} -body {
+    expr {abs([wavefront::probit::quantile 0.5]) < 1e-15}
+} -result 1
+
+test probit-quantile-high-boundary {quantiles just below, at and above the high boundary 0.97575} -body {
+    lmap p {0.9757 0.97575 0.9758} {wavefront::probit::quantile $p}
+} -match quantile -result {1.9720841590292887 1.972961051311885 1.9738394633131993}
+
+test probit-quantile-high-tail {the quantile at 1 - 1e-5 to 1e-10} -body {
+    wavefront::probit::quantile 0.99999
+} -match quantile -result 4.2648907939238408
+
 cleanupTests
