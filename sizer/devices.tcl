@@ -136,10 +136,12 @@ proc wavefront::devices::extract {sizes points conditions {cacheRoot build/sizer
         return [dict get $text points]
     }
 
+    # Each process runs in a folder of its own and renames its finished table
+    # into place, so sizer commands started together do not share a deck.
     set jobs {}
     foreach point $points {
         lassign $point corner temperature
-        set folder [wavefront::ngspice::folder [file join $cacheRoot $key ${corner}_$temperature]]
+        set folder [wavefront::ngspice::folder [file join $cacheRoot $key.[pid] ${corner}_$temperature]]
         set handle [open [file join $folder devices.sp] w]
         puts -nonewline $handle [deck $sizes $corner $temperature $conditions]
         close $handle
@@ -154,10 +156,10 @@ proc wavefront::devices::extract {sizes points conditions {cacheRoot build/sizer
         set cpu [expr {$cpu + [lindex $result 1]}]
     }
     set runs [llength $points]
-    set handle [open $cached.tmp w]
+    set handle [open $cached.[pid].tmp w]
     puts $handle [list key $key points $table]
     close $handle
-    file rename -force $cached.tmp $cached
+    file rename -force $cached.[pid].tmp $cached
     return $table
 }
 

@@ -132,6 +132,38 @@ test devices-cache-kit {another kit path changes the key} -body {
     expr {$before ne $after}
 } -result 1
 
+# Commands started together on one empty cache once shared the deck folder
+# of a point, and one read a deck or .spiceinit that another was writing.
+test devices-cache-together {five extractions of nine points started together on one empty cache all succeed} -setup {
+    set together $scratch/devices_together
+    file delete -force $together
+    file mkdir $together
+    set script [file join $together extract.tcl]
+    set handle [open $script w]
+    puts $handle [list lappend auto_path [file join $projectRoot sizer]]
+    puts $handle {package require wavefront}
+    puts $handle {lassign [wavefront::sizes::read comparator/sizes.tcl] order sizes}
+    puts $handle [list set conditions $conditions]
+    puts $handle [list set cache [file join $together cache]]
+    puts $handle {puts [llength [dict keys [wavefront::devices::extract $sizes \
+        {{tt -40} {tt 27} {tt 85} {ss -40} {ss 27} {ss 85} {ff -40} {ff 27} {ff 85}} $conditions $cache]]]}
+    close $handle
+} -body {
+    set channels {}
+    for {set index 0} {$index < 5} {incr index} {
+        lappend channels [open |[list [info nameofexecutable] $script 2>@1] r]
+    }
+    set outputs {}
+    foreach channel $channels {
+        set text [read $channel]
+        if {[catch {close $channel} message]} {
+            append text " $message"
+        }
+        lappend outputs [string trim $text]
+    }
+    list $outputs [llength [glob -directory [file join $together cache] *.dict]]
+} -result {{9 9 9 9 9} 1}
+
 test devices-cache-garbled {a garbled cache file fails} -setup {
     set key [wavefront::devices::cacheKey $sizes {{tt 27}} $conditions]
     set handle [open [file join $cacheRoot $key.dict] w]
