@@ -3,7 +3,10 @@
 # ============================================================================
 
 namespace eval wavefront::ngspice {
-    variable errorPattern {(?i)^\s*(error\y(?!:\s*measure)|fatal)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|no such command|undefined parameter|singular matrix|stepping failed}
+    variable errorPattern {(?i)^\s*(error\y(?!:\s*measure)|fatal)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|no such command|undefined parameter|singular matrix}
+
+    # Operating point methods in the order that ngspice 45 tries them
+    variable steppingOrder {{dynamic gmin} 1 {spice3 gmin} 1 {true gmin} 2 source 3}
 }
 
 # ---- run folder -------------------------------------------------------------
@@ -72,6 +75,10 @@ proc wavefront::ngspice::finish {folder deckName output code {cpuVariable ""}} {
             error "ngspice: [string trim $line] (in $folder)"
         }
     }
+    set failed [unrecovered $output]
+    if {$failed ne ""} {
+        error "ngspice: $failed, and no later stepping completed (in $folder)"
+    }
     if {$code ne ""} {
         error "ngspice: exited with $code (in $folder)"
     }
@@ -80,6 +87,50 @@ proc wavefront::ngspice::finish {folder deckName output code {cpuVariable ""}} {
         set cpuSeconds [childSeconds $output]
     }
     return [values $output]
+}
+
+# ---- operating point --------------------------------------------------------
+# ngspice warns when a gmin or source stepping fails and goes on to the next
+# method. Returns the first failed stepping that no later stepping of the same
+# operating point completed, or an empty string. A transient operating point
+# is not taken as a recovery, because it also ends successfully on a node that
+# only gmin holds, and neither are source steps fixed by srcsteps, which print
+# no outcome. A failed stepping of an unknown method is returned as it stands.
+# A warning can follow part of a stdout line, because stdout is buffered and
+# stderr is not, so the method is matched from the end of the line.
+proc wavefront::ngspice::unrecovered {output} {
+    variable steppingOrder
+    set methods {(dynamic gmin|spice3 gmin|true gmin|source)}
+    set pending ""
+    set rank 0
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {stepping\s+failed} $line]} {
+            if {![regexp -nocase "\\y$methods stepping failed\$" $line warning method]} {
+                return $line
+            }
+            set next [dict get $steppingOrder [string tolower $method]]
+            if {$pending ne "" && $next <= $rank} {
+                return $pending
+            }
+            set pending $warning
+            set rank $next
+        } elseif {$pending eq ""} {
+            continue
+        } elseif {[regexp -nocase "\\y$methods stepping completed\$" $line -> method]} {
+            if {[dict get $steppingOrder [string tolower $method]] > $rank} {
+                set pending ""
+            }
+        } elseif {[regexp -nocase {starting\s+(.*\S)\s+stepping$} $line -> method]} {
+            set method [string tolower $method]
+            if {![dict exists $steppingOrder $method] || [dict get $steppingOrder $method] <= $rank} {
+                return $pending
+            }
+        } elseif {[regexp -nocase {transient op started} $line]} {
+            return $pending
+        }
+    }
+    return $pending
 }
 
 # ---- runs in parallel --------------------------------------------------------

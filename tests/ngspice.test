@@ -65,6 +65,128 @@ test ngspice-values {printed figures are read, other lines are not} -body {
     wavefront::ngspice::values "delay_ps = 3.5e+02\nnoise  text = here\nx = 1.0 targ= 2\nwrong_decisions = 0.000000e+00"
 } -result {delay_ps 3.5e+02 wrong_decisions 0.000000e+00}
 
+# ---- operating point ---------------------------------------------------------
+test ngspice-op-recovered {gmin stepping that fails before a completed source stepping passes} -body {
+    set values [caseRun recovered_op]
+    set output [readFile $scratch/ngspice_recovered_op/recovered_op.out]
+    list [dict get $values figure] \
+         [regexp {Warning: Dynamic gmin stepping failed} $output] \
+         [regexp {Warning: True gmin stepping failed} $output] \
+         [regexp {Note: Source stepping completed} $output]
+} -result {8.891432e-01 1 1 1}
+
+test ngspice-op-unrecovered {every stepping failed fails, though the transient op settled} -body {
+    set code [catch {caseRun unrecovered_op} message]
+    set output [readFile $scratch/ngspice_unrecovered_op/unrecovered_op.out]
+    list $code $message [regexp {Note: Transient op finished successfully} $output]
+} -match glob -result {1 {ngspice: source stepping failed, and no later stepping completed (in *)} 1}
+
+test ngspice-op-silent-source {fixed source steps that print no outcome fail} -body {
+    caseRun silent_source
+} -returnCodes error -match glob -result {ngspice: True gmin stepping failed, and no later stepping completed (in *)}
+
+test ngspice-op-no-solution {a circuit with no DC solution fails} -body {
+    caseRun no_solution
+} -returnCodes error -match glob -result {ngspice: Warning: singular matrix*}
+
+# The lines below are those of ngspice 45, in the order that it prints them.
+proc screened {lines} {
+    global scratch
+    file mkdir $scratch/ngspice_screen
+    wavefront::ngspice::finish $scratch/ngspice_screen screen.sp [join $lines \n] ""
+}
+
+set dynamicFailed   {Warning: Dynamic gmin stepping failed}
+set trueFailed      {Warning: True gmin stepping failed}
+set sourceFailed    {Warning: source stepping failed}
+set dynamicStarted  {Note: Starting dynamic gmin stepping}
+set trueStarted     {Note: Starting true gmin stepping}
+set sourceStarted   {Note: Starting source stepping}
+set dynamicDone     {Note: Dynamic gmin stepping completed}
+set trueDone        {Note: True gmin stepping completed}
+set sourceDone      {Note: Source stepping completed}
+
+test ngspice-op-later-completes {a failure followed by a later completion passes} -body {
+    screened [list $dynamicStarted $dynamicFailed $trueStarted $trueDone "figure = 1"]
+} -result {figure 1}
+
+test ngspice-op-earlier-completes {a completion followed by a failure fails} -body {
+    screened [list $sourceStarted $sourceDone $dynamicStarted $dynamicFailed "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: Dynamic gmin stepping failed, and no later stepping completed (in *ngspice_screen)}
+
+test ngspice-op-same-rank {a completion of the method that failed does not recover it} -body {
+    screened [list $trueFailed $trueDone "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: True gmin stepping failed, and no later*}
+
+test ngspice-op-lower-rank {a completion of an earlier method does not recover a failure} -body {
+    screened [list $trueFailed $dynamicDone "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: True gmin stepping failed, and no later*}
+
+test ngspice-op-next-point {a failure that the next operating point follows fails} -body {
+    screened [list $dynamicStarted $dynamicFailed $trueStarted $trueFailed $sourceStarted $sourceFailed \
+                   $dynamicStarted $dynamicDone "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: source stepping failed, and no later*}
+
+test ngspice-op-next-failure {a second failure of the same method fails the first} -body {
+    screened [list $dynamicFailed $dynamicFailed $trueDone "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: Dynamic gmin stepping failed, and no later*}
+
+test ngspice-op-many-points {every point recovered passes} -body {
+    set point [list $dynamicStarted $dynamicFailed $trueStarted $trueFailed $sourceStarted $sourceDone]
+    screened [concat $point $point [list $dynamicStarted $dynamicDone] $point [list "figure = 2"]]
+} -result {figure 2}
+
+test ngspice-op-transient {a transient op after the last failure fails} -body {
+    screened [list $sourceStarted $sourceFailed {Note: Transient op started} \
+                   {Note: Transient op finished successfully} "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: source stepping failed, and no later*}
+
+test ngspice-op-unknown-method {a failed stepping of an unknown method fails} -body {
+    screened [list {Warning: spare gmin stepping failed} $sourceDone "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: Warning: spare gmin stepping failed, and no later*}
+
+test ngspice-op-unknown-start {an unknown method started after a failure fails} -body {
+    screened [list $dynamicFailed {Note: Starting spare stepping} $sourceDone "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: Dynamic gmin stepping failed, and no later*}
+
+test ngspice-op-unknown-completion {a completion of an unknown method does not recover} -body {
+    screened [list $dynamicFailed {Note: Spare stepping completed} "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: Dynamic gmin stepping failed, and no later*}
+
+test ngspice-op-end {a failure on the last line fails} -body {
+    screened [list "figure = 1" $dynamicStarted $dynamicFailed]
+} -returnCodes error -match glob -result {ngspice: Dynamic gmin stepping failed, and no later*}
+
+# stderr is not buffered, so a warning can land after part of a stdout line.
+test ngspice-op-joined {warnings that follow part of a stdout line are read} -body {
+    screened [list "Reference value :  7.76612e-10$dynamicStarted" \
+                   "Reference value :  8.14000e-12$dynamicFailed" $trueStarted $trueDone "figure = 1"]
+} -result {figure 1}
+
+test ngspice-op-joined-failure {a joined failure with no recovery fails} -body {
+    screened [list "Reference value :  8.14000e-12$dynamicFailed" "figure = 1"]
+} -returnCodes error -match glob -result {ngspice: Dynamic gmin stepping failed, and no later*}
+
+# ---- other error lines --------------------------------------------------------
+test ngspice-screen-patterns {every other error line still fails the run} -body {
+    set lines {
+        {Error: RHS "x" invalid}
+        {fatal error in ngspice}
+        {run simulation(s) aborted}
+        {simulation interrupted due to error!}
+        {doAnalyses: TRAN:  Timestep too small; time = 1e-10}
+        {Error: unable to open file}
+        {foo: no such command available in batch mode}
+        {Error on line 3: undefined parameter [xyz]}
+        {Warning: singular matrix:  check node b}
+    }
+    lmap line $lines {catch {screened [list $line "figure = 1"]}}
+} -result {1 1 1 1 1 1 1 1 1}
+
+test ngspice-screen-measure {a failed measure alone does not fail the run} -body {
+    screened [list {Error: measure  crossing  when(WHEN) : out of interval} "figure = 1"]
+} -result {figure 1}
+
 # ---- one thread a run --------------------------------------------------------
 test ngspice-one-thread {the run folder holds the kit's .spiceinit and a one-thread line} -body {
     set folder [wavefront::ngspice::folder $scratch/ngspice_one_thread]

@@ -256,4 +256,81 @@ test noise-latch-sigma {the output sources alone give the latch prediction withi
     list [within 25 $expected $sigma] [format %.3f $sigma] [format %.3f $expected]
 } -match glob -result {1 *}
 
+# ---- reset-state nodesets -------------------------------------------------------
+# The nodes are looked up in the schematic and in the extracted netlist of the
+# layout drawn here.
+exec make netlist layout 2>@1
+exec signoff extract signoff/comparator.toml 2>@1
+
+proc nodesetNames {bench} {
+    set text [string map [list "\n+" " "] [readFile $bench]]
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.nodeset\s} $line]} {
+            foreach {whole name} [regexp -all -inline -nocase {v\(([^)]+)\)} $line] {
+                lappend names [string tolower $name]
+            }
+        }
+    }
+    return $names
+}
+
+proc subcktNodes {netlist} {
+    set nodes {}
+    set inside 0
+    foreach line [split [string tolower [readFile $netlist]] \n] {
+        if {[regexp {^\.subckt\s+comparator\s} $line]} {
+            set inside 1
+        } elseif {[regexp {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && ![regexp {^\s*\*} $line]} {
+            lappend nodes {*}[lrange [regexp -all -inline {\S+} $line] 1 end]
+        }
+    }
+    return [lsort -unique $nodes]
+}
+
+proc missingNodes {bench} {
+    set missing {}
+    foreach netlist {comparator/comparator.spice build/extracted/comparator.spice} {
+        set nodes [subcktNodes $netlist]
+        foreach name [nodesetNames $bench] {
+            if {[regexp {^xdut\.(.+)$} $name -> node] && $node ni $nodes} {
+                lappend missing [list $netlist $node]
+            }
+        }
+    }
+    return $missing
+}
+
+test noise-nodeset-nodes {the reset-state nodesets name nodes of the schematic and the extracted netlist} -body {
+    list [nodesetNames benches/comparator/noise.sp] [missingNodes benches/comparator/noise.sp]
+} -result {{xdut.xp xdut.xn xdut.tp xdut.tn outp outn} {}}
+
+test noise-nodeset-missing-node {a nodeset on DP is missing from both netlists} -body {
+    set copy [editedCopy benches/comparator/noise.sp $scratch/noise/nodeset_dp.sp \
+                  [list "+ v(outp)=0 v(outn)=0" "+ v(outp)=0 v(outn)=0 v(xdut.dp)=0"]]
+    missingNodes $copy
+} -result {{comparator/comparator.spice dp} {build/extracted/comparator.spice dp}}
+
+test noise-nodeset-unit-node {a nodeset on the drain of one input unit is missing from the extracted netlist} -body {
+    set copy [editedCopy benches/comparator/noise.sp $scratch/noise/nodeset_dpa.sp \
+                  [list "+ v(outp)=0 v(outn)=0" "+ v(outp)=0 v(outn)=0 v(xdut.dpa)=0"]]
+    missingNodes $copy
+} -result {{build/extracted/comparator.spice dpa}}
+
+test noise-window-direct-op {every window of the point reaches its operating point without stepping} -body {
+    set found {}
+    foreach name {reset outputs} {
+        if {![dict exists $outcome $name figures]} {
+            error "the $name run failed: [dict get $outcome $name failure]"
+        }
+        lassign [dict get $runs $name job] run deckName
+        set text [readFile [file join $run [file rootname $deckName].out]]
+        lappend found [regexp -all -nocase -line {stepping} $text] \
+            [expr {[dict get $outcome $name figures decisions] >= 448}]
+    }
+    return $found
+} -result {0 1 0 1}
+
 cleanupTests

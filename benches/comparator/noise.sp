@@ -55,6 +55,14 @@ XDUT  inp inn clk outp outn vdd 0 comparator
 CLP   outp  0    10f
 CLN   outn  0    10f
 
+* ---- reset state -----------------------------------------------------------
+* Without these nodesets the operating point of a window needs gmin stepping,
+* and on some netlists source stepping as well. DP and DN are left out,
+* because every input unit has its own drain node and the extracted netlist
+* names them otherwise.
+.nodeset v(xdut.xp)={vdd} v(xdut.xn)={vdd} v(xdut.tp)=0.2 v(xdut.tn)=0.2
++ v(outp)=0 v(outn)=0
+
 .control
 let stop_level = 0.75 * supply
 stop when v(outp) > $&stop_level
