@@ -14,7 +14,7 @@ namespace eval wavefront::cli {
                        \[--folder DIR\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise-sources \[--netlist FILE\] \[--sizes FILE\] \[--limits FILE\] \[--folder DIR\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise \[--netlist FILE\] \[--corner tt|ss|ff\] \[--temp DEGC\] \[--sizes FILE\]
-                       \[--limits FILE\] \[--folder DIR\] \[--params LIST\] \[--wiring FILE|none\]
+                       \[--limits FILE\] \[--folder DIR\] \[--params LIST\] \[--wiring FILE|none\] \[--seed N\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise --signoff \[--sizes FILE\] \[--limits FILE\]"
 }
 
@@ -139,8 +139,8 @@ proc wavefront::cli::main {argv} {
             }
             set values [dict merge {--netlist comparator/comparator.spice --corner tt --temp 27
                                     --sizes comparator/sizes.tcl --limits signoff/comparator.limits.toml
-                                    --folder build/noise/point --params {} --wiring none} \
-                            [options $argv {--netlist --corner --temp --sizes --limits --folder --params --wiring}]]
+                                    --folder build/noise/point --params {} --wiring none --seed 1} \
+                            [options $argv {--netlist --corner --temp --sizes --limits --folder --params --wiring --seed}]]
             return [noisePoint $values]
         }
         "" - help - --help {
@@ -273,9 +273,10 @@ proc wavefront::cli::noisePoint {values} {
     set corner [dict get $values --corner]
     set temperature [dict get $values --temp]
     lassign [noiseSetup $values [list [list $corner $temperature]]] conditions sizes devices
-    set header [wavefront::noise::header $corner $temperature $conditions]
+    set seed [dict get $values --seed]
+    set header [wavefront::noise::header $corner $temperature $conditions $seed]
     set wiring ""
-    set command "sizer/wavefront-sizer noise --netlist $netlist --corner $corner --temp $temperature"
+    set command "sizer/wavefront-sizer noise --netlist $netlist --corner $corner --temp $temperature --seed $seed"
     if {[dict get $values --wiring] ne "none"} {
         set wiring [wavefront::wiring::forSizes [wavefront::wiring::read [dict get $values --wiring]] $sizes]
         append command " --wiring [dict get $values --wiring]"

@@ -167,7 +167,7 @@ usage: wavefront-sizer [--kit ihp-sg13g2] netlist [--sizes FILE] [--out FILE]
                        [--folder DIR]
        wavefront-sizer [--kit ihp-sg13g2] noise-sources [--netlist FILE] [--sizes FILE] [--limits FILE] [--folder DIR]
        wavefront-sizer [--kit ihp-sg13g2] noise [--netlist FILE] [--corner tt|ss|ff] [--temp DEGC] [--sizes FILE]
-                       [--limits FILE] [--folder DIR] [--params LIST] [--wiring FILE|none]
+                       [--limits FILE] [--folder DIR] [--params LIST] [--wiring FILE|none] [--seed N]
        wavefront-sizer [--kit ihp-sg13g2] noise --signoff [--sizes FILE] [--limits FILE]
 }]
 
