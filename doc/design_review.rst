@@ -130,11 +130,9 @@ The findings of the first review are listed in the following table.
      - The sizer failed on any target miss, so designs that meet the
        specification would fail CI.
      - medium
-     - Only a failed or missing run, or a binding row past its limit, sets
-       the exit status.
-     - tests/ratios.test holds each rule on both sides (ratios-exit-inside,
-       -at-limit, -just-past, -target-missed, -stretch, -not-run, -no-model,
-       -stretch-not-run).
+     - Replaced by DR21. A figure past a target or a limit never sets the
+       exit status.
+     - See DR21.
    * - DR11
      - The CI estimate was short by half, and ngspice aborted when a clock
        edge fell on the random-source sample grid.
@@ -276,3 +274,151 @@ table.
      - high
      - access_ns is the slowest of all eight RD reads in both programs.
      - None yet (rompath).
+
+5 Review of revision 3
+======================
+
+The plan was revised after the offset, sizer-core and noise landings. It
+added the wiring table, the completed models, the sizing order, ``make``
+sizing from source and a measured CI budget. One reviewer who had no part in
+it, given only the requirements and the plan, showed the faults listed in the
+following table. Each was fixed in the plan. Where the part that covers a
+finding is not built yet, its pending row is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR17
+     - At ff and 85 degC the latch carried about 0.49 mV^2, all of the
+       variance that the 0.7 mV target allows, and C_X does not lower it. A
+       C_X sized first from the noise target came to about 3.5 times the
+       first cut's, whose reset charge alone passes 200 fJ, and the energy
+       step could not shrink it.
+     - high
+     - The second stage and the latch are sized first. C_X takes the noise
+       budget that remains, as far as the delay and energy targets allow,
+       and otherwise the noise limit less its 8 % estimation margin, with the
+       missed target printed. The energy step may shrink C_X to that floor.
+     - None yet (sizer:equations).
+   * - DR18
+     - A tightened-specification test that ran the whole sizer was a second
+       sizer run inside ``make test``, and the noise saving it counted on had
+       no mechanism. The budget came to about 61 minutes on two cores.
+     - high
+     - The test runs the equation steps alone with the committed factors and
+       wiring and simulates nothing. The sizer is counted at two passes, and
+       CI is measured again before the read path lands.
+     - None yet (sizer:equations).
+   * - DR19
+     - DP and DN carry almost no wiring, so a 20 % rule divides by zero or
+       fires on every layout change, the repeat stops at its count, and a
+       table made from other sizes then fails ``rebuilt`` on a fresh clone.
+     - high
+     - A node moves only past the larger of 20 % and 0.5 fF of its table
+       figure. ``make`` extracts its own layout and writes the table again,
+       and ``rebuilt`` holds the committed comparator/wiring.tcl to it.
+     - tests/wiring.test holds the rule just inside and just past each bound,
+       at 10, 2 and 0 fF (wiring-moved-*), and the node figures against a
+       hand sum and a second sum over the extracted netlist
+       (wiring-small-totals, wiring-extracted-xp). The ``rebuilt`` check of
+       ``signoff run`` compares comparator/wiring.tcl with the fresh table.
+   * - DR20
+     - A delay rise term taken where XP passes the threshold of M17 divides
+       by well under 1 uA and comes out in nanoseconds. The real rise follows
+       XP's further fall at I_1 / C_X, so it grows with C_X and with a lower
+       common mode.
+     - medium
+     - The output charge is integrated over XP's ramp, with M13 in triode,
+       until the output reaches V_th of M11, and the term's unfitted ratio is
+       printed against the phase run.
+     - None yet (sizer:ratios).
+   * - DR21
+     - The sizer exited non-zero for a binding row simulated past its limit,
+       so its 40 fixed-seed schematic samples judged a row that the sign-off
+       command judges. A true sigma of 4.6 mV reads above 5.0 mV about one
+       time in five, and the fixed seed repeats that on every landing.
+     - high
+     - The sizer exits non-zero only for a run that failed, is missing or
+       did not converge. A figure past a target or a limit is printed with
+       its margins and marked.
+     - tests/ratios.test holds each rule on both sides (ratios-exit-just-past,
+       -far-past, -stretch, -not-run, -no-model, -failed, -no-failure,
+       -reasons) and the marks (ratios-mark-*). The ratios run of
+       doc/sizing.rst section 5 exits 0 with the noise at ff and 85 degC
+       marked past its limit.
+
+6 Review of the variant table
+=============================
+
+Three extracted variants of the first cut were added to the plan, with the
+finding that the offset follows the integration time T = C_X dV / I_1 as
+well as area. One reviewer who had no part in it, given only the
+requirements and the plan, showed the faults listed in the following table.
+Each was fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR22
+     - The variants' offsets came from 40 samples each, and variants with
+       other unit counts draw new instances, so a change carried about 16 %.
+       The changes of -6, +24 and -19 % lay within 0.4 to 1.3 standard
+       errors.
+     - medium
+     - The offsets were measured again over 200 samples (-12, +36 and
+       -11 %, each to about 5 %). The model rule applies to changes above
+       10 %, each variant with its own wiring table.
+     - None yet (sizer:ratios).
+   * - DR23
+     - The delay of the variants fits about 300 ps plus 170 ps times T over
+       the first cut's T, so a third of it scales with T. A rise term on an
+       unbounded ramp puts 86 to 96 % on T and misses variants B and C by a
+       factor of 2 to 3.
+     - medium
+     - XP's ramp is bounded at VSS, and the rise splits into a ramp part
+       that scales with T and a full-drive part set by M17 and M18 against
+       the output load. The model is held to variants B and C first.
+     - None yet (sizer:ratios).
+   * - DR24
+     - At 472 ps against the 400 ps target there was no room to lengthen T,
+       and every move from the first cut failed a limit.
+     - high
+     - The delay target is pursued first in the part that does not scale
+       with T. T is shortened only as far as the delay limit less its
+       extraction shift requires. Where the offset target cannot be met
+       within the energy limit less its margin, the offset is sized for its
+       limit less one standard error of a 40-sample estimate (about
+       4.4 mV), and the missed targets are printed.
+     - None yet (sizer:equations).
+   * - DR25
+     - T was set against a C_X that later steps changed at a fixed I_1. The
+       energy step could remove about 10.6 fF and shorten T to 0.58 to 0.82
+       of its value, raising the offset by 5 to 14 % unchecked.
+     - medium
+     - Every change of C_X after T is set scales the input pair's width at
+       its length, so T holds, and the offset is evaluated again after the
+       energy step.
+     - None yet (sizer:equations).
+   * - DR26
+     - The latch noise came from a static case that the cycle never passes
+       and was taken as independent of capacitance, yet the schematic and
+       extracted netlists, which differ only by wiring, read 1.34 and
+       0.83 mV. Widening the latch raises its own current noise.
+     - medium
+     - The latch term is taken where regeneration starts (outputs at V_th of
+       M11, XP where the delay model places it) and referred through a
+       weight fitted against T. The noise budget is shared between the
+       latch, M13 and M17, and C_X.
+     - None yet (sizer:ratios).

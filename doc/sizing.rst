@@ -24,13 +24,15 @@ command                       what it does
 ============================  =====================================================
 ``wavefront-sizer mismatch``  prints the kit's mismatch coefficients with file and line
 ``wavefront-sizer devices``   prints the device parameters of every role at nine points
+``wavefront-sizer wiring``    writes the wiring table from an extracted netlist
 ``wavefront-sizer ratios``    simulates the current sizes.tcl and prints the ratio table
 ============================  =====================================================
 
 The noise testbench and its source sizes are described in README.md
 section 5.3.
 
-``ratios`` takes ``--sizes`` (comparator/sizes.tcl), ``--limits``
+``ratios`` takes ``--sizes`` (comparator/sizes.tcl), ``--wiring``
+(comparator/wiring.tcl, or ``none``), ``--limits``
 (signoff/comparator.limits.toml), ``--samples`` (40 offset samples a point)
 and ``--folder`` (build/sizer/ratios).
 
@@ -77,6 +79,49 @@ type    threshold    current    W and L
 nmos    3.9 mV um    0.5 % um   4 nm, 2 nm
 pmos    2.2 mV um    0.33 % um  4 nm, 2 nm
 ======  ===========  =========  ==========
+
+2.3 Wiring
+----------
+
+The schematic has no wiring, and the first cut's layout adds about 9.5 fF on
+each of XP and XN, 3.5 fF on each output and 1.5 fF on TP and TN. The wiring
+table comparator/wiring.tcl holds the capacitance of XP, XN, DP, DN, TP, TN,
+OUTP and OUTN to every other net, summed over the capacitors of the
+extracted netlist (``signoff extract``), with the pieces of each net joined.
+DP and DN carry no label in the layout, so they are found as the nets that a
+device gated by INP (INN) shares with a device gated by CLK. The table also
+records the sizes that it was extracted from, and ``ratios`` prints whether
+they are the sizes it runs.
+
+The models add each node's total to the node capacitance. The sizer's own
+testbench decks add every entry as a capacitor between hierarchical nodes of
+the comparator instance (xdut.xp) or the nets on its ports, each pair once,
+with DP and DN split evenly over their units (xdut.dpa, xdut.dpb).
+comparator.spice never holds them, so LVS still sees the devices alone.
+
+The schematic copy that takes the wiring sets pre_layout=0 on every device,
+as the extracted netlist does. With the kit's default of 1 the models add a
+gate fringe and a longer overlap, which the extracted wiring already holds.
+The delay testbench at ss and 85 degC (the slowest point) on each netlist
+is listed in the following table. The figures come from runs on the code of
+commit b7bc474 outside the committed tests. tests/wiring.test
+(wiring-delay-extracted) holds the wired schematic with pre_layout=0 within
+3 % of the extracted netlist.
+
+=====================================================  =========
+netlist                                                delay
+=====================================================  =========
+schematic                                              401.2 ps
+schematic with the wiring                              540.0 ps
+schematic with the wiring and pre_layout=0             473.5 ps
+the same, with the drawn junction areas of M1 and M5   479.8 ps
+extracted netlist                                      472.5 ps
+=====================================================  =========
+
+The drawn junction areas move the delay by about 1 %, so the copy keeps the
+schematic's. A node has moved when its total changes by more than the
+larger of 20 % and 0.5 fF of its figure in the table. DP and DN carry about
+0.05 fF, so a relative bound alone would fire on any change there.
 
 3 Device parameters
 ===================
@@ -187,31 +232,47 @@ latch noise.
 =============
 
 The table below was printed by ``sizer/wavefront-sizer ratios`` (40 samples
-a point) on commit 1834f4e, on the schematic netlist of the first cut. The
-sizer chose ss and 85 degC as slowest, ff and -40 degC as fastest, ff and
-85 degC as the point of lowest first-stage gain (1.07, against 1.62 at tt
-and 27 degC), and ff and 85 degC as the noisiest of the hottest points.
+a point) on commit a862439, on the schematic netlist of the first cut with
+the committed wiring table (comparator/wiring.tcl, extracted from these
+sizes). The sizer chose ss and 85 degC as slowest, ff and -40 degC as
+fastest, ff and 85 degC as the point of lowest first-stage gain (1.07,
+against 1.62 at tt and 27 degC), and ff and 85 degC as the noisiest of the
+hottest points. The margins are the target and the limit less the simulated
+figure.
 
-============  ===========  =========  =========  =====  =========  ========
-figure        point        predicted  simulated  ratio  to target  to limit
-============  ===========  =========  =========  =====  =========  ========
-delay         ss, 85 C     156.6 ps   401.2 ps   0.39   -1.2       +98.8
-delay         ff, -40 C    80.0 ps    238.0 ps   0.34   +162.1     +262.1
-energy        ff, -40 C    114.8 fJ   153.8 fJ   0.75   +6.2       +46.2
-energy        ss, 85 C     108.0 fJ   145.0 fJ   0.75   +15.0      +55.0
-kickback      tt, 27 C     158.0 mV   132.6 mV   1.19   -120.6     -117.6
-noise         ff, 85 C     1.16 mV    1.34 mV    0.87   -0.64      -0.34
-offset_sigma  ff, 85 C     5.15 mV    5.61 mV    0.92   -1.61      -0.61
-offset_sigma  tt, 27 C     4.05 mV    4.45 mV    0.91   -0.45      +0.55
-============  ===========  =========  =========  =====  =========  ========
+============  ===========  =========  =========  =====  =========  ========  ====================
+figure        point        predicted  simulated  ratio  to target  to limit  mark
+============  ===========  =========  =========  =====  =========  ========  ====================
+delay         ss, 85 C     218.4 ps   473.5 ps   0.46   -73.5      +26.5     past target
+delay         ff, -40 C    107.8 ps   264.6 ps   0.41   +135.4     +235.4
+energy        ff, -40 C    150.0 fJ   176.9 fJ   0.85   -16.9      +23.2     past target
+energy        ss, 85 C     143.1 fJ   170.8 fJ   0.84   -10.8      +29.2     past target
+kickback      tt, 27 C     150.2 mV   131.0 mV   1.15   -119.0     -116.0    stretch, past limit
+noise         ff, 85 C     0.93 mV    1.16 mV    0.80   -0.46      -0.16     past limit
+offset_sigma  ff, 85 C     4.33 mV    4.13 mV    1.05   -0.13      +0.87     past target
+offset_sigma  tt, 27 C     3.55 mV    3.42 mV    1.04   +0.58      +1.58
+============  ===========  =========  =========  =====  =========  ========  ====================
 
-The run exits with 1, because the noise and the offset sigma at ff and
-85 degC are past their limits on the schematic netlist. Section 6.3 shows
-why the extracted netlist meets both. Kickback is a stretch row and does not
-set the exit status. The sizer exits non-zero only for a run or prediction
-that is missing or a binding row past its limit. A missed target is printed
-with its margin. The noise estimate at ff and 85 degC is 0.92 mV from the
-first stage and 0.70 mV from the reset noise over a gain of 1.07.
+The run exits with 0. The noise at ff and 85 degC is marked past its limit
+and sets no exit status, because the verdict on that row is sign-off's
+(section 6.3 compares it with the extracted netlist). The run took
+305.1 CPU seconds in 101 testbench runs, 1.3 in four static noise runs and
+2.3 in nine device runs, 95.8 s of wall time on eight cores.
+
+The schematic with the wiring and the extracted netlist of the sign-off run
+are compared at ff and 85 degC in the following table. The extracted
+figures come from ``signoff run`` in CI on commit 886e210 (README.md
+section 5), which used the same sizes and layout.
+
+=====================  =====================  ==================  =====
+figure                 schematic with wiring  extracted, CI run   ratio
+=====================  =====================  ==================  =====
+offset sigma, 40 runs  4.13 mV                4.45 mV             0.93
+noise, seed 1          1.16 mV                0.83 mV             1.40
+=====================  =====================  ==================  =====
+
+The offset sigma lies within 10 % of the extracted figure. The noise does
+not lie within 15 %, and section 6.3 gives the cause.
 
 The offset terms at ff and 85 degC are listed in the following table, in mV.
 
@@ -219,14 +280,14 @@ The offset terms at ff and 85 degC are listed in the following table, in mV.
 device  weight  threshold  current  total
 ======  ======  =========  =======  =====
 M1      1.000   2.419      1.122    2.666
-M5      -0.117  0.896      0.124    0.905
-M13     0.205   2.065      1.144    2.361
-M17     0.645   2.005      0.499    2.066
-M9      0.322   1.831      0.819    2.006
-M11     0.205   2.065      0.693    2.178
+M5      -0.098  0.747      0.104    0.754
+M13     0.166   1.672      0.926    1.911
+M17     0.498   1.550      0.386    1.597
+M9      0.234   1.331      0.596    1.459
+M11     0.156   1.573      0.528    1.660
 ======  ======  =========  =======  =====
 
-At tt and 27 degC the weight of M13 is 0.029 against 0.205 at ff and
+At tt and 27 degC the weight of M13 is 0.049 against 0.166 at ff and
 85 degC, so the second stage sets most of the offset at the point of lowest
 gain. The weights are read from offsets bisected to 0.1 mV, so each weight
 is known to about 0.01.
@@ -237,64 +298,82 @@ is known to about 0.01.
 6.1 Delay
 ---------
 
-The delay ratio is 0.34 to 0.39. The phase run of the same ``ratios`` command
+The delay ratio is 0.41 to 0.46. The phase run of the same ``ratios`` command
 (benches/comparator/phases.sp, +10 mV after two warm-up cycles) splits the
-simulated delay at the crossing of XP through VDD minus the magnitude of V_th of M17 and at the
-rise of the outputs' mean to V_th of M11, as listed in the following table.
+simulated delay at the crossing of XP through VDD minus the magnitude of
+V_th of M17 and at the rise of the outputs' mean to V_th of M11, as listed
+in the following table.
 
 =====================  ============  ============  =============  =============
 term                   model ss 85   sim ss 85     model ff -40   sim ff -40
 =====================  ============  ============  =============  =============
-integration            81.2 ps       36.7 ps       37.3 ps        24.9 ps
-output common rise     none          236.0 ps      none           117.8 ps
-regeneration           75.4 ps       128.4 ps      42.7 ps        95.2 ps
-latch imbalance        156.6 mV      38.9 mV       153.2 mV       25.6 mV
+integration            130.3 ps      91.1 ps       58.1 ps        42.8 ps
+output common rise     none          268.9 ps      none           136.7 ps
+regeneration           88.1 ps       113.5 ps      49.7 ps        84.7 ps
+latch imbalance        156.6 mV      55.9 mV       153.2 mV       38.4 mV
 =====================  ============  ============  =============  =============
 
 Equation 15 lacks the rise of both outputs from VSS to the threshold of the
 latch's nmos pair, during which M17 and M9 charge the outputs against M13
-and the latch has no gain. It is the largest single part of the delay (236
-of 401 ps at ss and 85 degC). The regeneration then starts from 39 mV, a
-quarter of the static gain g_m2 r_out that the model assumes, because the
-second stage never settles before the latch takes over. The integration is
-shorter than the model's, because XP shares its charge with DP as M5 turns
-on. XP stands at 984 mV when CLK reaches VDD and passes the 806 mV trip
-point 12 ps later, faster than I_D / C_X would take it.
+and the latch has no gain. It is the largest single part of the delay (269
+of 474 ps at ss and 85 degC). The regeneration then starts from 56 mV,
+about a third of the static gain g_m2 r_out that the model assumes, because
+the second stage never settles before the latch takes over. The integration
+is shorter than the model's, because XP shares its charge with DP as M5
+turns on and the clock couples into XP through the wiring. XP stands at
+1132 mV when CLK reaches VDD, against 910 mV predicted from charge sharing
+with DP alone.
 
 6.2 Energy
 ----------
 
-The energy ratio is 0.75. The same phase run splits the supply charge into
-the evaluation and reset phases. The reset phase (45.8 fJ simulated against
-44.9 fJ for 2 C_X VDD^2 at ss and 85 degC) is modelled well. The evaluation
-phase draws 71.4 fJ against 40.3 fJ for the output and the tails. The
-model lacks the rise of the losing output, which peaks at 459 mV before the
-latch pulls it back, worth about 12 fJ (C_out times that peak times VDD).
-The rest of the gap, about 19 fJ, is not split by this run. The clock draws
-27.9 fJ against 22.8 fJ.
+The energy ratio is 0.84 to 0.85. The same phase run splits the supply
+charge into the evaluation and reset phases. The reset phase (69.0 fJ
+simulated against 72.2 fJ for 2 C_X VDD^2 at ss and 85 degC) is modelled
+well. The evaluation phase draws 69.0 fJ against 48.1 fJ for the output and
+the tails. The model lacks the rise of the losing output, which peaks at
+441 mV before the latch pulls it back, worth about 13 fJ with the 24.7 fF
+of the output, load and wiring included (C_out times that peak times VDD).
+The rest of the gap, about 8 fJ, is not split by this run. The clock draws 32.9 fJ against 22.8 fJ.
 
 6.3 Kickback, noise and offset
 ------------------------------
 
-The three ratios lie within 0.8 to 1.25.
+The kickback, noise and offset ratios lie within 0.8 to 1.25.
 
-Note that the offset sigma and the noise on the schematic netlist are higher
-than on the extracted netlist. At ff and 85 degC the schematic gives an
-offset sigma of 5.61 mV over seeds 1 to 40 and 5.75 mV over seeds 1 to 120,
-while ``signoff run`` gave 4.45 mV on the extracted netlist, and the same
-offset testbench on build/extracted/comparator.spice gave 4.42 mV over seeds
-1 to 119. The noise at the same point is 1.34 mV on the schematic and
-0.83 mV on the extracted netlist (README.md section 5.3). The extracted
-netlist holds about 9.5 fF of wiring at the XP nodes, which the schematic
-lacks. In a trial outside the committed runs (the schematic with capacitors
-added inside the cell, seeds 1 to 40 at ff and 85 degC), 5 fF on XP and on
-XN lowered the offset sigma from 5.61 to 4.57 mV, and 5 fF on each output
-raised it to 6.00 mV. Both rows at the point of lowest gain therefore depend
-on how long XP takes to reach the trip point against the latch's speed, and
-the sizer's C_X must count the wiring once the sizing is written. Seed 39 of
-the extracted netlist stopped with a singular-matrix warning at an isolated
-VDD label node of a dummy, and the sizer's error screen counts that warning
-as a failed run.
+Without the wiring the schematic read an offset sigma of 5.61 mV and a
+noise of 1.34 mV at ff and 85 degC (commit 1834f4e), against 4.45 and
+0.83 mV on the extracted netlist. With the wiring and pre_layout=0 the
+offset sigma is 4.13 mV, 0.93 of the extracted figure.
+
+The noise is 1.16 mV, 1.40 times the extracted 0.83 mV. The cause is the
+spread of the measurement, not the netlist. The noise of the same point
+over seeds 1 to 4 (``sizer/wavefront-sizer noise --corner ff --temp 85
+--seed N`` on commit a862439) is listed in the following table. The level
+step follows each netlist's predicted sigma, 0.99 mV on the wired schematic
+and 1.19 mV on the extracted netlist, whose prediction counts no wiring.
+
+=======  =====================  ===================
+seed     schematic with wiring  extracted netlist
+=======  =====================  ===================
+1        1.163 mV               0.833 mV
+2        0.941 mV               0.784 mV
+3        0.850 mV               0.942 mV
+4        1.002 mV               0.858 mV
+mean     0.989 mV               0.854 mV
+=======  =====================  ===================
+
+The means differ by 16 %. The wired schematic spreads by 0.13 mV from seed
+to seed, against a standard error of 0.08 to 0.09 mV that the fit gives for
+each run, so a single seed reads the noise less exactly than its error
+suggests. With seed 1 and one level step of 0.7 mV for both netlists
+(``--params "level_step 0.0007"``), the wired schematic gives 0.830 mV and
+the extracted netlist 0.828 mV. Note that the extracted netlist at
+ff and 85 degC ranges from 0.78 to 0.94 mV over the four seeds, so the
+noise row meets its 1.0 mV limit there by less than the single sign-off
+figure suggests. Seed 39 of the extracted netlist stopped with a
+singular-matrix warning at an isolated VDD label node of a dummy, and the
+sizer's error screen counts that warning as a failed run.
 
 7 Cost of a ratios run
 ======================

@@ -48,22 +48,32 @@ PDK_ROOT pointing at the kit folder that holds ihp-sg13g2.
 
 | command     | what it does                                                   |
 |-------------|----------------------------------------------------------------|
-| `make`      | writes build/comparator/comparator.spice and draws build/comparator/comparator.gds |
+| `make`      | writes build/comparator/comparator.spice, draws build/comparator/comparator.gds and writes build/comparator/wiring.tcl from its extraction |
 | `make test` | runs the tests and ends with a line `N passed, N failed`       |
 
-After a change of sizes, `make views` copies the fresh netlist over the
-committed one. `sizer/wavefront-sizer netlist` writes the committed netlist
-directly. The sizer does not choose sizes yet, so `make` does not size the
-comparator.
+After a change of sizes or layout, `make views` copies the fresh netlist and
+wiring table over the committed ones. `sizer/wavefront-sizer netlist` writes
+the committed netlist directly. The sizer does not choose sizes yet, so
+`make` does not size the comparator.
+
+The wiring table comparator/wiring.tcl holds the extracted capacitance of
+XP, XN, DP, DN, TP, TN, OUTP and OUTN to every other net, in fF, and the
+sizes that it was extracted from. `make` runs `signoff extract` on the layout
+it has drawn and `sizer/wavefront-sizer wiring` on the extracted netlist, and
+sign-off's `rebuilt` check holds the committed table equal to that build. A
+node has moved when its total changes by more than the larger of 20 % and
+0.5 fF, and `wiring --against FILE` names such nodes.
 
 `sizer/wavefront-sizer ratios` evaluates the offset, noise, delay, kickback
 and energy models on the current sizes.tcl, simulates the schematic netlist
-at the points it chooses, and prints each predicted figure beside the
-simulated one with their ratio. It exits non-zero only for a run that failed or a
-binding row past its limit. `wavefront-sizer mismatch` and `wavefront-sizer
-devices` print the kit's mismatch coefficients and the device parameters
-that the models use. doc/sizing.rst describes the models and holds the ratio
-table of this revision.
+with the wiring table at the points it chooses, and prints each predicted
+figure beside the simulated one with their ratio and margins. A figure past
+its target or limit is marked, and the verdict on every row stays with
+sign-off. The command exits non-zero only for a run that failed or did not
+converge, or a figure that no run gave. `wavefront-sizer mismatch` and
+`wavefront-sizer devices` print the kit's mismatch coefficients and the
+device parameters that the models use. doc/sizing.rst describes the models
+and holds the ratio table of this revision.
 
 `sizer/wavefront-sizer noise-sources` runs the static noise cases on a
 netlist at every point and writes the random source sizes of the noise
@@ -306,6 +316,18 @@ predicted sigma, which at ff and 85 degC is 1.69 mV, twice the measured one.
 The levels there lie 1.4 measured sigma apart and only 3 of 7 are mixed, the
 least that the fit accepts.
 
+The sign-off figure is one seed. The same point on the extracted netlist
+with seeds 1 to 4 (`sizer/wavefront-sizer noise --netlist
+build/extracted/comparator.spice --corner ff --temp 85 --seed N` on commit
+a862439) reads 0.833, 0.784, 0.942 and 0.858 mV, so the row is met there
+with less margin than the single figure shows (doc/sizing.rst section 6.3).
+
+Every decision window starts from the reset state, and a nodeset on XP, XN,
+TP, TN and the outputs lets its operating point converge without gmin or
+source stepping. The error screen of the sizer's runs passes a gmin
+stepping that failed when a later method completed, and fails an operating
+point where every method failed.
+
 ## 6 Repository
 
 The repository is laid out as follows.
@@ -313,7 +335,7 @@ The repository is laid out as follows.
 | folder      | content                                                    |
 |-------------|------------------------------------------------------------|
 | sizer/      | Tcl package wavefront and the command wavefront-sizer      |
-| comparator/ | sizes.tcl, comparator.spice, layout.tcl                    |
+| comparator/ | sizes.tcl, comparator.spice, wiring.tcl, layout.tcl        |
 | benches/    | ngspice testbenches run by signoff and by the sizer        |
 | signoff/    | configuration, copies of the locked limits, pending list   |
 | tests/      | tcltest files, cases/ (written here), fixtures/ (taken from elsewhere) |
