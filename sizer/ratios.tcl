@@ -526,7 +526,7 @@ proc wavefront::ratios::mark {row} {
 
 proc wavefront::ratios::table {rows} {
     set lines [list [format "%-13s %-20s %10s %10s %7s %9s %9s %s" \
-        figure point predicted simulated ratio to_target to_limit ""]]
+        figure point predicted simulated ratio to_target to_limit mark]]
     foreach row $rows {
         set predicted [dict get $row predicted]
         set simulated [dict get $row simulated]

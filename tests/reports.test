@@ -342,7 +342,7 @@ proc knownDraws {} {
     wavefront::ngspice::run $run noise.sp
 }
 
-test reports-noise-draw-variance {known draws give the variance by hand} -body {
+test reports-noise-draw-variance {known draws give the variance of a hand calculation} -body {
     set figures [knownDraws]
     list [dict get $figures draw_variance] [dict get $figures step_variance] [dict get $figures decisions]
 } -match near -result {1.0681818 4.166667e-7 25}
