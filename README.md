@@ -108,9 +108,13 @@ everything that failed stands in signoff/pending, the list of unmet items,
 which CI prints after each run.
 
 .ci/run prints the time of each part. Pinned to two cores (`taskset -c 0,1`)
-on a clean clone of commit 886e210, with an empty HOME, it took 1780 s in
-all. The tests took 296 s and `signoff run` 1483 s (spec 992 s, of which
-the noise row is about 1,230 CPU seconds, and faults 491 s).
+on a clean clone of commit afef829, with an empty HOME, it took 3103 s in
+all. The tests took 502 s and `signoff run` 2597 s (spec 1801 s, of which
+the noise row is about 2,100 CPU seconds, and faults 794 s). The same
+commands ran about 1.6 times slower on that machine than on the one of
+commit 886e210, which took 1780 s. The offset testbench at tt and 27 degC
+took 1.51 CPU seconds a sample on it (median of 5, `cost` as in section
+5.2), against 0.95 on the earlier machine.
 
 ## 4 Specification
 
@@ -134,7 +138,7 @@ samples at each point, and the noise row 448 decisions at each point.
 | energy       | 200 fJ       | 190 fJ    | ff, 85 degC    | 170 to 190 fJ      | met             |
 | offset_sigma | 5 mV         | 4.45 mV   | ff, 85 degC    | 3.00 to 4.45 mV    | met             |
 | offset_band  | +/-15 mV     | +14.08 mV | ff, 85 degC    | -12.62 to +14.08 mV | met            |
-| noise        | 1.0 mV       | 0.833 mV  | ff, 85 degC    | 0.422 to 0.833 mV  | met             |
+| noise        | 1.0 mV       | 0.833 mV  | ff, 85 degC    | 0.465 to 0.833 mV  | met             |
 | kickback     | 15 mV        | 160 mV    | ff, 85 degC    | 120 to 160 mV      | missed, stretch |
 | area         | 400 um2      | 204 um2   | layout         |                    | met, stretch    |
 
@@ -285,22 +289,25 @@ misses stay in tests/misses. The input sources alone give 0.616 mV against
 outside the committed tests).
 
 The noise of every point is listed in the following table, from the
-`signoff run` of CI on commit 886e210 (extracted netlist, seed 1), which
-gave the same figures as on commit 1834f4e. The error is the standard error
-of the fitted sigma, and the CPU seconds are those of the testbench run
-alone, two runs at a time on two cores.
+`signoff run` of CI on commit afef829 (extracted netlist, seed 1), pinned
+to two cores on the slower machine of section 3. The error is the standard
+error of the fitted sigma, and the CPU seconds are those of the testbench
+run alone, two runs at a time. The reset-state nodesets of that commit left
+six points as they were on commit 886e210 and moved three by less than one
+standard error (tt and -40 degC from 0.553 mV, tt and 85 degC from 0.796 mV,
+ss and -40 degC from 0.422 mV).
 
 | point          | noise    | standard error | CPU seconds |
 |----------------|----------|----------------|-------------|
-| tt, -40 degC   | 0.553 mV | 0.045 mV       | 139         |
-| tt, 27 degC    | 0.726 mV | 0.058 mV       | 136         |
-| tt, 85 degC    | 0.796 mV | 0.068 mV       | 118         |
-| ss, -40 degC   | 0.422 mV | 0.036 mV       | 185         |
-| ss, 27 degC    | 0.503 mV | 0.044 mV       | 99          |
-| ss, 85 degC    | 0.576 mV | 0.052 mV       | 177         |
-| ff, -40 degC   | 0.662 mV | 0.054 mV       | 109         |
-| ff, 27 degC    | 0.670 mV | 0.062 mV       | 146         |
-| ff, 85 degC    | 0.833 mV | 0.084 mV       | 116         |
+| tt, -40 degC   | 0.510 mV | 0.043 mV       | 251         |
+| tt, 27 degC    | 0.726 mV | 0.058 mV       | 232         |
+| tt, 85 degC    | 0.767 mV | 0.067 mV       | 151         |
+| ss, -40 degC   | 0.465 mV | 0.038 mV       | 235         |
+| ss, 27 degC    | 0.503 mV | 0.044 mV       | 158         |
+| ss, 85 degC    | 0.576 mV | 0.052 mV       | 423         |
+| ff, -40 degC   | 0.662 mV | 0.054 mV       | 247         |
+| ff, 27 degC    | 0.670 mV | 0.062 mV       | 227         |
+| ff, 85 degC    | 0.833 mV | 0.084 mV       | 181         |
 
 The worst point, ff and 85 degC, was run again with one group of sources at
 a time (`sizer/wavefront-sizer noise --netlist` on the extracted netlist of
