@@ -275,16 +275,14 @@ proc wavefront::cli::noisePoint {values} {
     lassign [noiseSetup $values [list [list $corner $temperature]]] conditions sizes devices
     set seed [dict get $values --seed]
     set header [wavefront::noise::header $corner $temperature $conditions $seed]
-    set wiring ""
     set command "sizer/wavefront-sizer noise --netlist $netlist --corner $corner --temp $temperature --seed $seed"
-    if {[dict get $values --wiring] ne "none"} {
-        set wiring [wavefront::wiring::forSizes [wavefront::wiring::read [dict get $values --wiring]] $sizes]
-        append command " --wiring [dict get $values --wiring]"
-    }
     set folder [dict get $values --folder]
     file delete -force $folder
-    if {$wiring ne ""} {
-        set netlist [wavefront::wiring::layoutCopy $netlist [file join $folder comparator_wired.spice]]
+    set wiring ""
+    if {[dict get $values --wiring] ne "none"} {
+        lassign [wavefront::wiring::attach [dict get $values --wiring] $sizes $netlist \
+                     [file join $folder comparator_wired.spice]] wiring netlist
+        append command " --wiring [dict get $values --wiring]"
     }
     set result [wavefront::noise::point benches/comparator/noise.sp $folder $header $netlist $sizes \
         [dict get $devices ${corner}_$temperature] $conditions $command $extra $wiring]

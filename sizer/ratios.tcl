@@ -225,18 +225,16 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
     set conditions [conditions $limits]
     set points [points $limits]
     lassign [wavefront::sizes::read $sizesPath] order sizes
-    set wiring ""
-    set wiringNote "none"
-    if {$wiringPath ne ""} {
-        set wiring [wavefront::wiring::forSizes [wavefront::wiring::read $wiringPath] $sizes]
-        set wiringNote "$wiringPath, extracted from [expr {[wavefront::wiring::sameSizes $wiring $sizes] ? "these" : "other"}] sizes"
-    }
     file delete -force $folder
     file mkdir $folder
     set netlist [file normalize [file join $folder comparator.spice]]
     wavefront::netlist::write $sizesPath $netlist
-    if {$wiring ne ""} {
-        set netlist [wavefront::wiring::layoutCopy $netlist [file join $folder comparator_wired.spice]]
+    set wiring ""
+    set wiringNote "none"
+    if {$wiringPath ne ""} {
+        lassign [wavefront::wiring::attach $wiringPath $sizes $netlist [file join $folder comparator_wired.spice]] \
+            wiring netlist
+        set wiringNote "$wiringPath, extracted from [expr {[wavefront::wiring::sameSizes $wiring $sizes] ? "these" : "other"}] sizes"
     }
     set coefficients [wavefront::kit::mismatch \
         [file join [wavefront::kit::models ihp-sg13g2] sg13g2_moslv_mismatch.lib]]

@@ -15,6 +15,17 @@ namespace eval wavefront::wiring {
     variable scales   {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
 }
 
+# ---- files --------------------------------------------------------------------
+proc wavefront::wiring::fileText {path} {
+    if {![file readable $path]} {
+        error "wiring: cannot read $path"
+    }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    return $text
+}
+
 # ---- numbers ------------------------------------------------------------------
 proc wavefront::wiring::number {text} {
     variable scales
@@ -31,12 +42,7 @@ proc wavefront::wiring::number {text} {
 # ---- extracted netlist ----------------------------------------------------------
 # Returns the lines of the comparator subcircuit with continuations joined.
 proc wavefront::wiring::netlistLines {path} {
-    if {![file readable $path]} {
-        error "wiring: cannot read $path"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [fileText $path]
 
     set lines {}
     set numbers {}
@@ -111,7 +117,7 @@ proc wavefront::wiring::stackNets {devices} {
 # every other net, in F. Capacitors inside one net are left out.
 proc wavefront::wiring::extract {path} {
     variable nodes
-    variable ports
+    variable nets
     lassign [netlistLines $path] lines numbers
 
     set devices {}
@@ -135,7 +141,6 @@ proc wavefront::wiring::extract {path} {
     }
 
     set stacks [stackNets $devices]
-    variable nets
     set named [dict create]
     foreach net $nets {
         dict set named $net $net
@@ -229,12 +234,7 @@ proc wavefront::wiring::write {netlistPath sizesPath outPath} {
 proc wavefront::wiring::read {path} {
     variable nodes
     variable nets
-    if {![file readable $path]} {
-        error "wiring: cannot read $path"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [fileText $path]
 
     set sizes [dict create]
     set table [dict create]
@@ -391,16 +391,18 @@ proc wavefront::wiring::lines {wiring instanceLine} {
 }
 
 # ---- netlist for the wiring ---------------------------------------------------
+# Reads a table, binds it to the sizes of the netlist under test, and writes
+# the copy of that netlist which takes it. Returns the table and the copy.
+proc wavefront::wiring::attach {wiringPath sizes netlistPath outPath} {
+    set wiring [forSizes [read $wiringPath] $sizes]
+    return [list $wiring [layoutCopy $netlistPath $outPath]]
+}
+
 # The kit's models add an estimate of the gate fringe and a longer overlap
 # unless pre_layout=0, and the extracted wiring already holds both, so the
 # schematic copy that takes the wiring turns the estimate off on every card.
 proc wavefront::wiring::layoutCopy {netlistPath outPath} {
-    if {![file readable $netlistPath]} {
-        error "wiring: cannot read $netlistPath"
-    }
-    set handle [open $netlistPath]
-    set lines [split [::read $handle] \n]
-    close $handle
+    set lines [split [fileText $netlistPath] \n]
     set out {}
     set cards 0
     foreach line $lines {

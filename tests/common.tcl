@@ -50,6 +50,13 @@ proc benchFigures {bench name parameters netlist keys} {
     return $result
 }
 
+# Draws the layout of the committed sizes and extracts it, so that
+# build/extracted/comparator.spice belongs to this tree.
+proc extractLayout {} {
+    exec make netlist layout 2>@1
+    exec signoff extract signoff/comparator.toml 2>@1
+}
+
 # Runs the command line and returns {exit-status output}.
 proc sizerCommand {args} {
     set status [catch {exec tclsh sizer/wavefront-sizer {*}$args 2>@1} output]

@@ -259,8 +259,7 @@ test noise-latch-sigma {the output sources alone give the latch prediction withi
 # ---- reset-state nodesets -------------------------------------------------------
 # The nodes are looked up in the schematic and in the extracted netlist of the
 # layout drawn here.
-exec make netlist layout 2>@1
-exec signoff extract signoff/comparator.toml 2>@1
+extractLayout
 
 proc nodesetNames {bench} {
     set text [string map [list "\n+" " "] [readFile $bench]]
