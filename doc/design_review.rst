@@ -422,3 +422,87 @@ Each was fixed in the plan.
        weight fitted against T. The noise budget is shared between the
        latch, M13 and M17, and C_X.
      - None yet (sizer:ratios).
+
+7 Review of the CI budget
+=========================
+
+The CI section of the plan was revised with the times of commit 16edb6a on
+two machines, a yardstick and a table of planned savings, and the savings
+were moved ahead of the sizing procedure. One reviewer who had no part in
+it, given only the requirements, the plan and the repair issue, showed the
+faults listed in the following table. Each was fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR27
+     - The plan came to 56.5 minutes on the slower machine, so a CI machine
+       6 % slower would pass 60 minutes, while the two machines measured
+       differ by 1.7 times and nothing in CI flags a 61-minute run.
+     - high
+     - CI is planned under 50 minutes on the slowest machine seen, and the
+       read path must land with its own saving. No wall-clock gate is
+       added, because it would fail a landing for the speed of the machine
+       and not for the design. .ci/run prints the yardstick first and the
+       time of every part.
+     - The yardstick and part times that .ci/run prints, pinned to two
+       cores (README section 3).
+   * - DR28
+     - Holding each point's noise within two standard errors of its old
+       value compares two independent estimates whose difference spreads
+       by 1.4 standard errors. A correct change then fails one of nine
+       points about 79 % of the time, and a real 10 % bias passes a point
+       about 75 % of the time.
+     - high
+     - Each point's difference is held within three times the root sum of
+       both squared standard errors, and a bias is looked for with eight
+       seeds on each side at ff and 85 degC.
+     - The noise comparison of README section 5.3, and the test of the
+       fitted standard error in tests/probit.test.
+   * - DR29
+     - About 131 of the 303 s of the test part went to device runs, layout
+       and extraction after ``rm -rf build``, so two lanes would take
+       about 5.4 minutes on the slower machine, not 3. Moving the
+       simulating cases to the schematic would drop the extracted side of
+       wiring-delay-extracted, and two lanes would race on the fixed build
+       paths of the extraction.
+     - high
+     - Device runs, layout and extraction are made once before two lanes
+       start, the extracted cases stay, and the test part is planned at
+       4.5 minutes on the slower machine.
+     - The set-up and test times that .ci/run prints, and the tests of the
+       lane runner.
+   * - DR30
+     - The yardstick ran a testbench of the committed netlist, which the
+       sizer rewrites, repeated to about 10 CPU seconds, a count that could
+       adapt to the machine and then read the same on every machine.
+     - medium
+     - The yardstick runs a fixed count on a frozen netlist copy in
+       tests/cases and prints the ngspice version and the revision of the
+       kit.
+     - ``make yardstick``, run first by .ci/run.
+   * - DR31
+     - The sizer in ``make`` was planned at 3 minutes for two passes of
+       150 CPU seconds on the faster machine, which is about 550 CPU
+       seconds and 9 minutes one run at a time on the slower. A criterion
+       of two thirds of the old time for the whole repair allowed 34.7
+       minutes for parts planned at 35.
+     - medium
+     - The sizer is planned at 5 minutes with its simulations two at a
+       time, and the repair holds each part to its own share (tests 60 %,
+       spec rows 65 % and faults 70 % of the old time on the same
+       machine).
+     - The part times of .ci/run for this revision against commit 16edb6a
+       on the same machine (README section 3). The sizer's cost is printed
+       once ``make`` sizes.
+
+The reviewer also noted that the half_width_input fault runs 720 offset
+samples, not 360, because the faults check repeats the item on a clean copy,
+and that the faster search must be compared on the faulted samples too. The
+offset comparison of README section 5.2 covers both.
