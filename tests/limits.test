@@ -221,4 +221,8 @@ test limits-refuse-inf {an infinite limit} -body {
     caseRead inf_number
 } -returnCodes error -result {limits: tests/cases/limits/inf_number.toml line 7: inf and nan are not supported}
 
+test limits-refuse-quoted-key {a quoted key} -body {
+    caseRead quoted_key
+} -returnCodes error -result {limits: tests/cases/limits/quoted_key.toml line 7: quoted keys are not supported}
+
 cleanupTests

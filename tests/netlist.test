@@ -191,4 +191,25 @@ test cli-cost-no-netlist {cost on a missing netlist fails} -body {
     sizerCommand cost --bench benches/comparator/offset.sp --netlist $cases/absent.spice --params {vdd 1.2}
 } -match glob -result [list 1 "wavefront-sizer: cost: cannot read *absent.spice\n*"]
 
+# ---- refused line shapes ----------------------------------------------------
+# These call the reader and match its whole error, because the command line
+# output also carries anything printed, so a refusal that only printed would
+# still match there.
+test sizes-device-extra-word {a device line with a tenth word fails} -body {
+    set path [variant device_extra_word "device  M7    pmos  XP     CLK   VDD     VDD   0.80  0.13  1\n" \
+                                        "device  M7    pmos  XP     CLK   VDD     VDD   0.80  0.13  1  2\n"]
+    wavefront::sizes::read $path
+} -returnCodes error -result "sizes: $scratch/device_extra_word.tcl line 9: device takes name type drain gate source bulk w l units, got 10 words"
+
+test sizes-dummy-extra-word {a dummy line with a seventh word fails} -body {
+    set path [variant dummy_extra_word "dummy   MDP   pmos  VDD   2.50  0.25  1\n" \
+                                       "dummy   MDP   pmos  VDD   2.50  0.25  1  2\n"]
+    wavefront::sizes::read $path
+} -returnCodes error -result "sizes: $scratch/dummy_extra_word.tcl line 20: dummy takes name type rail w l units, got 7 words"
+
+test sizes-unknown-command {a line shaped like a dummy under another command fails} -body {
+    set path [variant unknown_command "dummy   MDP " "spare   MDX   nmos  VSS   1.50  1.50  2\ndummy   MDP "]
+    wavefront::sizes::read $path
+} -returnCodes error -result "sizes: $scratch/unknown_command.tcl line 20: unknown command \"spare\""
+
 cleanupTests

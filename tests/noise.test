@@ -332,4 +332,32 @@ test noise-window-direct-op {every window of the point reaches its operating poi
     return $found
 } -result {0 1 0 1}
 
+# ---- static figure check ----------------------------------------------------
+# ngspice::all is swapped for a stand-in that returns these figures, so the
+# check on the static figures is reached without a simulation.
+set staticFigures {
+    first       {density 4e-17 transconductance 2e-4}
+    latch       {density 2e-23 referred 5e-17 transconductance 6e-4}
+    reset       {variance 1e-6}
+    capacitance {capacitance 0}
+}
+
+proc staticStandIn {jobs {workers ""}} {
+    global staticFigures
+    lmap job $jobs {
+        list [dict get $staticFigures [file rootname [lindex $job 1]]] 0.0
+    }
+}
+
+test noise-static-not-positive {a static case that gives no XP capacitance fails} -setup {
+    rename ::wavefront::ngspice::all ::wavefront::ngspice::savedAll
+    proc ::wavefront::ngspice::all {jobs {workers ""}} {staticStandIn $jobs $workers}
+} -body {
+    wavefront::noise::measure $scratch/noise_static [wavefront::noise::header tt 27 {vdd 1.2 vcm 0.7}] \
+        comparator/comparator.spice 0.8 0.4
+} -cleanup {
+    rename ::wavefront::ngspice::all {}
+    rename ::wavefront::ngspice::savedAll ::wavefront::ngspice::all
+} -returnCodes error -result {noise: static case gave reset_capacitance = 0, not a positive figure}
+
 cleanupTests

@@ -349,4 +349,9 @@ test probit-quantile-high-tail {the quantile at 1 - 1e-5 to 1e-10} -body {
     wavefront::probit::quantile 0.99999
 } -match quantile -result 4.2648907939238408
 
+# ---- record with an extra word ----------------------------------------------
+test probit-parse-extra-word {a record with a sixth word fails} -body {
+    parseCopy extra_word {"decision_record 3 -17.90 13 64" "decision_record 3 -17.90 13 64 64"}
+} -returnCodes error -result {probit: garbled decision record 'decision_record 3 -17.90 13 64 64'}
+
 cleanupTests

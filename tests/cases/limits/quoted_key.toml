@@ -1,0 +1,7 @@
+# ============================================================================
+# quoted_key.toml - a quoted key
+# ============================================================================
+
+[[spec]]
+name  = "delay"
+"max" = 500
