@@ -244,6 +244,78 @@ test probit-fit-seeds {seeds 1 to 20 average to sigma within 5 %} -body {
     list [expr {abs($sum / 20 - 1.0) <= 0.05}] [expr {$inside >= 18}]
 } -result {1 1}
 
+# ---- standard error over many sets ------------------------------------------
+# Decisions of a comparator with noise of sigma 1.0 mV about a trip point of
+# zero, each drawn as a Gaussian (Box-Muller from Tcl's own generator) rather
+# than through Phi, so the draw does not share the fit's own normal function.
+proc gaussian {} {
+    set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+    return [expr {$radius * cos(6.283185307179586 * rand())}]
+}
+
+proc noisyRecord {sigma step} {
+    set levels {}
+    for {set k -3} {$k <= 3} {incr k} {
+        set vin [expr {$k * $step}]
+        set ones 0
+        for {set draw 0} {$draw < 64} {incr draw} {
+            if {$vin + $sigma * [gaussian] > 0} {
+                incr ones
+            }
+        }
+        lappend levels [list $vin $ones 64]
+    }
+    return $levels
+}
+
+# Fits count sets from seed and returns the ratio of the mean printed sigma
+# error to the spread of the fitted sigmas, the sets fitted and those refused.
+proc errorRatio {seed count step} {
+    expr {srand($seed)}
+    set sigmas {}
+    set errors {}
+    set refused 0
+    for {set index 0} {$index < $count} {incr index} {
+        if {[catch {wavefront::probit::fit [noisyRecord 1.0 $step] $step} fit]} {
+            if {![string match {probit: mixed decisions at *} $fit]} {
+                error $fit
+            }
+            incr refused
+            continue
+        }
+        lappend sigmas [dict get $fit sigma]
+        lappend errors [dict get $fit sigma_error]
+    }
+    set fitted [llength $sigmas]
+    set mean [expr {[tcl::mathop::+ {*}$sigmas] / $fitted}]
+    set squares 0.0
+    foreach sigma $sigmas {
+        set squares [expr {$squares + ($sigma - $mean) ** 2}]
+    }
+    set spread [expr {sqrt($squares / ($fitted - 1))}]
+    set printed [expr {[tcl::mathop::+ {*}$errors] / $fitted}]
+    return [list [expr {$printed / $spread}] $fitted $refused]
+}
+
+# The spread of 400 fitted sigmas is itself known to about 1 / sqrt(2 * 400),
+# or 3.5 %, so the printed error must meet it within three of those, 10.6 %.
+# The mean of the printed errors varies far less between sets and is left out
+# of the band. Over 1,500 sets from seeds 3 and 4 the ratio is 0.99 at a
+# step of 0.7 sigma and 1.01 at 1.4 sigma.
+test probit-fit-error-spread {the printed sigma error meets the spread of 400 fits at a 0.7 sigma step} -body {
+    lassign [errorRatio 1 400 0.7] ratio fitted refused
+    list [expr {abs($ratio - 1.0) <= 3.0 / sqrt(2.0 * $fitted)}] [format %.3f $ratio] $fitted $refused
+} -match glob -result {1 * 400 0}
+
+# Levels 1.4 sigma apart leave three mixed levels in most sets, the least
+# that the fit accepts (ff and 85 degC on the extracted netlist). A set with
+# fewer is refused and left out, so the band is taken over the sets fitted,
+# 398 of 400 from seed 2.
+test probit-fit-error-spread-few-mixed {the printed sigma error meets the spread of 400 fits at a 1.4 sigma step} -body {
+    lassign [errorRatio 2 400 1.4] ratio fitted refused
+    list [expr {abs($ratio - 1.0) <= 3.0 / sqrt(2.0 * $fitted)}] [format %.3f $ratio] $fitted $refused
+} -match glob -result {1 *}
+
 # ---- sense ------------------------------------------------------------------
 test probit-fit-falling {ones and zeros exchanged are refused} -body {
     wavefront::probit::fit [swappedRecord [drawnRecord 1 1.0 0.3 0.7]]
