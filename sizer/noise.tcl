@@ -3,8 +3,10 @@
 # ============================================================================
 
 namespace eval wavefront::noise {
-    # Decision window of benches/comparator/noise.sp
-    variable window {trise 20e-12 tedge 50e-12 thigh 950e-12}
+    # Decision window of benches/comparator/noise.sp. CLK rises after 5 ps,
+    # because ngspice cuts its step again and again in the idle reset state,
+    # and a 20 ps lead cost up to 60 % of the Newton iterations of a window.
+    variable window {trise 5e-12 tedge 50e-12 thigh 950e-12}
 
     # The reset step follows the point where CLK has passed VDD - |V_th| of
     # M7, and lasts 2 ps, so the charge lands after the precharge is off.
@@ -17,7 +19,12 @@ namespace eval wavefront::noise {
     variable band {1e8 1e10}
     variable resetTop 1e10
     variable levelFactor 0.7
-    variable samplesPerIntegration 5
+
+    # Each trrandom sample is a breakpoint, after which ngspice restarts at a
+    # tenth of the step. Two and a half samples an integration time, not five,
+    # cut the Newton iterations of a decision by 30 to 55 %, and the held-source
+    # correction covers the longer sample.
+    variable samplesPerIntegration 2.5
     variable boltzmann 1.380649e-23
 }
 

@@ -19,16 +19,16 @@ proc nearTenth {expected actual} {near 0.001 $expected $actual}
 customMatch near nearTenth
 
 # ---- source sizes, hand calculation ------------------------------------------
-# T_int 50 ps gives T_s = 10 ps, and the window correction 1 - 10 / 150.
-#   input source   sqrt(2e-17 / 2e-11 / 0.933333)          = 1.03510 mV
-#   output source  sqrt(1e-23 / 2e-11 / 0.933333)          = 0.73193 uA
+# T_int 50 ps gives T_s = 20 ps, and the window correction 1 - 20 / 150.
+#   input source   sqrt(2e-17 / 4e-11 / 0.866667)          = 0.75955 mV
+#   output source  sqrt(1e-23 / 4e-11 / 0.866667)          = 0.53709 uA
 #   reset charge   16 fF * sqrt(1e-6 / 2)                  = 11.3137 aC
 #   first stage    sqrt(4e-17 / 1e-10)                     = 0.63246 mV
 #   latch          sqrt(5e-17 / 1e-10) / 2                 = 0.35355 mV
 #   reset          sqrt(1e-6) / 2                          = 0.50000 mV
 #   total          sqrt(0.4 + 0.125 + 0.25) mV             = 0.88034 mV
 #   level step     0.7 * total                             = 0.61624 mV
-#   step time      20 + 50 * 0.8 / 1.2 + 5 ps, to 0.1 ps   = 58.3 ps
+#   step time      5 + 50 * 0.8 / 1.2 + 5 ps, to 0.1 ps    = 43.3 ps
 set measured {input_density 4e-17 output_density 2e-23 latch_referred 5e-17
               reset_variance 1e-6 reset_capacitance 1.6e-14}
 
@@ -37,7 +37,7 @@ test noise-size-sources {source sizes against a hand calculation} -body {
     list [expr {[dict get $parameters ts_noise] * 1e12}] [expr {[dict get $parameters sigma_in] * 1e3}] \
          [expr {[dict get $parameters sigma_out] * 1e6}] [expr {[dict get $parameters charge_step] * 1e18}] \
          [expr {[dict get $parameters tstep_at] * 1e12}] [expr {[dict get $parameters level_step] * 1e3}]
-} -match near -result {10.0 1.03510 0.73193 11.3137 58.3 0.61624}
+} -match near -result {20.0 0.75955 0.53709 11.3137 43.3 0.61624}
 
 test noise-size-predicted {predicted terms against a hand calculation} -body {
     set predicted [dict get [wavefront::noise::size $measured 50e-12 2.0 0.4 1.2] predicted]
@@ -53,13 +53,13 @@ test noise-size-bad-gain {a zero gain fails} -body {
     wavefront::noise::size $measured 50e-12 0 0.4 1.2
 } -returnCodes error -result {noise: gain '0' is not a positive number}
 
-test noise-size-short-sample {an integration below 5 ps fails} -body {
-    wavefront::noise::size $measured 4e-12 2.0 0.4 1.2
+test noise-size-short-sample {an integration below 2.5 ps fails} -body {
+    wavefront::noise::size $measured 2e-12 2.0 0.4 1.2
 } -returnCodes error -match glob -result {noise: sample interval * is below 1 ps}
 
 # ---- sample grid ---------------------------------------------------------------------
 proc clearance {sample delay} {
-    set events {20e-12 70e-12 1020e-12 1070e-12 58.3e-12 59.3e-12 61.3e-12 62.3e-12}
+    set events {5e-12 55e-12 1005e-12 1055e-12 43.3e-12 44.3e-12 46.3e-12 47.3e-12}
     set least 1.0
     foreach event $events {
         set phase [expr {fmod($event - $delay + 100 * $sample, $sample)}]
@@ -69,13 +69,13 @@ proc clearance {sample delay} {
 }
 
 test noise-grid-clear {every clock edge and step end lies 1 ps or more off the grid} -body {
-    set delay [wavefront::noise::offGrid 10e-12 58.3e-12]
+    set delay [wavefront::noise::offGrid 10e-12 43.3e-12]
     list [expr {[clearance 10e-12 $delay] > 0.999e-12}] [expr {$delay >= 3e-12 && $delay < 13e-12}]
 } -result {1 1}
 
 test noise-grid-other {an 11.3 ps grid is cleared too} -body {
-    set delay [wavefront::noise::offGrid 11.3e-12 56.9e-12]
-    set events {20e-12 70e-12 1020e-12 1070e-12 56.9e-12 57.9e-12 59.9e-12 60.9e-12}
+    set delay [wavefront::noise::offGrid 11.3e-12 41.9e-12]
+    set events {5e-12 55e-12 1005e-12 1055e-12 41.9e-12 42.9e-12 44.9e-12 45.9e-12}
     set least 1.0
     foreach event $events {
         set phase [expr {fmod($event - $delay + 100 * 11.3e-12, 11.3e-12)}]
@@ -93,7 +93,7 @@ test noise-grid-step-edge {the end of the step's rising edge stays off the grid}
 } -result {1 1}
 
 test noise-grid-none {a 1.5 ps grid cannot be cleared} -body {
-    wavefront::noise::offGrid 1.5e-12 58.3e-12
+    wavefront::noise::offGrid 1.5e-12 43.3e-12
 } -returnCodes error -match glob -result {noise: no sample delay keeps the clock edges off a 1.5 ps grid}
 
 # ---- generated files -----------------------------------------------------------------

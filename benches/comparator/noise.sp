@@ -11,12 +11,13 @@ comparator input-referred noise testbench
 * Each decision is its own short transient from the reset state, as in the
 * offset testbench. trrandom keeps drawing across the transients of one run,
 * so every decision sees new noise while the run repeats under its seed.
-.param tedge=50p trise=20p thigh=950p tstep_max={ts_noise}
+.param tedge=50p trise=5p thigh=950p tstep_max={ts_noise}
 .param twindow={trise+tedge+thigh}
-.param use_in=1 use_out=1 use_reset=1 levels=7 per_level=64
+.param use_in=1 use_out=1 use_reset=1 levels=7 per_level=64 decision_split=20m
 .csparam vcm={vcm} supply={vdd} twindow={twindow} tstep_max={tstep_max} tclock={trise}
 .csparam level_step={level_step} levels={levels} per_level={per_level}
 .csparam use_in={use_in} use_out={use_out} use_reset={use_reset}
+.csparam decision_split={decision_split}
 .csparam step_read={tstep_at+tstep_width+3p}
 .option klu
 
@@ -54,6 +55,7 @@ BSXN  0     xdut.xn i = v(rxn) * v(grst) * v(win) * {charge_step / (tstep_width 
 XDUT  inp inn clk outp outn vdd 0 comparator
 CLP   outp  0    10f
 CLN   outn  0    10f
+EOUT  output_split 0 outp outn 1
 
 * ---- reset state -----------------------------------------------------------
 * Without these nodesets the operating point of a window needs gmin stepping,
@@ -64,9 +66,13 @@ CLN   outn  0    10f
 + v(outp)=0 v(outn)=0
 
 .control
-let stop_level = 0.75 * supply
-stop when v(outp) > $&stop_level
-stop when v(outn) > $&stop_level
+* A window stops once OUTP and OUTN are decision_split apart, and one that
+* ends short of it counts as a zero. In traces of 1,344 decisions at five
+* points the split never fell back once past 10 mV, so 20 mV is settled.
+* No window stops before step_read, so the reset step is read in every one.
+let split_low = -decision_split
+stop when v(output_split) > $&decision_split when time > $&step_read
+stop when v(output_split) < $&split_low when time > $&step_read
 
 let vdiff_now = 0
 let vinp_now = 0
@@ -94,12 +100,10 @@ while probe < 2
   if vecmax(time) < tclock
     tran $&tstep_max $&twindow
   end
-  let points = length(v(outp))
+  let points = length(v(output_split))
   let decision = 0
-  if v(outp)[points - 1] > v(outn)[points - 1]
-    if v(outp)[points - 1] > supply / 2
-      let decision = 1
-    end
+  if v(output_split)[points - 1] > decision_split
+    let decision = 1
   end
   destroy all
   let decisions = decisions + 1
@@ -126,12 +130,10 @@ while hi - lo > 0.5e-4
   if vecmax(time) < tclock
     tran $&tstep_max $&twindow
   end
-  let points = length(v(outp))
+  let points = length(v(output_split))
   let decision = 0
-  if v(outp)[points - 1] > v(outn)[points - 1]
-    if v(outp)[points - 1] > supply / 2
-      let decision = 1
-    end
+  if v(output_split)[points - 1] > decision_split
+    let decision = 1
   end
   destroy all
   let decisions = decisions + 1
@@ -175,7 +177,7 @@ while level < levels
     if vecmax(time) < tclock
       tran $&tstep_max $&twindow
     end
-    let points = length(v(outp))
+    let points = length(v(output_split))
     let split = v(xdut.xp) - v(xdut.xn)
     meas tran step_split find split at=step_read
     let step_sum = step_sum + step_split
@@ -184,10 +186,8 @@ while level < levels
     meas tran draw_now find draw at=step_read
     let draw_sum = draw_sum + draw_now
     let draw_squares = draw_squares + draw_now^2
-    if v(outp)[points - 1] > v(outn)[points - 1]
-      if v(outp)[points - 1] > supply / 2
-        let ones = ones + 1
-      end
+    if v(output_split)[points - 1] > decision_split
+      let ones = ones + 1
     end
     destroy all
     let taken = taken + 1
