@@ -11,6 +11,8 @@ comparator input-referred noise testbench
 * Each decision is its own short transient from the reset state, as in the
 * offset testbench. trrandom keeps drawing across the transients of one run,
 * so every decision sees new noise while the run repeats under its seed.
+* CLK rises 5 ps in, because ngspice cuts its step again and again in the
+* idle reset state. sizer/noise.tcl holds the same window.
 .param tedge=50p trise=5p thigh=950p tstep_max={ts_noise}
 .param twindow={trise+tedge+thigh}
 .param use_in=1 use_out=1 use_reset=1 levels=7 per_level=64 decision_split=20m
