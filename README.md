@@ -234,7 +234,7 @@ the internal nodes.
 | reset       | CLK low, XP and XN free                                     | variance of XP minus XN, integrated up to 10 GHz      |
 | capacitance | CLK low                                                     | capacitance of XP from its admittance at 1 MHz        |
 
-The sample interval T_s is a fifth of the delay model's integration time,
+The sample interval T_s is two fifths of the delay model's integration time,
 rounded to 0.1 ps. Each input gets a held Gaussian voltage (trrandom type 2)
 of sigma = sqrt(S / (2 T_s) / (1 - T_s / (3 T_int))) from half the
 first-stage density, and each output a held current of the same form from
@@ -245,22 +245,44 @@ sources, so the control script can set every gain to zero without a
 reparse.
 
 Each decision is a short transient from the reset state, as in the offset
-testbench. trrandom keeps drawing across the transients of one run, so
-every decision sees new noise while the run repeats under its seed. The
-noiseless trip point is bisected to 0.05 mV within plus and minus 50 mV,
-then 7 levels are placed about it, 0.7 times the predicted sigma apart, with
-64 decisions each. The probit fit (sizer/probit.tcl) gives offset and sigma
-by maximum likelihood with their standard errors. It refuses fewer than
-three mixed levels and a sigma below a tenth of the step, and the command
-then exits with 1, so the run fails.
+testbench, with CLK rising 5 ps into the window. The window stops once OUTP
+and OUTN are 20 mV apart, and never before the split of XP and XN after the
+reset step has been read. A window that ends short of 20 mV counts as a
+zero. In traces of 1,344 decisions at five points, the output split never
+fell back once it had passed 10 mV, and its sign at 20 mV matched the
+later decision in every one. trrandom keeps drawing across the
+transients of one run, so every decision sees new noise while the run
+repeats under its seed. The noiseless trip point is bisected to 0.05 mV
+within plus and minus 50 mV, then 7 levels are placed about it, 0.7 times
+the predicted sigma apart, with 64 decisions each. The probit fit
+(sizer/probit.tcl) gives offset and sigma by maximum likelihood with their
+standard errors. It refuses fewer than three mixed levels and a sigma below
+a tenth of the step, and the command then exits with 1, so the run fails.
 
-Two ngspice hazards set the sample grid. A first sample within 2.4 ps of the
-start made the transient about ten times slower, and a sample on a corner of
-the reset step's pulse stopped a run at ss and 85 degC with 'Timestep too
-small'. The first sample is therefore placed at 3 ps or later, with every
-corner of the clock and of the step at least 1 ps off the grid. trrandom in a
-current source does not start when given a delay, so the output currents are
-B sources driven by held voltages.
+The standard error that the fit prints is held by tests/probit.test. It
+fits 400 sets of 448 decisions, drawn with Gaussian noise of 1 mV at a
+fixed seed, and compares the mean printed error with the standard
+deviation of the fitted sigmas. That deviation is known to about
+1 / sqrt(2 x 400), so the two must agree within 10.6 %. The results are
+listed in the following table.
+
+| level step | sets fitted | refused | printed error over spread |
+|------------|-------------|---------|---------------------------|
+| 0.7 sigma  | 400         | 0       | 0.961                     |
+| 1.4 sigma  | 398         | 2       | 0.998                     |
+
+ngspice hazards set the timing of a window. A first sample within 2.4 ps
+of the start made the transient about ten times slower, and a sample on a
+corner of the reset step's pulse stopped a run at ss and 85 degC with
+'Timestep too small'. The first sample is therefore placed at 3 ps or
+later, with every corner of the clock and of the step at least 1 ps off the
+grid. In the idle reset state ngspice cuts its step again and again, and a
+lead of 20 ps before the clock edge took up to 60 % of the Newton
+iterations of a window, so CLK rises at 5 ps. Every sample edge is a
+breakpoint after which ngspice restarts at a tenth of the step, and a T_s
+of two fifths of T_int in place of a fifth cuts the Newton iterations of a
+decision by 30 to 55 %. trrandom in a current source does not start when
+given a delay, so the output currents are B sources driven by held voltages.
 
 The tests that hold the sources against .noise are listed in the following
 table (tests/noise_rc.test and tests/noise.test, tt and 27 degC on the
@@ -270,64 +292,108 @@ schematic).
 |---------------------------|------------------------------------------------------------------|-------------------------|
 | noise-rc-analysis         | .noise of a 10 kOhm, 1 pF RC against k T / C                     | 0.9998                  |
 | noise-rc-held             | a held source sized from 4 k T R, 3,200 RC, against k T / C      | 1.006, within 10 %      |
-| noise-reset-steps-charge  | the drawn step charges, 448 decisions, against the reset .noise  | 0.905, within 10 %      |
-| noise-reset-steps-variance | XP minus XN 1 ps after each step, pooled within the levels, against the reset .noise | 0.864, listed miss |
-| noise-latch-sigma         | output sources alone against the latch density over T_int and the trip-point gain of 0.82 | 0.904 against 0.954 mV, within 25 % |
+| noise-reset-steps-charge  | the drawn step charges, 448 decisions, against the reset .noise  | 1.030, within 10 %      |
+| noise-reset-steps-variance | XP minus XN 1 ps after each step, pooled within the levels, against the reset .noise | 0.986, listed miss, passes on this draw |
+| noise-latch-sigma         | output sources alone against the latch density over T_int and the trip-point gain of 0.82 | 0.897 against 0.954 mV, within 25 % |
 | noise-reset-steps-sigma   | reset steps alone against sqrt(2 k T / C_X) over that gain       | listed miss             |
 
-The drawn charges come out 0.905 of the reset .noise over 448 decisions,
+The drawn charges come out 1.030 of the reset .noise over 448 decisions,
 where one sigma of such a variance is 6.7 %. The voltage that they leave on
-XP minus XN 1 ps after each step is 0.864 of it, because M5 is already on
-and XP shares the step with DP. In a trial outside the committed runs, the
-AC capacitance of XP at 1 GHz was 13.0 fF with CLK low and 44.4 fF with CLK
-held at 0.89 V. The reset steps alone leave
-mixed decisions at only 2 of 7 levels, so their sigma lies well below the
-0.975 mV that sqrt(2 k T / C_X) over the trip-point gain gives, and a step
-on XP reaches the decision through more gain than the trip point has. Both
-misses stay in tests/misses. The input sources alone give 0.616 mV against
-0.581 mV for the first-stage density over T_int (a run with unseeded sources,
-outside the committed tests).
+XP minus XN 1 ps after each step is 0.986 of it, which is 0.957 of the drawn
+charges, because M5 is already on and XP shares the step with DP. With the
+draw of the earlier sample grid the same ratio gave 0.864 against drawn
+charges of 0.905, so noise-reset-steps-variance stays in tests/misses. In a
+trial outside the committed runs, the AC capacitance of XP at 1 GHz was
+13.0 fF with CLK low and 44.4 fF with CLK held at 0.89 V. The reset steps
+alone leave mixed decisions at only 2 of 7 levels, so their sigma lies well
+below the 0.975 mV that sqrt(2 k T / C_X) over the trip-point gain gives,
+and a step on XP reaches the decision through more gain than the trip point
+has. The input sources alone gave 0.616 mV against 0.581 mV for the
+first-stage density over T_int, with a sample interval of a fifth of T_int
+(a run with unseeded sources, outside the committed tests).
 
-The noise of every point is listed in the following table, from the
-`signoff run` of CI on commit afef829 (extracted netlist, seed 1), pinned
-to two cores on the slower machine of section 3. The error is the standard
-error of the fitted sigma, and the CPU seconds are those of the testbench
-run alone, two runs at a time. The reset-state nodesets of that commit left
-six points as they were on commit 886e210 and moved three by less than one
-standard error (tt and -40 degC from 0.553 mV, tt and 85 degC from 0.796 mV,
-ss and -40 degC from 0.422 mV).
+The noise of every point is listed in the following table, before and after
+the changes of commit b926bab (CLK at 5 ps, the 20 mV stop and T_s of two
+fifths of T_int). Both columns come from `signoff sim
+signoff/comparator.toml noise -j 3` (extracted netlist, seed 1), the first
+on commit 16edb6a and the second on commit b926bab, each pinned to three
+cores (`taskset -c 2,3,4`) of the eight-core machine with no other run of
+this project on them. Other work ran on the remaining cores. The error is
+the standard error of the fitted sigma, the CPU seconds are noise_cpu_s
+(the testbench run alone, three runs at a time), and the bound is three
+times the root of the sum of the squared errors.
 
-| point          | noise    | standard error | CPU seconds |
-|----------------|----------|----------------|-------------|
-| tt, -40 degC   | 0.510 mV | 0.043 mV       | 251         |
-| tt, 27 degC    | 0.726 mV | 0.058 mV       | 232         |
-| tt, 85 degC    | 0.767 mV | 0.067 mV       | 151         |
-| ss, -40 degC   | 0.465 mV | 0.038 mV       | 235         |
-| ss, 27 degC    | 0.503 mV | 0.044 mV       | 158         |
-| ss, 85 degC    | 0.576 mV | 0.052 mV       | 423         |
-| ff, -40 degC   | 0.662 mV | 0.054 mV       | 247         |
-| ff, 27 degC    | 0.670 mV | 0.062 mV       | 227         |
-| ff, 85 degC    | 0.833 mV | 0.084 mV       | 181         |
+| point          | noise, 16edb6a | error    | CPU s | noise, b926bab | error    | CPU s | difference | bound    |
+|----------------|----------------|----------|-------|----------------|----------|-------|------------|----------|
+| tt, -40 degC   | 0.510 mV       | 0.043 mV | 169   | 0.575 mV       | 0.046 mV | 92    | +0.065 mV  | 0.188 mV |
+| tt, 27 degC    | 0.726 mV       | 0.058 mV | 152   | 0.630 mV       | 0.053 mV | 60    | -0.096 mV  | 0.237 mV |
+| tt, 85 degC    | 0.767 mV       | 0.067 mV | 139   | 0.764 mV       | 0.067 mV | 54    | -0.003 mV  | 0.284 mV |
+| ss, -40 degC   | 0.465 mV       | 0.038 mV | 247   | 0.439 mV       | 0.037 mV | 59    | -0.026 mV  | 0.159 mV |
+| ss, 27 degC    | 0.503 mV       | 0.044 mV | 127   | 0.556 mV       | 0.046 mV | 59    | +0.053 mV  | 0.190 mV |
+| ss, 85 degC    | 0.576 mV       | 0.052 mV | 314   | 0.769 mV       | 0.061 mV | 57    | +0.193 mV  | 0.240 mV |
+| ff, -40 degC   | 0.662 mV       | 0.054 mV | 179   | 0.616 mV       | 0.051 mV | 67    | -0.047 mV  | 0.223 mV |
+| ff, 27 degC    | 0.671 mV       | 0.062 mV | 187   | 0.685 mV       | 0.063 mV | 89    | +0.014 mV  | 0.266 mV |
+| ff, 85 degC    | 0.833 mV       | 0.084 mV | 138   | 0.754 mV       | 0.079 mV | 61    | -0.079 mV  | 0.346 mV |
+| all nine       |                |          | 1,653 |                |          | 599   |            |          |
 
-The worst point, ff and 85 degC, was run again with one group of sources at
-a time (`sizer/wavefront-sizer noise --netlist` on the extracted netlist of
-that corner, with `--params`, outside CI). With all sources it gives the
-same 0.833 mV. The output sources alone give 0.703 mV (standard error
-0.077 mV), the input sources alone 0.500 mV (0.038 mV) and the reset steps
-alone 0.313 mV (0.028 mV), the last two with a level step of 0.35 mV, because
-the sized step of 1.19 mV left one mixed level. Of the sum of their
-variances, the latch takes 59 %, the first stage 30 % and the reset 12 %.
-The schematic netlist, without the wiring at XP, gives 1.34 mV at the same
-point (doc/sizing.rst section 6.3). Note that the level step follows the
-predicted sigma, which at ff and 85 degC is 1.69 mV, twice the measured one.
-The levels there lie 1.4 measured sigma apart and only 3 of 7 are mixed, the
-least that the fit accepts.
+Every point moved by less than its bound, and the nine points now take 0.36
+of their earlier CPU time (0.37 for the whole signoff sim process, 1,689
+against 631 CPU seconds). The worst point is now ss and 85 degC, at
+0.769 mV, which moved by 2.4 standard errors of the difference.
+Seeds 1 to 4 at that point, run as in the seed table below with `--corner
+ss --temp 85`, read 0.576, 0.726, 0.705 and 0.759 mV on commit 16edb6a and
+0.769, 0.609, 0.687 and 0.662 mV on commit b926bab. Their means of 0.691
+and 0.682 mV agree, so the move at seed 1 is the spread of a single fit.
 
-The sign-off figure is one seed. The same point on the extracted netlist
-with seeds 1 to 4 (`sizer/wavefront-sizer noise --netlist
-build/extracted/comparator.spice --corner ff --temp 85 --seed N` on commit
-a862439) reads 0.833, 0.784, 0.942 and 0.858 mV, so the row is met there
-with less margin than the single figure shows (doc/sizing.rst section 6.3).
+The noise figures of commit 16edb6a equal those of the CI run on commit
+afef829 (section 3). The reset-state nodesets of that commit had left six
+points as they were on commit 886e210 and moved three by less
+than one standard error (tt and -40 degC from 0.553 mV, tt and 85 degC from
+0.796 mV, ss and -40 degC from 0.422 mV).
+
+At ff and 85 degC the earlier bench was run again with one group of sources
+at a time (`sizer/wavefront-sizer noise --netlist` on the extracted netlist
+of that corner, with `--params`, outside CI). These runs were not repeated
+on commit b926bab. With all sources it gave 0.833 mV. The output sources
+alone gave 0.703 mV (standard error 0.077 mV), the input sources alone
+0.500 mV (0.038 mV) and the reset steps alone 0.313 mV (0.028 mV), the last
+two with a level step of 0.35 mV, because the sized step of 1.19 mV left one
+mixed level. Of the sum of their variances, the latch takes 59 %, the first
+stage 30 % and the reset 12 %. The schematic netlist, without the wiring at
+XP, gives 1.34 mV at the same point (doc/sizing.rst section 6.3). Note that
+the level step follows the predicted sigma, which at ff and 85 degC is
+1.69 mV, twice the measured one. The levels there lie 1.4 measured sigma
+apart and only 3 of 7 are mixed, the least that the fit accepts.
+
+The sign-off figure is one seed. The changes were checked for bias at ff
+and 85 degC with seeds 1 to 8 on each side, by `sizer/wavefront-sizer noise
+--netlist build/extracted/comparator.spice --corner ff --temp 85 --seed N`
+on commits 16edb6a and b926bab. signoff sim takes no seed, so this command
+sets it in its own header, and its seed 1 gives the sign-off figure at that
+point. The runs are listed in the following table.
+
+| seed               | noise, 16edb6a | error    | noise, b926bab | error    |
+|--------------------|----------------|----------|----------------|----------|
+| 1                  | 0.833 mV       | 0.084 mV | 0.754 mV       | 0.079 mV |
+| 2                  | 0.784 mV       | 0.081 mV | 0.720 mV       | 0.078 mV |
+| 3                  | 0.942 mV       | 0.089 mV | 0.862 mV       | 0.085 mV |
+| 4                  | 0.858 mV       | 0.085 mV | 0.962 mV       | 0.090 mV |
+| 5                  | 0.899 mV       | 0.087 mV | 0.940 mV       | 0.089 mV |
+| 6                  | 0.926 mV       | 0.088 mV | 0.946 mV       | 0.089 mV |
+| 7                  | 0.787 mV       | 0.081 mV | 0.665 mV       | 0.075 mV |
+| 8                  | 0.809 mV       | 0.082 mV | 1.003 mV       | 0.092 mV |
+| mean               | 0.855 mV       |          | 0.857 mV       |          |
+| standard deviation | 0.062 mV       |          | 0.127 mV       |          |
+
+The means differ by +0.002 mV. The standard error of that difference, from
+the spread of the seeds, is 0.050 mV, so the two benches agree well within
+two standard errors. The spread of eight seeds is itself known only to about
+27 %, so both spreads lie within two such steps of the printed errors of
+0.075 to 0.092 mV. Note that seed 8 reads 1.003 mV on commit b926bab, above
+the row's limit of 1 mV, while the earlier bench stayed below 0.95 mV in all
+eight seeds. The row is
+therefore met at this point by the mean of the seeds with a margin of about
+0.14 mV, and a single seed can miss it.
 
 Every decision window starts from the reset state, and a nodeset on XP, XN,
 TP, TN and the outputs lets its operating point converge without gmin or
