@@ -137,8 +137,9 @@ The findings of the first review are listed in the following table.
      - The CI estimate was short by half, and ngspice aborted when a clock
        edge fell on the random-source sample grid.
      - high
-     - T_s near a fifth of the integration time, clock edges off the sample
-       grid, one sizer run a CI run, and both configurations at once.
+     - T_s near a fifth of the integration time (two fifths since the CI
+       repair of section 7), clock edges off the sample grid, one sizer run
+       a CI run, and both configurations at once.
      - .ci/run prints the time of each part. The offset testbench decides
        in short windows from the reset state, 0.8 to 1.1 CPU seconds a
        sample (README section 5.2). The noise testbench places its first
