@@ -9,11 +9,12 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIZER      := sizer/wavefront-sizer
 BUILD      := build/comparator
 SIZER_SRC  := $(wildcard sizer/*.tcl) $(SIZER)
+EXTRACTED  := build/extracted/comparator.spice
 
 export PDK        := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlist layout wiring views test signoff clean
+.PHONY: all netlist layout extracted wiring views test test-setup yardstick signoff clean
 
 all: netlist layout wiring
 
@@ -35,11 +36,16 @@ $(BUILD)/comparator.gds: comparator/layout.tcl comparator/sizes.tcl sizer/sizes.
 
 # signoff extract matches the drawn layout against the fresh netlist and
 # writes the flat RC netlist that the wiring table is read from.
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/comparator.spice $(BUILD)/comparator.gds signoff/comparator.toml
+	signoff extract signoff/comparator.toml
+	@test -s $@ || { echo "extracted: no $@ written"; exit 1; }
+
 wiring: $(BUILD)/wiring.tcl
 
-$(BUILD)/wiring.tcl: $(BUILD)/comparator.spice $(BUILD)/comparator.gds $(SIZER_SRC)
-	signoff extract signoff/comparator.toml
-	$(SIZER) wiring --netlist build/extracted/comparator.spice --out $@ --against comparator/wiring.tcl
+$(BUILD)/wiring.tcl: $(EXTRACTED) $(SIZER_SRC)
+	$(SIZER) wiring --netlist $(EXTRACTED) --out $@ --against comparator/wiring.tcl
 
 # Copies the fresh netlist and wiring table over the committed ones, after a
 # change of sizes or layout.
@@ -48,8 +54,14 @@ views: netlist wiring
 	cp $(BUILD)/wiring.tcl comparator/wiring.tcl
 
 # ---- tests and sign-off -----------------------------------------------------
-test:
+test: test-setup
 	$(TCLSH) tests/all.tcl
+
+test-setup:
+	$(TCLSH) tests/setup.tcl
+
+yardstick:
+	$(TCLSH) tests/yardstick.tcl
 
 signoff: netlist layout
 	signoff run signoff/comparator.toml

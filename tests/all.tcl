@@ -1,15 +1,36 @@
 # ============================================================================
-# all.tcl - test driver, one tclsh a test file
+# all.tcl - test driver, two test files at a time
 # ============================================================================
-# Each *.test file runs in its own tclsh. A failure named in tests/misses is a
-# listed miss: it is printed and counted, and it does not fail the run.
+# Each *.test file runs in its own tclsh and keeps its own scratch folder. A
+# failure named in the misses file is a listed miss: it is printed and
+# counted, and it does not fail the run. The output of each file is held
+# until the file ends and printed whole, in the order of the file names.
 
 set here [file dirname [file normalize [info script]]]
 cd [file dirname $here]
 
+# ---- options ----------------------------------------------------------------
+set options [dict create --folder $here --misses [file join $here misses] --lanes 2]
+foreach {option value} $argv {
+    if {![dict exists $options $option] || $value eq ""} {
+        puts stderr "usage: tclsh tests/all.tcl \[--folder DIR\] \[--misses FILE\] \[--lanes N\]"
+        exit 2
+    }
+    dict set options $option $value
+}
+set lanes [dict get $options --lanes]
+if {![string is integer -strict $lanes] || $lanes < 1} {
+    puts stderr "all.tcl: lane count '$lanes' is not a whole number above zero"
+    exit 2
+}
+
+# These files take most of the time, so they start first and the lanes end
+# close together. The printed order stays that of the names.
+set longest {noise.test ratios.test}
+
 # ---- listed misses ----------------------------------------------------------
 set misses {}
-set missFile [file join $here misses]
+set missFile [dict get $options --misses]
 if {[file exists $missFile]} {
     set handle [open $missFile]
     foreach line [split [read $handle] \n] {
@@ -21,21 +42,53 @@ if {[file exists $missFile]} {
     close $handle
 }
 
-# ---- run each file ----------------------------------------------------------
+# ---- lanes ------------------------------------------------------------------
+proc start {index} {
+    global files outputs started
+    set channel [open |[list [info nameofexecutable] [lindex $files $index] 2>@1] r]
+    fconfigure $channel -blocking 0
+    set outputs($index) ""
+    set started($index) [clock milliseconds]
+    fileevent $channel readable [list collect $channel $index]
+}
+
+proc collect {channel index} {
+    global outputs started seconds codes running
+    append outputs($index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code 0
+    if {[catch {close $channel} message details]} {
+        set code [lindex [dict get $details -errorcode] end]
+    }
+    set codes($index) $code
+    set seconds($index) [expr {([clock milliseconds] - $started($index)) / 1000.0}]
+    incr running -1
+}
+
+# ---- one file's result ------------------------------------------------------
 set passed 0
 set failed 0
 set missed 0
 set broken {}
-foreach file [lsort [glob -directory $here *.test]] {
-    set name [file tail $file]
-    set status [catch {exec [info nameofexecutable] $file 2>@1} output]
+
+proc judge {index} {
+    global files outputs seconds codes misses passed failed missed broken
+    set name [file tail [lindex $files $index]]
+    set output [string trimright $outputs($index) \n]
     puts $output
+    puts [format "time: %s %.1f s" $name $seconds($index)]
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         lappend broken $name
-        continue
+        return
     }
     if {$skip > 0} {
         lappend broken "$name skipped $skip"
+    }
+    if {$codes($index) ne "0"} {
+        lappend broken "$name exited with $codes($index)"
     }
     incr passed $pass
     set closing [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
@@ -49,6 +102,41 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
     if {$fail != [llength $closing] / 2} {
         lappend broken "$name failure count unclear"
+    }
+}
+
+# ---- run each file ----------------------------------------------------------
+set files [lsort [glob -nocomplain -directory [dict get $options --folder] *.test]]
+if {![llength $files]} {
+    puts "no test files in [dict get $options --folder]"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set waiting {}
+foreach name $longest {
+    set index [lsearch -exact [lmap file $files {file tail $file}] $name]
+    if {$index >= 0} {
+        lappend waiting $index
+    }
+}
+for {set index 0} {$index < [llength $files]} {incr index} {
+    if {$index ni $waiting} {
+        lappend waiting $index
+    }
+}
+
+set running 0
+set printed 0
+while {$printed < [llength $files]} {
+    while {$running < $lanes && [llength $waiting]} {
+        set waiting [lassign $waiting next]
+        start $next
+        incr running
+    }
+    vwait running
+    while {$printed < [llength $files] && [info exists codes($printed)]} {
+        judge $printed
+        incr printed
     }
 }
 

@@ -10,7 +10,9 @@ cd $projectRoot
 lappend auto_path [file join $projectRoot sizer]
 package require wavefront
 
-set scratch [file join $projectRoot build tests]
+# Every test file has its own scratch folder, because two files run at once.
+set scratch [file join $projectRoot build tests [file rootname [file tail $::argv0]]]
+file delete -force $scratch
 file mkdir $scratch
 
 proc readFile {path} {
@@ -50,11 +52,14 @@ proc benchFigures {bench name parameters netlist keys} {
     return $result
 }
 
-# Draws the layout of the committed sizes and extracts it, so that
-# build/extracted/comparator.spice belongs to this tree.
-proc extractLayout {} {
-    exec make netlist layout 2>@1
-    exec signoff extract signoff/comparator.toml 2>@1
+# make test-setup draws and extracts the layout before the files start. A
+# file only checks that the extracted netlist is newer than every source it
+# comes from, and never rebuilds it, because another file may be reading it.
+proc requireExtraction {} {
+    set views {build/comparator/comparator.spice build/comparator/comparator.gds build/extracted/comparator.spice}
+    if {[catch {exec make -q {*}$views} message]} {
+        error "build/extracted/comparator.spice is missing or stale, run make test-setup first"
+    }
 }
 
 # Runs the command line and returns {exit-status output}.

@@ -258,8 +258,8 @@ test noise-latch-sigma {the output sources alone give the latch prediction withi
 
 # ---- reset-state nodesets -------------------------------------------------------
 # The nodes are looked up in the schematic and in the extracted netlist of the
-# layout drawn here.
-extractLayout
+# layout drawn by make test-setup.
+requireExtraction
 
 proc nodesetNames {bench} {
     set text [string map [list "\n+" " "] [readFile $bench]]
