@@ -51,6 +51,22 @@ PDK_ROOT pointing at the kit folder that holds ihp-sg13g2.
 | `make`      | writes build/comparator/comparator.spice, draws build/comparator/comparator.gds and writes build/comparator/wiring.tcl from its extraction |
 | `make test` | runs the tests and ends with a line `N passed, N failed`       |
 
+`make test` first runs `make test-setup`, which fills the sizer's device
+cache for every point of the limits and for tt at 27 degC, draws the layout
+and extracts it, and prints the time of each step. tests/all.tcl then runs
+the test files two at a time, the longest first, each in its own tclsh with
+its own scratch folder build/tests/FILE. The output of each file is printed
+whole, in the order of the file names, with its time. A failure named in
+tests/misses is a listed miss, which is counted and does not fail the run,
+and a file that does not finish cleanly fails it. noise.test and wiring.test
+read the extracted netlist, so run alone they need `make test-setup` first.
+
+`make yardstick` runs a frozen copy of the delay testbench and its netlist
+(tests/cases/yardstick) twice at tt and 27 degC, one ngspice thread each,
+and prints their CPU seconds with the ngspice version and the revision of
+the kit. CI prints it first, so that times from different machines can be
+compared.
+
 After a change of sizes or layout, `make views` copies the fresh netlist and
 wiring table over the committed ones. `sizer/wavefront-sizer netlist` writes
 the committed netlist directly. The sizer does not choose sizes yet, so
