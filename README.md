@@ -173,47 +173,95 @@ The offset testbench (benches/comparator/offset.sp) finds the differential
 input at which the decision flips, in one ngspice run per sample. Every
 decision is its own short transient that starts from the reset state, with
 the inputs set by `alter`, so the deck is parsed once and the sample keeps
-its mismatch. A decision is OUTP when OUTP ends above OUTN and above half the
-supply, read when either output passes three quarters of the supply or at
-the end of a 500 MHz evaluation phase. The testbench decides at plus and
-minus 50 mV, widens only the end that disagrees to 0.1, 0.2, 0.4 and 0.6 V,
-and bisects to 0.1 mV. A sample with no flip within 0.6 V prints
-offset_mv = +600 or -600 with offset_clamped = 1. Swapped outputs, and
-outputs that never rise, are clamped at +600 mV. A sample in the first
-bracket takes 12 decisions.
+its mismatch. A decision is OUTP when OUTP is above OUTN and above half the
+supply, read when either output passes half the supply or at the end of a
+500 MHz evaluation phase.
+
+The testbench decides at plus and minus 10 mV, widens only the end that
+disagrees to 0.1, 0.2, 0.4 and 0.6 V, and then interpolates. Every decision
+also gives the time at which the leading output crossed half the supply and
+the output split at that time. Because the latch regenerates exponentially,
+the distance from the trip point is close to k * split * exp(-t / tau) on
+either side, and the next estimate is the zero of that figure between the
+two bracket ends. tau is taken as 0.15 of the mean decision time at plus and
+minus 10 mV until each side has two decided ends. From then on tau drops out,
+because both sides must give the same tau, and the estimate no longer needs
+OUTP and OUTN decisions to be equally fast. Each trial is placed half the
+resolution from the estimate, away from the side of the last decision, so an
+exact estimate closes the bracket in two decisions. Illinois weights, and a
+midpoint after four trials on one side, keep a poor estimate from stalling.
+The result is the midpoint of a decided bracket no wider than 0.1 mV. The
+360 sign-off samples took 4 to 8 decisions, 5.3 on average, against 12 for
+the bisection it replaced.
+
+A sample with no flip within 0.6 V prints offset_mv = +600 or -600 with
+offset_clamped = 1. Swapped outputs, and outputs that never rise, are
+clamped at +600 mV.
+
+The decisions before interpolation run with a maximum step of 30 ps in place
+of 10 ps. In a trial this moved the trip point by up to 0.2 mV, which matters
+only when the trip point lies near a bracket end. An end decided with the
+coarse step is therefore decided again with the 10 ps step once the estimate
+lies within 0.5 mV of it. If the two decisions differ, the widening resumes
+beyond that end.
 
 The cost of one sample on the extracted netlist is listed in the following
-table. Each figure is the median over mismatch samples 1 to 9 of
-`sizer/wavefront-sizer cost --bench benches/comparator/offset.sp --netlist
-build/extracted/comparator.spice --params "vdd 1.2 vcm 0.7" --corner C --temp T
---samples 9`, one point after the other on an otherwise idle machine, after
-`signoff extract signoff/comparator.toml`. The same decks spread from 0.8 to 1.7 CPU seconds
-when other jobs shared the machine. The sign-off decks also load the kit's
-other model libraries, which adds about 0.1 CPU seconds of parsing a sample.
+table. Both testbenches were run with `sizer/wavefront-sizer cost --bench
+benches/comparator/offset.sp --netlist build/extracted/comparator.spice
+--params "vdd 1.2 vcm 0.7" --corner C --temp T --samples 9`, the bisection
+from a copy of commit 16edb6a and the interpolation of commit 0877d04, after
+`make netlist layout` and `signoff extract signoff/comparator.toml`. Each run
+was pinned to one core (`taskset -c 0`), the two testbenches took turns at
+each point, and six rounds were run. The CPU figures are medians over the
+rounds of the median over samples 1 to 9. Other jobs shared the machine, and
+the ratio of single rounds spread from 0.36 to 0.58. The Newton iterations
+do not depend on the load. They are the mean over the same samples, counted
+by ngspice with `rusage all` added at the end of each deck.
 
-| point          | CPU seconds a sample, median of 9 |
-|----------------|-----------------------------------|
-| tt, 27 degC    | 0.95                              |
-| ss, 85 degC    | 1.13                              |
-| ff, -40 degC   | 0.80                              |
+| point        | CPU s, 16edb6a | CPU s, 0877d04 | ratio | decisions | Newton iterations |
+|--------------|----------------|----------------|-------|-----------|-------------------|
+| tt, 27 degC  | 1.84           | 0.86           | 0.47  | 12 -> 4.9 | 3109 -> 1029      |
+| ss, 85 degC  | 1.93           | 0.93           | 0.48  | 12 -> 5.0 | 3608 -> 1235      |
+| ff, -40 degC | 1.62           | 0.80           | 0.50  | 12 -> 5.0 | 2636 -> 920       |
 
-Three choices keep a sample near 1 CPU second. Each decision ends as soon
-as an output passes three quarters of the supply. Every ngspice run is held to
-one thread, because ngspice starts two OpenMP threads by default whatever
-OMP_NUM_THREADS says. The deck uses the KLU solver, which took about 30 % less
-time and gave the same offset in all 360 samples of the nine points. A stop
-met on the last point of a window stays pending in ngspice and ends the next
-transient at its first point, so the testbench runs such a window again.
+Parsing the deck and the kit's model libraries took 0.25 to 0.45 CPU
+seconds of every sample in these runs, whatever the search does, so the
+ratio of whole samples stays above the ratio of iterations.
 
-A second method holds the bisection on the real comparator. With both M1
-units made 5 % wider, the schematic reads -16.8 mV at tt and 27 degC. A
+The two testbenches were also run through sign-off, `signoff sim
+signoff/comparator.toml offset -j 2` on cores 0 and 1, one after the other,
+on the project and on a copy with tests/faults/half_width_input.patch
+applied. The results are listed in the following table, with the largest
+difference in offset_mv between the two runs over their 360 samples
+(tests/cases/offset/compare.tcl). No sample clamped in either copy.
+
+| sign-off run       | CPU s, 16edb6a | CPU s, 0877d04 | ratio | largest difference |
+|--------------------|----------------|----------------|-------|--------------------|
+| specification      | 554            | 277            | 0.50  | 0.097 mV           |
+| half_width_input   | 753            | 588            | 0.78  | 0.094 mV           |
+
+The fault copy reads 145 to 235 mV, so each of its samples first widens to
+0.2 or 0.4 V, far from the offsets near zero for which the rule for tau was
+set. Its offset_band row still fails.
+
+Three further choices keep a sample cheap. Every ngspice run is held to one
+thread, because ngspice starts two OpenMP threads by default whatever
+OMP_NUM_THREADS says. The deck uses the KLU solver, which took about 30 %
+less time and gave the same offset in all 360 samples of the nine points. A
+nodeset holds both outputs at ground, which saves a fifth of the Newton
+iterations of each operating point. Note that a stop met on the last point
+of a window stays pending in ngspice and ends the next transient at its
+first point, so the testbench runs such a window again.
+
+A second method holds the testbench on the real comparator. With both M1
+units made 5 % wider, the schematic reads -16.9 mV at tt and 27 degC. A
 staircase input in 0.1 mV steps, clocked at 500 MHz in one transient
-(tests/cases/offset/staircase.sp), trips at -17.1 mV both upward and
+(tests/cases/offset/staircase.sp), trips at -17.1 mV upward and -17.0 mV
 downward. Near the trip point the staircase decisions alternate for two or
 three cycles, because a 1 ns reset phase leaves a trace of the previous
-decision. With a 5 ns reset phase they stop alternating, and the trip point
-still sits 0.15 mV below the bisection at a 2 ps step. The test
-offset-staircase holds the two methods within 0.4 mV.
+decision. With a 5 ns reset phase they stopped alternating, and the trip
+point still sat 0.15 mV below the bisection of commit 16edb6a at a 2 ps
+step. The test offset-staircase holds the two methods within 0.4 mV.
 
 ### 5.3 Noise testbench
 
