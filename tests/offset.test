@@ -74,7 +74,8 @@ test offset-no-decision {outputs that never rise clamp at +600 mV} -body {
 # latch.spice decides later the nearer its input is to the trip point, as the
 # real cell does, so the estimates converge and the result lies within half
 # the 0.1 mV resolution of the trip point. 0.1 mV leaves room for the trip
-# point of the stand-in, which sits a few uV above soffset.
+# point of the stand-in, which sits slightly above soffset because OUTP must
+# also pass half the supply.
 proc latchRun {name offset} {
     global bench
     benchFigures $bench offset_latch_$name [list vdd 1.2 vcm 0.7 soffset $offset] \
@@ -127,6 +128,10 @@ test offset-latch-guard-inside {+10.4 mV decides the +10 mV end again} -body {
 test offset-latch-guard-past {+10.6 mV leaves the +10 mV end alone} -body {
     latchRun guard_past 10.6e-3
 } -match trip -result {10.6 0 6}
+
+test offset-latch-guard-inside-low {-10.4 mV decides the -10 mV end again} -body {
+    latchRun guard_inside_low -10.4e-3
+} -match trip -result {-10.4 0 7}
 
 test offset-latch-guard-past-low {-10.6 mV leaves the -10 mV end alone} -body {
     latchRun guard_past_low -10.6e-3

@@ -229,16 +229,25 @@ seconds of every sample in these runs, whatever the search does, so the
 ratio of whole samples stays above the ratio of iterations.
 
 The two testbenches were also run through sign-off, `signoff sim
-signoff/comparator.toml offset -j 2` on cores 0 and 1, one after the other,
-on the project and on a copy with tests/faults/half_width_input.patch
-applied. The results are listed in the following table, with the largest
-difference in offset_mv between the two runs over their 360 samples
-(tests/cases/offset/compare.tcl). No sample clamped in either copy.
+signoff/comparator.toml offset -j 2` on cores 0 and 1, on the project and on
+a copy with tests/faults/half_width_input.patch applied. Each pair was run
+twice, once with the bisection first and once with the interpolation first,
+because the load of the machine drifted between runs. The results are listed
+in the following table, with the largest difference in offset_mv between the
+two testbenches over the 360 samples (tests/cases/offset/compare.tcl). No
+sample clamped in either copy, and both runs of a testbench gave the same
+figures.
 
-| sign-off run       | CPU s, 16edb6a | CPU s, 0877d04 | ratio | largest difference |
-|--------------------|----------------|----------------|-------|--------------------|
-| specification      | 554            | 277            | 0.50  | 0.097 mV           |
-| half_width_input   | 753            | 588            | 0.78  | 0.094 mV           |
+| sign-off run       | run first     | CPU s, 16edb6a | CPU s, 0877d04 | ratio | largest difference |
+|--------------------|---------------|----------------|----------------|-------|--------------------|
+| specification      | bisection     | 554            | 277            | 0.50  | 0.097 mV           |
+| specification      | interpolation | 487            | 319            | 0.66  | 0.097 mV           |
+| half_width_input   | bisection     | 753            | 588            | 0.78  | 0.094 mV           |
+| half_width_input   | interpolation | 627            | 377            | 0.60  | 0.094 mV           |
+
+The sign-off decks load five more model libraries than the decks of `cost`,
+so the fixed parsing time of a sample is larger there and the ratio is
+higher.
 
 The fault copy reads 145 to 235 mV, so each of its samples first widens to
 0.2 or 0.4 V, far from the offsets near zero for which the rule for tau was
