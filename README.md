@@ -245,9 +245,8 @@ figures.
 | half_width_input   | bisection     | 753            | 588            | 0.78  | 0.094 mV           |
 | half_width_input   | interpolation | 627            | 377            | 0.60  | 0.094 mV           |
 
-The sign-off decks load five more model libraries than the decks of `cost`,
-so the fixed parsing time of a sample is larger there and the ratio is
-higher.
+The sign-off decks also load the kit's other model libraries, which adds
+to the fixed parsing time of every sample and so raises the ratio.
 
 The fault copy reads 145 to 235 mV, so each of its samples first widens to
 0.2 or 0.4 V, far from the offsets near zero for which the rule for tau was
