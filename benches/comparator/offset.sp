@@ -434,7 +434,7 @@ while mode < 5
   end
   if mode = 1
     * tau is taken as 0.15 of the mean decision time at plus and minus
-    * 10 mV, which held within 3 % at tt, ss and ff for an offset near zero.
+    * 10 mV, which held within 3 % at tt, ss and ff on a sample near zero.
     * A poor value costs decisions, never accuracy.
     let reference = (hi_crossing + crossing) / 2
     let tau = 0.15 * reference
