@@ -141,8 +141,8 @@ The findings of the first review are listed in the following table.
        repair of section 7), clock edges off the sample grid, one sizer run
        a CI run, and both configurations at once.
      - .ci/run prints the time of each part. The offset testbench decides
-       in short windows from the reset state, 0.8 to 1.1 CPU seconds a
-       sample (README section 5.2). The noise testbench places its first
+       in short windows from the reset state, 0.8 to 0.9 CPU seconds a
+       sample with its interpolating search (README section 5.2). The noise testbench places its first
        sample at 3 ps or later and keeps every clock and step corner 1 ps off
        the sample grid (tests/noise.test, noise-grid-clear,
        noise-grid-step-edge). Its cost a point is in README section 5.3.

@@ -289,7 +289,7 @@ M11     0.156   1.573      0.528    1.660
 
 At tt and 27 degC the weight of M13 is 0.049 against 0.166 at ff and
 85 degC, so the second stage sets most of the offset at the point of lowest
-gain. The weights are read from offsets bisected to 0.1 mV, so each weight
+gain. The weights are read from offsets found to 0.1 mV, so each weight
 is known to about 0.01.
 
 6 Terms the models lack

@@ -29,8 +29,10 @@ without mismatch, run outside the committed testbenches while the layout was
 drawn, gave a systematic offset of -0.12 mV at tt and 27 degC, +0.03 mV at ss
 and 85 degC and -0.40 mV at ff and -40 degC. The committed offset testbench,
 run without mismatch on the extracted netlist of this revision (`signoff sim
-signoff/comparator.toml offset --samples 0`), gives -0.24 mV at tt and 27 degC,
--0.15 mV at ss and 85 degC and -0.24 mV at ff and -40 degC.
+signoff/comparator.toml offset --samples 0`), gives -0.17 mV at tt and 27 degC,
+-0.14 mV at ss and 85 degC and -0.22 mV at ff and -40 degC with the
+interpolating search of section 5.2 (commit 83c027d). The bisection it
+replaced gave -0.24, -0.15 and -0.24 mV.
 
 The ports are listed in the following table.
 
