@@ -125,14 +125,28 @@ whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, the list of unmet items,
 which CI prints after each run.
 
-.ci/run prints the time of each part. Pinned to two cores (`taskset -c 0,1`)
-on a clean clone of commit afef829, with an empty HOME, it took 3103 s in
-all. The tests took 502 s and `signoff run` 2597 s (spec 1801 s, of which
-the noise row is about 2,100 CPU seconds, and faults 794 s). The same
-commands ran about 1.6 times slower on that machine than on the one of
-commit 886e210, which took 1780 s. The offset testbench at tt and 27 degC
-took 1.51 CPU seconds a sample on it (median of 5, `cost` as in section
-5.2), against 0.95 on the earlier machine.
+.ci/run prints the yardstick of section 2 first and then the time of each
+part. Commit 398567c and commit 16edb6a, the last one before the cheaper
+testbenches, were run side by side on one machine, each on a clean clone
+with an empty HOME and pinned to its own two cores (`taskset -c 0,1` and
+`taskset -c 2,3`). Their times are listed in the following table, with the
+yardstick of commit 398567c run on the same cores first.
+
+| part      | 16edb6a | 398567c | ratio |
+|-----------|---------|---------|-------|
+| yardstick | 9.18 CPU s | 8.40 CPU s |    |
+| tests     | 403 s   | 133 s   | 0.33  |
+| spec rows | 1395 s  | 760 s   | 0.54  |
+| faults    | 636 s   | 429 s   | 0.67  |
+| total     | 2438 s  | 1331 s  | 0.55  |
+
+The tests part of commit 398567c includes 5 s of set-up (device runs,
+layout and extraction). Its total includes 9 s for the yardstick, which
+the older commit lacks. The noise row took 707 CPU seconds over its nine
+points (the sum of `noise_cpu_s`), against 1,753 in the run of commit
+16edb6a. The yardstick read 9.37 and 8.25 CPU seconds on the two pairs of
+cores right after both runs, so the machine drifted by about 10 % while
+they ran.
 
 ## 4 Specification
 
@@ -144,10 +158,9 @@ Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
 
 ### 5.1 Specification rows
 
-The figures below come from `signoff run signoff/comparator.toml` on the
-layout of this revision, with RC parasitics extracted by Magic, over the nine
-points of the specification. The run ends with SIGNOFF PASS for the
-comparator. The offset rows hold 40 fixed-seed mismatch
+The figures below come from `signoff run signoff/comparator.toml` in CI on
+commit 398567c, with RC parasitics extracted by Magic, over the nine points
+of the specification. The run ends with SIGNOFF PASS for the comparator. The offset rows hold 40 fixed-seed mismatch
 samples at each point, and the noise row 448 decisions at each point.
 
 | row          | limit        | worst     | where          | range              | status          |
@@ -155,14 +168,16 @@ samples at each point, and the noise row 448 decisions at each point.
 | delay        | 500 ps       | 472 ps    | ss, 85 degC    | 264 to 472 ps      | met             |
 | energy       | 200 fJ       | 190 fJ    | ff, 85 degC    | 170 to 190 fJ      | met             |
 | offset_sigma | 5 mV         | 4.45 mV   | ff, 85 degC    | 3.00 to 4.45 mV    | met             |
-| offset_band  | +/-15 mV     | +14.08 mV | ff, 85 degC    | -12.62 to +14.08 mV | met            |
-| noise        | 1.0 mV       | 0.833 mV  | ff, 85 degC    | 0.465 to 0.833 mV  | met             |
+| offset_band  | +/-15 mV     | +14.09 mV | ff, 85 degC    | -12.62 to +14.09 mV | met            |
+| noise        | 1.0 mV       | 0.769 mV  | ss, 85 degC    | 0.439 to 0.769 mV  | met             |
 | kickback     | 15 mV        | 160 mV    | ff, 85 degC    | 120 to 160 mV      | missed, stretch |
 | area         | 400 um2      | 204 um2   | layout         |                    | met, stretch    |
 
 Delay, energy and offset are met, but above the sizing targets of 400 ps,
-160 fJ and 4.0 mV. The noise is met, and above its 0.7 mV target at tt and
-27 degC, tt and 85 degC and ff and 85 degC. The offset sigma rises with temperature at
+160 fJ and 4.0 mV. The noise is met, and above its 0.7 mV target at 85 degC
+at every corner. Its worst point moved from ff to ss at 85 degC with the
+cheaper noise testbench, a move within the spread of one fit (section 5.3).
+The offset sigma rises with temperature at
 every corner and is largest at ff. The band is the mean
 plus and minus three sigma, and its worst mean of +0.73 mV at ff and 85 degC
 lies within the 0.7 mV standard error of a 40-sample mean. Kickback is about
