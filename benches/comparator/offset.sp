@@ -119,6 +119,10 @@ let split_before = 0
 let leader_end = 0
 let leader_before = 0
 let share = 0
+let take = 0
+let shift = 0
+let take_coarse = 0
+let take_index = 0
 
 while mode < 5
   * ---- next input ----
@@ -266,20 +270,84 @@ while mode < 5
   destroy all
   let decisions = decisions + 1
 
-  * ---- update the bracket ----
+  * ---- time constant ----
+  * tau is taken as 0.15 of the mean decision time at plus and minus 10 mV,
+  * which held within 3 % at tt, ss and ff on a sample near zero. A poor
+  * value costs decisions, never accuracy.
+  if mode = 1
+    let reference = (hi_crossing + crossing) / 2
+    let tau = 0.15 * reference
+  end
+
+  * ---- new bracket end ----
+  * A decision at a new input makes it the end of its side, and the end it
+  * replaces is kept for the estimate. A coarse end decided again keeps its
+  * place and only takes the fine figures. The first decision, and a second
+  * that finds no flip, set their ends in modes 0 and 1 below.
+  let take = 0
+  if mode > 1
+    let take = 2 * decision - 1
+  end
+  if mode = 1
+    if decided_high = 1
+      let take = 2 * decision - 1
+    end
+  end
+  let shift = 1
+  if mode = 4
+    if checking = 1
+      if decision = 1
+        let shift = 0
+      end
+    end
+    if checking = -1
+      if decision = 0
+        let shift = 0
+      end
+    end
+  end
+  let take_coarse = 0
+  if mode < 4
+    let take_coarse = 1
+  end
+  let take_index = wide
+  if mode = 1
+    let take_index = 0
+  end
+  if take = 1
+    if shift = 1
+      let hi2 = hi
+      let hi2_crossing = hi_crossing
+      let hi2_split = hi_split
+      let hi_count = hi_count + 1
+    end
+    let hi = vdiff_now
+    let hi_crossing = crossing
+    let hi_split = split_size
+    let hi_coarse = take_coarse
+    let hi_index = take_index
+  end
+  if take = -1
+    if shift = 1
+      let lo2 = lo
+      let lo2_crossing = lo_crossing
+      let lo2_split = lo_split
+      let lo_count = lo_count + 1
+    end
+    let lo = vdiff_now
+    let lo_crossing = crossing
+    let lo_split = split_size
+    let lo_coarse = take_coarse
+    let lo_index = take_index
+  end
+
+  * ---- next mode ----
   * The modes are handled from the last to the first, so a mode set in this
   * pass is not handled again before the next decision.
   if mode = 4
+    * Illinois weights
     if checking = 0
       if decision = 1
-        let hi2 = hi
-        let hi2_crossing = hi_crossing
-        let hi2_split = hi_split
-        let hi_count = hi_count + 1
-        let hi = vdiff_now
-        let hi_crossing = crossing
-        let hi_split = split_size
-        let hi_coarse = 0
         let weight_hi = 1
         if last_side = 1
           let same_side = 0
@@ -290,14 +358,6 @@ while mode < 5
         end
         let last_side = -1
       else
-        let lo2 = lo
-        let lo2_crossing = lo_crossing
-        let lo2_split = lo_split
-        let lo_count = lo_count + 1
-        let lo = vdiff_now
-        let lo_crossing = crossing
-        let lo_split = split_size
-        let lo_coarse = 0
         let weight_lo = 1
         if last_side = -1
           let same_side = 0
@@ -310,24 +370,10 @@ while mode < 5
       end
     end
 
-    * ---- fine decision of a coarse end ----
-    * An end that holds keeps its place and takes the fine figures. One that
-    * turns over becomes the other end, and the ladder goes on beyond it, or
-    * clamps if it was the last end.
+    * A coarse end that turns over when decided again becomes the other end,
+    * and the ladder goes on beyond it, or clamps if it was the last end.
     if checking = 1
-      if decision = 1
-        let hi_crossing = crossing
-        let hi_split = split_size
-        let hi_coarse = 0
-      else
-        let lo2 = lo
-        let lo2_crossing = lo_crossing
-        let lo2_split = lo_split
-        let lo_count = lo_count + 1
-        let lo = vdiff_now
-        let lo_crossing = crossing
-        let lo_split = split_size
-        let lo_coarse = 0
+      if decision = 0
         let hi_count = 0
         let mode = 6
         let wide = hi_index + 1
@@ -339,19 +385,7 @@ while mode < 5
       end
     end
     if checking = -1
-      if decision = 0
-        let lo_crossing = crossing
-        let lo_split = split_size
-        let lo_coarse = 0
-      else
-        let hi2 = hi
-        let hi2_crossing = hi_crossing
-        let hi2_split = hi_split
-        let hi_count = hi_count + 1
-        let hi = vdiff_now
-        let hi_crossing = crossing
-        let hi_split = split_size
-        let hi_coarse = 0
+      if decision = 1
         let lo_count = 0
         let mode = 7
         let wide = lo_index + 1
@@ -372,15 +406,6 @@ while mode < 5
   end
   if mode = 3
     if decision = 1
-      let hi2 = hi
-      let hi2_crossing = hi_crossing
-      let hi2_split = hi_split
-      let hi_count = hi_count + 1
-      let hi = vdiff_now
-      let hi_crossing = crossing
-      let hi_split = split_size
-      let hi_coarse = 1
-      let hi_index = wide
       if wide = last_end
         let mode = 5
         let offset_clamped = 1
@@ -389,40 +414,13 @@ while mode < 5
         let wide = wide + 1
       end
     else
-      let lo2 = lo
-      let lo2_crossing = lo_crossing
-      let lo2_split = lo_split
-      let lo_count = lo_count + 1
-      let lo = vdiff_now
-      let lo_crossing = crossing
-      let lo_split = split_size
-      let lo_coarse = 1
-      let lo_index = wide
       let mode = 4
     end
   end
   if mode = 2
     if decision = 1
-      let hi2 = hi
-      let hi2_crossing = hi_crossing
-      let hi2_split = hi_split
-      let hi_count = hi_count + 1
-      let hi = vdiff_now
-      let hi_crossing = crossing
-      let hi_split = split_size
-      let hi_coarse = 1
-      let hi_index = wide
       let mode = 4
     else
-      let lo2 = lo
-      let lo2_crossing = lo_crossing
-      let lo2_split = lo_split
-      let lo_count = lo_count + 1
-      let lo = vdiff_now
-      let lo_crossing = crossing
-      let lo_split = split_size
-      let lo_coarse = 1
-      let lo_index = wide
       if wide = last_end
         let mode = 5
         let offset_clamped = 1
@@ -433,33 +431,13 @@ while mode < 5
     end
   end
   if mode = 1
-    * tau is taken as 0.15 of the mean decision time at plus and minus
-    * 10 mV, which held within 3 % at tt, ss and ff on a sample near zero.
-    * A poor value costs decisions, never accuracy.
-    let reference = (hi_crossing + crossing) / 2
-    let tau = 0.15 * reference
     * A comparator that decides OUTP at the low end and OUTN at the high end
     * has no offset to find, so it is clamped at the high end.
     if decided_high = 1
       if decision = 1
-        let hi2 = hi
-        let hi2_crossing = hi_crossing
-        let hi2_split = hi_split
-        let hi_count = hi_count + 1
-        let hi = vdiff_now
-        let hi_crossing = crossing
-        let hi_split = split_size
-        let hi_coarse = 1
-        let hi_index = 0
         let mode = 3
         let wide = 1
       else
-        let lo = vdiff_now
-        let lo_crossing = crossing
-        let lo_split = split_size
-        let lo_coarse = 1
-        let lo_index = 0
-        let lo_count = 1
         let mode = 4
       end
     else
@@ -492,7 +470,6 @@ while mode < 5
     let hi_count = decision
     let mode = 1
   end
-
   * A coarse end that turned over resumes the ladder beyond it. Modes 6 and 7
   * hold that step until here, so it is not taken in the same pass.
   if mode = 6
