@@ -1,5 +1,5 @@
 # ============================================================================
-# compare.tcl - offsets of two signoff sim runs, sample by sample
+# offset_compare.tcl - offsets of two signoff sim runs, sample by sample
 # ============================================================================
 
 # spec/values.csv holds only the sigma and 3-sigma rows, so the figures are
@@ -34,11 +34,15 @@ proc readFigures {folder} {
 # ---- both runs ---------------------------------------------------------------
 lassign $argv oldFolder newFolder limit
 if {$newFolder eq ""} {
-    puts stderr "usage: tclsh compare.tcl OLD_SIM_OUT NEW_SIM_OUT ?LIMIT_MV?"
+    puts stderr "usage: tclsh tests/offset_compare.tcl OLD_SIM_OUT NEW_SIM_OUT ?LIMIT_MV?"
     exit 2
 }
 if {$limit eq ""} {
     set limit 0.2
+}
+if {![string is double -strict $limit] || $limit < 0} {
+    puts stderr "compare: limit '$limit' is not a number of mV at or above zero"
+    exit 2
 }
 set old [readFigures $oldFolder]
 set new [readFigures $newFolder]

@@ -267,7 +267,7 @@ a copy with tests/faults/half_width_input.patch applied. Each pair was run
 twice, once with the bisection first and once with the interpolation first,
 because the load of the machine drifted between runs. The results are listed
 in the following table, with the largest difference in offset_mv between the
-two testbenches over the 360 samples (tests/cases/offset/compare.tcl). No
+two testbenches over the 360 samples (tests/offset_compare.tcl). No
 sample clamped in either copy, and both runs of a testbench gave the same
 figures.
 
