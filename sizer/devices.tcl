@@ -18,6 +18,11 @@ namespace eval wavefront::devices {
         reset      M13  nmos  0.6    0.8   0       0
     }
     variable quantities {ids vth vgt gm gds cgg cjd cjs lp_cgovd lp_cfrd lp_cox sid}
+
+    # Drain-current grid of the roles that the rise of the outputs runs on,
+    # one unit each, gate and drain magnitudes from 0 to vdd.
+    variable curveRoles {input tail latchp latchn reset}
+    variable curveStep 0.05
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     variable sources [file dirname [file normalize [info script]]]
     variable runs 0
@@ -67,8 +72,71 @@ proc wavefront::devices::deck {sizes corner temperature conditions} {
             lappend prints "print ${role}_$quantity"
         }
     }
+
+    # ---- current grid
+    variable curveRoles
+    variable curveStep
+    set vdd [dict get $conditions vdd]
+    lappend lines "VCV   curve_vdd 0 {vdd}" "VCG   curve_g  0 0" "VCD   curve_d  0 0" \
+        "ECGP  curve_gp 0 curve_vdd curve_g 1" "ECDP  curve_dp 0 curve_vdd curve_d 1"
+    set deviceOf [dict create]
+    foreach {role name type drain gate source bulk} $roles {
+        dict set deviceOf $role $name
+    }
+    set vectors {}
+    foreach role $curveRoles {
+        set name [dict get $deviceOf $role]
+        set type [dict get $sizes $name type]
+        set size "w=[dict get $sizes $name w]u l=[dict get $sizes $name l]u"
+        if {$type eq "nmos"} {
+            lappend lines "VM_$role curve_d curve_$role 0" \
+                "XC_$role curve_$role curve_g 0 0 [dict get $models $type] $size"
+        } else {
+            lappend lines "VM_$role curve_$role curve_dp 0" \
+                "XC_$role curve_$role curve_gp curve_vdd curve_vdd [dict get $models $type] $size"
+        }
+        lappend vectors "i(VM_$role)"
+    }
+    lappend prints "dc VCD 0 $vdd $curveStep VCG 0 $vdd $curveStep" "wrdata curves.txt [join $vectors]"
     lappend lines .control op {*}$prints .endc .end
     return [join $lines \n]\n
+}
+
+# Reads the grid that the deck wrote. Each row holds the drain voltage and the
+# current of every role, the drain sweep inner.
+proc wavefront::devices::curves {path vdd} {
+    variable curveRoles
+    variable curveStep
+    set count [expr {round($vdd / $curveStep) + 1}]
+    if {abs(($count - 1) * $curveStep - $vdd) > 1e-9} {
+        error "devices: vdd $vdd is not a whole number of $curveStep V steps"
+    }
+    if {![file readable $path]} {
+        error "devices: no current grid at $path"
+    }
+    set handle [open $path]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $rows] != $count * $count} {
+        error "devices: $path holds [llength $rows] rows, not [expr {$count * $count}]"
+    }
+    set grids [dict create]
+    foreach role $curveRoles {
+        dict set grids $role {}
+    }
+    foreach row $rows {
+        set words [regexp -all -inline {\S+} $row]
+        if {[llength $words] != 2 * [llength $curveRoles]} {
+            error "devices: $path has a row of [llength $words] words: $row"
+        }
+        foreach role $curveRoles {x value} $words {
+            if {![string is double -strict $value]} {
+                error "devices: $path has a figure that is not a number: $value"
+            }
+            dict lappend grids $role [expr {abs($value)}]
+        }
+    }
+    return [list $curveStep $count $grids]
 }
 
 # ---- derived figures --------------------------------------------------------
@@ -150,9 +218,14 @@ proc wavefront::devices::extract {sizes points conditions {cacheRoot build/sizer
     set results [wavefront::ngspice::all $jobs]
 
     set table [dict create]
-    foreach point $points result $results {
+    foreach point $points result $results job $jobs {
         lassign $point corner temperature
-        dict set table ${corner}_$temperature [derive [lindex $result 0] $sizes]
+        set roles [derive [lindex $result 0] $sizes]
+        lassign [curves [file join [lindex $job 0] curves.txt] [dict get $conditions vdd]] step count grids
+        dict for {role grid} $grids {
+            dict set roles $role curve [dict create step $step count $count current $grid]
+        }
+        dict set table ${corner}_$temperature $roles
         set cpu [expr {$cpu + [lindex $result 1]}]
     }
     set runs [llength $points]

@@ -144,6 +144,135 @@ proc wavefront::models::delay {values {factor 1.0}} {
         imbalance $imbalance tau $tau inverter_gain $inverterGain]
 }
 
+# ---- drain current from a grid ----------------------------------------------
+# Bilinear in the gate and drain magnitudes of one unit, held at the grid's
+# edges. A curve is a dict {step count current}, the drain index inner.
+proc wavefront::models::current {curve gate drain} {
+    set step [dict get $curve step]
+    set count [dict get $curve count]
+    set top [expr {($count - 1) * $step}]
+    set gate [expr {min(max($gate, 0.0), $top) / $step}]
+    set drain [expr {min(max($drain, 0.0), $top) / $step}]
+    set row [expr {min(int($gate), $count - 2)}]
+    set column [expr {min(int($drain), $count - 2)}]
+    set across [expr {$gate - $row}]
+    set along [expr {$drain - $column}]
+    set grid [dict get $curve current]
+    set base [expr {$row * $count + $column}]
+    set above [expr {$base + $count}]
+    return [expr {(1.0 - $across) * ((1.0 - $along) * [lindex $grid $base] + $along * [lindex $grid $base+1]) \
+                  + $across * ((1.0 - $along) * [lindex $grid $above] + $along * [lindex $grid $above+1])}]
+}
+
+# ---- rise of the outputs ----------------------------------------------------
+# From the moment XP reaches the trip voltage, XP falls on at i1 / cx and
+# stops at VSS, and XN follows it with the difference that the integration
+# left. The difference is held, because TP's faster rise pulls XP back through
+# the gate-drain capacitance of M17 once it conducts. M17 charges TP from
+# where reset left it, M9 passes the charge to the output against M13 and
+# M11, and the rise ends when the outputs' mean reaches V_th of M11. The run
+# goes on to the decision to find the losing output's peak.
+#   curves   role -> drain-current grid of one unit (tail latchp reset latchn)
+#   units    device -> unit count (M17 M9 M13 M11)
+#   trip     XP when M17 starts to conduct
+#   xsplit   XN - XP at the trip, the first-stage gain times the input
+#   i1       current of one input side
+#   tp       TP and TN at the start
+#   vlatch   V_th of M11
+proc wavefront::models::rise {values {step 0.5e-12} {limit 20000}} {
+    foreach key {curves units vdd cx cout ct trip xsplit i1 tp vlatch} {
+        if {![dict exists $values $key]} {
+            error "models: rise lacks $key"
+        }
+        set $key [dict get $values $key]
+    }
+    foreach {name value} [list cx $cx cout $cout ct $ct i1 $i1] {
+        if {!($value > 0)} {
+            error "models: rise needs a positive $name"
+        }
+    }
+    foreach role {tail latchp reset latchn} {
+        set curve($role) [dict get $curves $role]
+    }
+    foreach device {M17 M9 M13 M11} {
+        set count($device) [dict get $units $device]
+    }
+    set fall [expr {$i1 * $step / $cx}]
+    set xp $trip
+    set tail [list $tp $tp]
+    set out {0.0 0.0}
+    set time 0.0
+    set ramp ""
+    set rise ""
+    set split ""
+    set xpAtRise ""
+    set losing 0.0
+    for {set index 0} {$index < $limit} {incr index} {
+        set gates [list $xp [expr {$xp + $xsplit}]]
+        set next {}
+        foreach side {0 1} {
+            set x [lindex $gates $side]
+            set t [lindex $tail $side]
+            set own [lindex $out $side]
+            set other [lindex $out [expr {1 - $side}]]
+            set charge [expr {$count(M17) * [current $curve(tail) [expr {$vdd - $x}] [expr {$vdd - $t}]]}]
+            set pass [expr {$count(M9) * [current $curve(latchp) [expr {$t - $other}] [expr {$t - $own}]]}]
+            set sink [expr {$count(M13) * [current $curve(reset) $x $own] \
+                            + $count(M11) * [current $curve(latchn) $other $own]}]
+            lappend next [expr {$t + ($charge - $pass) * $step / $ct}] [expr {$own + ($pass - $sink) * $step / $cout}]
+        }
+        lassign $next tailP outP tailN outN
+        set tail [list $tailP $tailN]
+        set out [list $outP $outN]
+        set xp [expr {max(0.0, $xp - $fall)}]
+        set time [expr {$time + $step}]
+        if {$ramp eq "" && $xp <= 0.0} {
+            set ramp $time
+        }
+        set losing [expr {max($losing, $outN)}]
+        if {$rise eq "" && ($outP + $outN) / 2.0 >= $vlatch} {
+            set rise $time
+            set split [expr {$outP - $outN}]
+            set xpAtRise $xp
+        }
+        if {$rise ne "" && $outP >= $vdd / 2.0} {
+            break
+        }
+    }
+    if {$rise eq ""} {
+        error "models: the outputs do not reach V_th of M11 within $limit steps"
+    }
+    if {$outP < $vdd / 2.0} {
+        error "models: the rising output does not reach half the supply within $limit steps"
+    }
+    if {$ramp eq "" || $ramp > $rise} {
+        set ramp $rise
+    }
+    return [dict create rise $rise ramp $ramp drive [expr {$rise - $ramp}] split $split xp $xpAtRise \
+        losing $losing decided $time]
+}
+
+# ---- three-term delay -------------------------------------------------------
+# Equation 15's integration, the rise of the outputs, and the regeneration
+# from the split that the rise leaves. The rising output reads the decision at
+# half the supply while the mean stays near V_th of M11, so the split grows to
+# twice their difference.
+proc wavefront::models::threeTerm {integration rise split tau inverterGain vdd vlatch} {
+    if {$inverterGain <= 1.0} {
+        error "models: latch inverter gain [format %.2f $inverterGain] does not regenerate"
+    }
+    if {!($split > 0)} {
+        error "models: the rise leaves no split for the latch"
+    }
+    set final [expr {2.0 * ($vdd / 2.0 - $vlatch)}]
+    set regeneration 0.0
+    if {$split < $final} {
+        set regeneration [expr {$tau / ($inverterGain - 1.0) * log($final / $split)}]
+    }
+    return [dict create delay [expr {$integration + $rise + $regeneration}] integration $integration \
+        rise $rise regeneration $regeneration split $split final $final]
+}
+
 # ---- kickback ---------------------------------------------------------------
 # The reference paper's equation 17, V = V_amp - R_out i. The kick is a charge
 # q moved in a time tq, so i = q / tq, and the input capacitance cin takes
@@ -161,21 +290,27 @@ proc wavefront::models::kickback {charge time rout cin {factor 1.0}} {
 # ---- energy -----------------------------------------------------------------
 # Charge drawn from the supply and the clock in one decision, times VDD. XP
 # and XN fall to VSS in every evaluation and are restored, one output rises
-# to VDD, TP and TN are restored from |V_th| of M9, and the clock charges the
-# gates of M5 to M8.
+# to VDD, the other to its peak before the latch pulls it back, TP and TN are
+# restored from |V_th| of M9, and the clock charges the gates of M5 to M8 and
+# the wiring on CLK.
 #   cx, cout, ct   capacitance of XP, of one output (load included), of TP
 #   vlatch         |V_th| of M9, where TP and TN rest in reset
-#   clock          gate charge that one rising clock edge delivers
+#   clock          charge that one rising clock edge delivers
+#   losing         peak of the losing output
 proc wavefront::models::energy {values {factor 1.0}} {
-    foreach key {vdd cx cout ct vlatch clock} {
+    foreach key {vdd cx cout ct vlatch clock losing} {
         if {![dict exists $values $key]} {
             error "models: energy lacks $key"
         }
         set $key [dict get $values $key]
     }
+    if {$losing < 0 || $losing > $vdd} {
+        error "models: losing output peak $losing V lies outside the supply"
+    }
     set terms [dict create \
         first_stage [expr {2.0 * $cx * $vdd * $vdd}] \
         output      [expr {$cout * $vdd * $vdd}] \
+        losing      [expr {$cout * $losing * $vdd}] \
         tails       [expr {2.0 * $ct * ($vdd - $vlatch) * $vdd}] \
         clock       [expr {$clock * $vdd}]]
     set total 0.0

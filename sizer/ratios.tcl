@@ -82,6 +82,21 @@ proc wavefront::ratios::predict {sizes roles conditions {wiring ""}} {
         vth [dict get $input vth] gm_id [dict get $input gm_id] vin [dict get $conditions vdiff] \
         gm2 $gm2 rout [expr {1.0 / $gout}] cout $cout gmlatch $gmlatch vfinal [expr {$vdd / 2.0}]]]
 
+    # ---- rise of the outputs and the three-term delay
+    set integration [dict get $delay integration]
+    set gain [wavefront::models::gain [dict get $input gm_id] $swing]
+    set curves [dict create]
+    foreach role {tail latchp reset latchn} {
+        dict set curves $role [dict get $roles $role curve]
+    }
+    set rise [wavefront::models::rise [dict create curves $curves \
+        units [dict create M17 [units $sizes M17] M9 [units $sizes M9] M13 [units $sizes M13] M11 [units $sizes M11]] \
+        vdd $vdd cx $cx cout $cout ct $ct trip [expr {$vdd - $swing}] \
+        xsplit [expr {$gain * [dict get $conditions vdiff]}] i1 [expr {$cx * $swing / $integration}] \
+        tp [dict get $roles latchp vth] vlatch [dict get $roles latchn vth]]]
+    set threeTerm [wavefront::models::threeTerm $integration [dict get $rise rise] [dict get $rise split] \
+        [dict get $delay tau] [dict get $delay inverter_gain] $vdd [dict get $roles latchn vth]]
+
     set clock 0.0
     foreach {name role} {M5 clocked M6 clocked M7 precharge M8 precharge} {
         set entry [dict get $sizes $name]
@@ -89,12 +104,20 @@ proc wavefront::ratios::predict {sizes roles conditions {wiring ""}} {
             [dict get $roles $role overlap_per_um] [dict get $entry w] [dict get $entry l] \
             [dict get $entry units] [dict get $roles $role vth] $vdd]}]
     }
+    set clockWire 0.0
+    if {$wiring ne ""} {
+        dict for {node nets} [dict get $wiring wires] {
+            if {[dict exists $nets CLK]} {
+                set clockWire [expr {$clockWire + [dict get $nets CLK]}]
+            }
+        }
+    }
     set energy [wavefront::models::energy [dict create vdd $vdd cx $cx cout $cout ct $ct \
-        vlatch [dict get $roles latchp vth] clock $clock]]
+        vlatch [dict get $roles latchp vth] clock [expr {$clock + $clockWire * $vdd}] losing [dict get $rise losing]]]
 
-    return [dict create delay $delay energy $energy cx $cx cout $cout ct $ct cin $cin cdp $cdp clock $clock \
-        shared [expr {$vdd * $cx / ($cx + $cdp)}] \
-        gain [wavefront::models::gain [dict get $input gm_id] $swing]]
+    return [dict create delay $delay three_term $threeTerm rise $rise energy $energy cx $cx cout $cout ct $ct \
+        cin $cin cdp $cdp clock $clock clock_wire $clockWire shared [expr {$vdd * $cx / ($cx + $cdp)}] gain $gain \
+        integration_time $integration]
 }
 
 # Slowest and fastest by the predicted delay, and the point of lowest
@@ -104,11 +127,11 @@ proc wavefront::ratios::choose {predictions points} {
     set fastest $slowest
     set weakest $slowest
     foreach point [lrange $points 1 end] {
-        set delay [dict get $predictions [pointName $point] delay delay]
-        if {$delay > [dict get $predictions [pointName $slowest] delay delay]} {
+        set delay [dict get $predictions [pointName $point] three_term delay]
+        if {$delay > [dict get $predictions [pointName $slowest] three_term delay]} {
             set slowest $point
         }
-        if {$delay < [dict get $predictions [pointName $fastest] delay delay]} {
+        if {$delay < [dict get $predictions [pointName $fastest] three_term delay]} {
             set fastest $point
         }
         if {[dict get $predictions [pointName $point] gain] < [dict get $predictions [pointName $weakest] gain]} {
@@ -339,8 +362,13 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
     }
     set rows {}
     foreach {point label} [list $slowest slowest $fastest fastest] {
-        set predicted [expr {[dict get $predictions [pointName $point] delay delay] * 1e12}]
+        set predicted [expr {[dict get $predictions [pointName $point] three_term delay] * 1e12}]
         lappend rows [row delay $point $label $predicted [figure $found [list delay $point] delay_ps] \
+                          $targets $limitOf $stretch]
+    }
+    foreach {point label} [list $slowest slowest $fastest fastest] {
+        set predicted [expr {[dict get $predictions [pointName $point] delay delay] * 1e12}]
+        lappend rows [row delay_eq15 $point $label $predicted [figure $found [list delay $point] delay_ps] \
                           $targets $limitOf $stretch]
     }
     foreach {point label} [list $fastest fastest $slowest slowest] {
@@ -470,10 +498,12 @@ proc wavefront::ratios::sigma {values} {
 
 # ---- table rows and exit rules ----------------------------------------------
 # An empty predicted or simulated figure is a run or model that was not made.
+# A figure named row_eq15 is a second model of the row and takes its target.
 proc wavefront::ratios::row {name point label predicted simulated targets limits stretch} {
+    set key [regsub {_eq15$} $name {}]
     set row [dict create figure $name point [pointName $point] label $label \
-        predicted $predicted simulated $simulated target [dict get $targets $name] \
-        limit [dict get $limits $name] stretch [dict get $stretch $name]]
+        predicted $predicted simulated $simulated target [dict get $targets $key] \
+        limit [dict get $limits $key] stretch [dict get $stretch $key]]
     if {$predicted ne "" && $simulated ne "" && $simulated != 0} {
         dict set row ratio [expr {$predicted / $simulated}]
     } else {
@@ -559,12 +589,17 @@ proc wavefront::ratios::report {result} {
     lappend lines "wiring: [dict get $result wiring]" ""
 
     lappend lines "predictions at every point (models with factor 1)"
-    lappend lines [format "%-9s %10s %10s %10s %10s %10s %8s %9s" point delay_ps integ_ps latch_ps energy_fj cx_fF gain noise_mV]
+    lappend lines [format "%-9s %8s %8s %8s %8s %8s %8s %9s %8s %6s %9s" point delay_ps eq15_ps integ_ps \
+        ramp_ps drive_ps regen_ps energy_fJ cx_fF gain noise_mV]
     dict for {point prediction} [dict get $result predictions] {
         set delay [dict get $prediction delay]
-        lappend lines [format "%-9s %10.1f %10.1f %10.1f %10.1f %10.2f %8.2f %9.3f" $point \
-            [expr {[dict get $delay delay] * 1e12}] [expr {[dict get $delay integration] * 1e12}] \
-            [expr {[dict get $delay latch] * 1e12}] [expr {[dict get $prediction energy energy] * 1e15}] \
+        set three [dict get $prediction three_term]
+        set rise [dict get $prediction rise]
+        lappend lines [format "%-9s %8.1f %8.1f %8.1f %8.1f %8.1f %8.1f %9.1f %8.2f %6.2f %9.3f" $point \
+            [expr {[dict get $three delay] * 1e12}] [expr {[dict get $delay delay] * 1e12}] \
+            [expr {[dict get $delay integration] * 1e12}] [expr {[dict get $rise ramp] * 1e12}] \
+            [expr {[dict get $rise drive] * 1e12}] [expr {[dict get $three regeneration] * 1e12}] \
+            [expr {[dict get $prediction energy energy] * 1e15}] \
             [expr {[dict get $prediction cx] * 1e15}] [dict get $prediction gain] \
             [expr {[dict get $prediction noise sigma] * 1e3}]]
     }
@@ -576,25 +611,29 @@ proc wavefront::ratios::report {result} {
     lappend lines {*}[table [dict get $result rows]] ""
 
     lappend lines "delay and charge by phase, +vdiff, predicted against simulated"
-    lappend lines "(xp_at_edge is predicted from charge sharing with DP alone, a dash is a term no model has)"
-    lappend lines [format "%-9s %-22s %10s %10s" point term predicted simulated]
+    lappend lines "(xp_at_edge is predicted from charge sharing with DP alone, equation 15 regenerates from its"
+    lappend lines "own imbalance, the three-term model from the split that the rise leaves)"
+    lappend lines [format "%-9s %-24s %10s %10s %7s" point term predicted simulated ratio]
     dict for {point measured} [dict get $result phases] {
         set delay [dict get $result predictions $point delay]
+        set three [dict get $result predictions $point three_term]
+        set rise [dict get $result predictions $point rise]
         set terms [dict get $result predictions $point energy terms]
         foreach {label predicted simulated} [list \
                 integration_ps [expr {[dict get $delay integration] * 1e12}] [dict get $measured integration_ps] \
-                common_rise_ps - [dict get $measured common_ps] \
-                regeneration_ps [expr {[dict get $delay latch] * 1e12}] [dict get $measured regeneration_ps] \
-                latch_imbalance_mV [expr {[dict get $delay imbalance] * 1e3}] [dict get $measured split_mv] \
+                common_rise_ps [expr {[dict get $rise rise] * 1e12}] [dict get $measured common_ps] \
+                regeneration_ps [expr {[dict get $three regeneration] * 1e12}] [dict get $measured regeneration_ps] \
+                regeneration_eq15_ps [expr {[dict get $delay latch] * 1e12}] [dict get $measured regeneration_ps] \
+                latch_imbalance_mV [expr {[dict get $rise split] * 1e3}] [dict get $measured split_mv] \
+                imbalance_eq15_mV [expr {[dict get $delay imbalance] * 1e3}] [dict get $measured split_mv] \
                 xp_at_edge_mV [expr {[dict get $result predictions $point shared] * 1e3}] [dict get $measured edge_mv] \
-                losing_output_mV - [dict get $measured losing_mv] \
+                losing_output_mV [expr {[dict get $rise losing] * 1e3}] [dict get $measured losing_mv] \
                 reset_fJ [expr {[dict get $terms first_stage] * 1e15}] [dict get $measured reset_fj] \
-                evaluation_fJ [expr {([dict get $terms output] + [dict get $terms tails]) * 1e15}] [dict get $measured evaluation_fj] \
+                evaluation_fJ [expr {([dict get $terms output] + [dict get $terms tails] + [dict get $terms losing]) * 1e15}] \
+                    [dict get $measured evaluation_fj] \
                 clock_fJ [expr {[dict get $terms clock] * 1e15}] [dict get $measured clock_fj]] {
-            if {$predicted ne "-"} {
-                set predicted [format %.1f $predicted]
-            }
-            lappend lines [format "%-9s %-22s %10s %10.1f" $point $label $predicted $simulated]
+            set ratio [expr {$simulated != 0 ? [format %.2f [expr {$predicted / $simulated}]] : "-"}]
+            lappend lines [format "%-9s %-24s %10.1f %10.1f %7s" $point $label $predicted $simulated $ratio]
         }
     }
     lappend lines ""

@@ -134,6 +134,88 @@ test models-delay-missing {a missing term fails} -body {
     wavefront::models::delay [dict remove $delayValues cout]
 } -returnCodes error -result {models: delay lacks cout}
 
+# ---- rise of the outputs --------------------------------------------------------
+# Grids of one unit over gate and drain magnitudes from 0 to 1.2 V in 50 mV
+# steps, each a plain function so that bilinear steps are exact.
+proc grid {function} {
+    set values {}
+    for {set gate 0} {$gate < 25} {incr gate} {
+        for {set drain 0} {$drain < 25} {incr drain} {
+            lappend values [apply [list {gate drain} [list expr $function]] [expr {$gate * 0.05}] [expr {$drain * 0.05}]]
+        }
+    }
+    return [dict create step 0.05 count 25 current $values]
+}
+
+test models-current-bilinear {the grid is read between its points and held at its edges} -body {
+    set curve [grid {1e-6 * $gate + 2e-6 * $drain}]
+    lmap {gate drain} {0.325 0.71 1.5 0.2 -0.1 0.4} {
+        format %.4f [expr {[wavefront::models::current $curve $gate $drain] * 1e6}]
+    }
+} -result {1.7450 1.6000 0.8000}
+
+# M17 gives 10 uA whatever its bias, M9 passes 100 uS times its drain-source
+# voltage, and M13 and M11 carry nothing. TP (1 fF) and each output (20 fF)
+# start at 0. The difference u = TP - OUT settles at
+#   u = I tau / C_T, tau = C_T C_out / (G (C_T + C_out)) = 9.524 ps, u = 95.24 mV
+# and charge conservation gives OUT = (I t - C_T u) / (C_T + C_out), so OUT
+# reaches 0.4 V at
+#   t = (0.4 V * 21 fF + 1 fF * 95.24 mV) / 10 uA = 849.5 ps
+# XP falls from 0.8 V at 50 uA / 25 fF = 2 mV/ps and reaches VSS at 400 ps.
+set riseValues [dict create curves [dict create \
+        tail [grid {10e-6}] latchp [grid {100e-6 * $drain}] reset [grid 0.0] latchn [grid 0.0]] \
+    units {M17 1 M9 1 M13 1 M11 1} vdd 1.2 cx 25e-15 cout 20e-15 ct 1e-15 trip 0.8 xsplit 0.0 \
+    i1 50e-6 tp 0.0 vlatch 0.4]
+
+test models-rise-hand {the rise, its ramp and its full-drive part against a hand calculation} -body {
+    set model [wavefront::models::rise $riseValues]
+    lmap key {rise ramp drive} {format %.1f [expr {[dict get $model $key] * 1e12}]}
+} -match near -result {849.5 400.0 449.5}
+
+# M17 gives 20 uA/V times its source-gate voltage. XP stays at 0.8 V (1 pA)
+# and XN sits 20 mV above it, so the sides carry 2 * 20 uA/V * 0.4 V = 16 uA
+# and 15.2 uA. Both outputs follow the same curve scaled by their current, so
+# at a mean of 0.4 V the split is
+#   2 * 0.4 V * (16 - 15.2) / (16 + 15.2) = 20.51 mV
+test models-rise-split-hand {the latch's starting split against a hand calculation} -body {
+    set values [dict replace $riseValues i1 1e-12 xsplit 0.02 units {M17 2 M9 1 M13 1 M11 1}]
+    dict set values curves tail [grid {20e-6 * $gate}]
+    format %.2f [expr {[dict get [wavefront::models::rise $values] split] * 1e3}]
+} -match near -result {20.51}
+
+test models-rise-split-sign {a higher XN makes OUTP win, a lower one OUTN} -body {
+    set values [dict replace $riseValues i1 1e-12 units {M17 2 M9 1 M13 1 M11 1}]
+    dict set values curves tail [grid {20e-6 * $gate}]
+    lmap difference {0.02 -0.02} {
+        expr {[dict get [wavefront::models::rise [dict replace $values xsplit $difference]] split] > 0}
+    }
+} -result {1 0}
+
+test models-rise-stuck {outputs that never reach the latch threshold fail} -body {
+    wavefront::models::rise [dict replace $riseValues curves [dict replace [dict get $riseValues curves] tail [grid 0.0]]] 0.5e-12 2000
+} -returnCodes error -result {models: the outputs do not reach V_th of M11 within 2000 steps}
+
+test models-rise-missing {a missing capacitance fails} -body {
+    wavefront::models::rise [dict remove $riseValues ct]
+} -returnCodes error -result {models: rise lacks ct}
+
+# ---- three-term delay -------------------------------------------------------------
+# final split 2 * (0.6 - 0.4) V = 0.4 V
+# regeneration 40 ps / (3 - 1) * ln(0.4 / 0.05) = 41.59 ps
+# delay 100 + 250 + 41.59 = 391.59 ps
+test models-three-term-hand {the three terms against a hand calculation} -body {
+    set model [wavefront::models::threeTerm 100e-12 250e-12 0.05 40e-12 3.0 1.2 0.4]
+    lmap key {regeneration delay} {format %.2f [expr {[dict get $model $key] * 1e12}]}
+} -match near -result {41.59 391.59}
+
+test models-three-term-large-split {a split past the final swing needs no regeneration} -body {
+    dict get [wavefront::models::threeTerm 100e-12 250e-12 0.5 40e-12 3.0 1.2 0.4] regeneration
+} -result 0.0
+
+test models-three-term-no-split {a zero split fails} -body {
+    wavefront::models::threeTerm 100e-12 250e-12 0.0 40e-12 3.0 1.2 0.4
+} -returnCodes error -result {models: the rise leaves no split for the latch}
+
 # ---- kickback -----------------------------------------------------------------
 # 8 fC in 25 ps is 320 uA. R_out C_in = 2 kOhm * 50 fF = 100 ps, so
 # V = 2 kOhm * 320 uA * (1 - exp(-0.25)) = 0.64 V * 0.22120 = 141.57 mV.
@@ -165,17 +247,22 @@ test models-kickback-zero-time {a zero charge time fails} -body {
 # output       20 fF * 1.44 V2                 = 28.80 fJ
 # tails        2 * 5 fF * (1.2 - 0.4) V * 1.2 V = 9.60 fJ
 # clock        20 fC * 1.2 V                   = 24.00 fJ
-set energyValues {vdd 1.2 cx 16e-15 cout 20e-15 ct 5e-15 vlatch 0.4 clock 20e-15}
+# losing       20 fF * 0.45 V * 1.2 V          = 10.80 fJ
+set energyValues {vdd 1.2 cx 16e-15 cout 20e-15 ct 5e-15 vlatch 0.4 clock 20e-15 losing 0.45}
 
 test models-energy-hand {the charge of every node times VDD against a hand calculation} -body {
     set model [wavefront::models::energy $energyValues]
     set terms [dict get $model terms]
-    lmap key {first_stage output tails clock} {expr {[dict get $terms $key] * 1e15}}
-} -match near -result {46.08 28.80 9.60 24.00}
+    lmap key {first_stage output tails clock losing} {expr {[dict get $terms $key] * 1e15}}
+} -match near -result {46.08 28.80 9.60 24.00 10.80}
 
 test models-energy-total {the terms add up} -body {
     expr {[dict get [wavefront::models::energy $energyValues] energy] * 1e15}
-} -match near -result {108.48}
+} -match near -result {119.28}
+
+test models-energy-losing-outside {a losing peak above the supply fails} -body {
+    wavefront::models::energy [dict replace $energyValues losing 1.3]
+} -returnCodes error -result {models: losing output peak 1.3 V lies outside the supply}
 
 test models-energy-missing {a missing capacitance fails} -body {
     wavefront::models::energy [dict remove $energyValues ct]

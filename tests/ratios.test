@@ -39,7 +39,7 @@ test ratios-conditions-no-vdiff {a delay row without vdiff fails} -body {
 proc predictions {delays gains} {
     set result {}
     foreach point {tt_27 ss_85 ff_-40} delay $delays gain $gains {
-        dict set result $point [dict create delay [dict create delay $delay] gain $gain]
+        dict set result $point [dict create three_term [dict create delay $delay] gain $gain]
     }
     return $result
 }

@@ -48,12 +48,18 @@ set ratioResult [dict create \
     predictions {
         tt_27 {
             delay  {delay 3.456e-10 integration 1.234e-10 latch 2.222e-10 imbalance 0.0456}
-            energy {energy 1.5432e-13 terms {first_stage 6.12e-14 output 2.37e-14 tails 1.66e-14 clock 9.24e-15}}
+            three_term {delay 5.678e-10 integration 1.234e-10 rise 3.111e-10 regeneration 1.333e-10 split 0.0234}
+            rise   {rise 3.111e-10 ramp 2.468e-10 drive 6.43e-11 split 0.0234 losing 0.4321}
+            energy {energy 1.5432e-13 terms {first_stage 6.12e-14 output 2.37e-14 tails 1.66e-14 clock 9.24e-15
+                    losing 1.11e-14}}
             cx 2.3456e-14 gain 1.72 noise {sigma 6.543e-4} shared 0.2345
         }
         ss_85 {
             delay  {delay 4.567e-10 integration 1.5e-10 latch 3.067e-10 imbalance 0.0312}
-            energy {energy 1.4e-13 terms {first_stage 5.53e-14 output 2.14e-14 tails 1.92e-14 clock 8.81e-15}}
+            three_term {delay 6.789e-10 integration 1.5e-10 rise 3.95e-10 regeneration 1.339e-10 split 0.0345}
+            rise   {rise 3.95e-10 ramp 3.5e-10 drive 4.5e-11 split 0.0345 losing 0.3876}
+            energy {energy 1.4e-13 terms {first_stage 5.53e-14 output 2.14e-14 tails 1.92e-14 clock 8.81e-15
+                    losing 9.87e-15}}
             cx 2.1e-14 gain 1.55 noise {sigma 7.1e-4} shared 0.251
         }
     } \
@@ -91,18 +97,19 @@ test reports-conditions {the conditions line gives every condition as it was rea
 
 test reports-predictions {delays in ps, energy in fJ, C_X in fF and noise in mV at each point} -body {
     list [wordsAt $report tt_27] [wordsAt $report ss_85]
-} -result {{tt_27 345.6 123.4 222.2 154.3 23.46 1.72 0.654} {ss_85 456.7 150.0 306.7 140.0 21.00 1.55 0.710}}
+} -result {{tt_27 567.8 345.6 123.4 246.8 64.3 133.3 154.3 23.46 1.72 0.654} {ss_85 678.9 456.7 150.0 350.0 45.0 133.9 140.0 21.00 1.55 0.710}}
 
 test reports-chosen {the chosen points are named by role} -body {
     lsearch -inline $report slowest*
 } -result {slowest ss_85, fastest tt_27, lowest first-stage gain ss_-40, noisiest at the hottest ff_85}
 
 # ---- phase split ------------------------------------------------------------
-test reports-phase-delay {delay and voltage terms of each phase, predicted and simulated} -body {
-    lmap term {integration_ps common_rise_ps regeneration_ps latch_imbalance_mV xp_at_edge_mV losing_output_mV} {
+test reports-phase-delay {delay and voltage terms of each phase, predicted, simulated and their ratio} -body {
+    lmap term {integration_ps common_rise_ps regeneration_ps regeneration_eq15_ps latch_imbalance_mV
+               imbalance_eq15_mV xp_at_edge_mV losing_output_mV} {
         lrange [wordsAt $report ss_85 $term] 2 end
     }
-} -result {{150.0 160.2} {- 45.6} {306.7 280.3} {31.2 -31.7} {251.0 240.8} {- 95.4}}
+} -result {{150.0 160.2 0.94} {395.0 45.6 8.66} {133.9 280.3 0.48} {306.7 280.3 1.09} {34.5 -31.7 -1.09} {31.2 -31.7 -0.98} {251.0 240.8 1.04} {387.6 95.4 4.06}}
 
 test reports-phase-charge {reset, evaluation and clock energy in fJ at both points} -body {
     set shown {}
@@ -112,12 +119,12 @@ test reports-phase-charge {reset, evaluation and clock energy in fJ at both poin
         }
     }
     set shown
-} -result {{55.3 118.9} {40.6 52.3} {8.8 12.7} {61.2 126.4} {40.3 47.7} {9.2 13.6}}
+} -result {{55.3 118.9 0.47} {50.5 52.3 0.97} {8.8 12.7 0.69} {61.2 126.4 0.48} {51.4 47.7 1.08} {9.2 13.6 0.68}}
 
-test reports-phase-points {each measured point prints its nine terms once} -body {
-    list [llength [lsearch -all -regexp $report {^ss_85\s+[a-z_]+_(ps|mV|fJ)\s}]] \
-         [llength [lsearch -all -regexp $report {^tt_27\s+[a-z_]+_(ps|mV|fJ)\s}]]
-} -result {9 9}
+test reports-phase-points {each measured point prints its eleven terms once} -body {
+    list [llength [lsearch -all -regexp $report {^ss_85\s+[a-z0-9_]+_(ps|mV|fJ)\s}]] \
+         [llength [lsearch -all -regexp $report {^tt_27\s+[a-z0-9_]+_(ps|mV|fJ)\s}]]
+} -result {11 11}
 
 # ---- offset terms and kick --------------------------------------------------
 test reports-offset-terms {weights and the terms of each pair in mV} -body {
