@@ -318,16 +318,81 @@ proc wavefront::noise::point {benchPath folder header netlist sizes roles condit
 # ---- estimate of the sizing equations ---------------------------------------
 # First stage 2 k T gamma V_ov / (C_X dV) and reset 2 k T / C_X over the
 # first-stage gain, with gamma from the kit's thermal noise of M1 at its
-# integration bias.
-proc wavefront::noise::estimate {roles cx gain vcm kelvin} {
+# integration bias. With a latch dict, the reset step and the latch are
+# referred through the weight of a step on XP instead, and the latch term is
+# added: its output current density where regeneration starts, over the mean
+# of XP's transconductance to the outputs at the trip and at that moment,
+# averaged over the rise.
+#   latch   {density gm_trip gm_regeneration rise weight}
+proc wavefront::noise::estimate {roles cx gain vcm kelvin {latch ""}} {
     variable boltzmann
     set input [dict get $roles input]
     set gamma [expr {[dict get $input sid] / (4.0 * $boltzmann * $kelvin * [dict get $input gm])}]
     set overdrive [expr {$vcm - [dict get $input vth]}]
     set swing [dict get $roles tail vth]
     set first [expr {sqrt(2.0 * $boltzmann * $kelvin * $gamma * $overdrive / ($cx * $swing))}]
-    set reset [expr {sqrt(2.0 * $boltzmann * $kelvin / $cx) / $gain}]
-    return [dict create sigma [expr {hypot($first, $reset)}] first $first reset $reset gamma $gamma]
+    if {$latch eq ""} {
+        set reset [expr {sqrt(2.0 * $boltzmann * $kelvin / $cx) / $gain}]
+        return [dict create sigma [expr {hypot($first, $reset)}] first $first reset $reset gamma $gamma]
+    }
+    foreach key {density gm_trip gm_regeneration rise weight} {
+        if {![dict exists $latch $key]} {
+            error "noise: latch term lacks $key"
+        }
+        set $key [dict get $latch $key]
+    }
+    foreach {name value} [list density $density gm_trip $gm_trip gm_regeneration $gm_regeneration rise $rise] {
+        if {!($value > 0)} {
+            error "noise: latch term needs a positive $name"
+        }
+    }
+    set weight [expr {abs($weight)}]
+    set reset [expr {sqrt(2.0 * $boltzmann * $kelvin / $cx) * $weight}]
+    set transconductance [expr {($gm_trip + $gm_regeneration) / 2.0}]
+    set latchTerm [expr {sqrt($density / (2.0 * $rise)) / $transconductance * $weight}]
+    return [dict create sigma [expr {sqrt($first**2 + $reset**2 + $latchTerm**2)}] first $first reset $reset \
+        latch $latchTerm gamma $gamma weight $weight]
+}
+
+# The latch at the trip and where regeneration starts, each with CLK high,
+# the inputs at the common mode and both outputs held at V_th of M11. The
+# density is that of the differential current of the output sources, and
+# the transconductance that from a differential step on XP and XN.
+proc wavefront::noise::latchDecks {header netlist trip regeneration meta {wiring ""}} {
+    variable band
+    lassign $band low high
+    set decks [dict create]
+    foreach {name xp} [list trip $trip regeneration $regeneration] {
+        set lines [list "latch with XP at $name" $header ".include [file normalize $netlist]" \
+            "VDD   vdd  0  {vdd}" \
+            "XDUT  inp inn clk outp outn vdd 0 comparator" \
+            "CLP   outp 0  10f" \
+            "CLN   outn 0  10f"]
+        if {$wiring ne ""} {
+            lappend lines {*}[wavefront::wiring::lines $wiring "XDUT inp inn clk outp outn vdd 0 comparator"]
+        }
+        lappend lines \
+            "VCLK  clk  0  {vdd}" \
+            "VINP  inp  0  {vcm}" \
+            "VINN  inn  0  {vcm}" \
+            "VXD   d    0  dc 0 ac 1" \
+            "VT    t    0  $xp" \
+            "EXP   xdut.xp t d 0 0.5" \
+            "EXN   xdut.xn t d 0 -0.5" \
+            "VOP   outp 0  $meta" \
+            "VON   outn 0  $meta" \
+            "HP    op   0  VOP 1" \
+            "HN    on   0  VON 1" \
+            ".control" \
+            "noise v(op,on) VXD lin 100 $low $high" \
+            "setplot noise1" \
+            "let density = mean(onoise_spectrum^2)" \
+            "let transconductance = mean(onoise_spectrum / inoise_spectrum)" \
+            "print density transconductance" \
+            ".endc" ".end"
+        dict set decks $name [join $lines \n]\n
+    }
+    return $decks
 }
 
 # ---- printed figures --------------------------------------------------------

@@ -216,6 +216,41 @@ test models-three-term-no-split {a zero split fails} -body {
     wavefront::models::threeTerm 100e-12 250e-12 0.0 40e-12 3.0 1.2 0.4
 } -returnCodes error -result {models: the rise leaves no split for the latch}
 
+# ---- noise estimate ---------------------------------------------------------------
+# At 358.15 K, k T = 4.9448e-21 J. gamma 0.8 from sid = 4 k T gamma g_m with
+# g_m = 300 uS, V_ov = 0.7 - 0.2 V, dV = 0.3 V and C_X = 27 fF:
+#   first  sqrt(2 k T 0.8 * 0.5 / (27 fF * 0.3))                   = 0.6988 mV
+#   reset  sqrt(2 k T / 27 fF) * 0.667                             = 0.4037 mV
+#   latch  sqrt(2.4e-23 / (2 * 173 ps)) / ((490 + 124) uS / 2) * 0.667 = 0.5722 mV
+#   total                                                          = 0.9893 mV
+# Without the latch dict the reset step is referred by the gain of 1.07:
+#   reset  sqrt(2 k T / 27 fF) / 1.07                              = 0.5656 mV
+set noiseRoles {input {sid 4.747002617759999e-24 gm 3e-4 vth 0.2} tail {vth 0.3}}
+set latchValues {density 2.4e-23 gm_trip 4.9e-4 gm_regeneration 1.24e-4 rise 173e-12 weight 0.667}
+
+test models-noise-referral-hand {three terms, reset and latch referred by the XP weight} -body {
+    set model [wavefront::noise::estimate $noiseRoles 27e-15 1.07 0.7 358.15 $latchValues]
+    lmap key {first reset latch sigma} {expr {[dict get $model $key] * 1e3}}
+} -match near -result {0.6988 0.4037 0.5722 0.9893}
+
+test models-noise-gain-referral {without the latch the reset step is referred by the gain} -body {
+    set model [wavefront::noise::estimate $noiseRoles 27e-15 1.07 0.7 358.15]
+    list [expr {[dict get $model reset] * 1e3}] [dict exists $model latch]
+} -match near -result {0.5656 0}
+
+test models-noise-weight-sign {a negative weight refers by its size} -body {
+    set model [wavefront::noise::estimate $noiseRoles 27e-15 1.07 0.7 358.15 [dict replace $latchValues weight -0.667]]
+    expr {[dict get $model latch] * 1e3}
+} -match near -result {0.5722}
+
+test models-noise-latch-missing {a latch dict without its rise fails} -body {
+    wavefront::noise::estimate $noiseRoles 27e-15 1.07 0.7 358.15 [dict remove $latchValues rise]
+} -returnCodes error -result {noise: latch term lacks rise}
+
+test models-noise-latch-zero {a zero transconductance fails} -body {
+    wavefront::noise::estimate $noiseRoles 27e-15 1.07 0.7 358.15 [dict replace $latchValues gm_regeneration 0.0]
+} -returnCodes error -result {noise: latch term needs a positive gm_regeneration}
+
 # ---- kickback -----------------------------------------------------------------
 # 8 fC in 25 ps is 320 uA. R_out C_in = 2 kOhm * 50 fF = 100 ps, so
 # V = 2 kOhm * 320 uA * (1 - exp(-0.25)) = 0.64 V * 0.22120 = 141.57 mV.
