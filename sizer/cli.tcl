@@ -11,7 +11,7 @@ namespace eval wavefront::cli {
        wavefront-sizer \[--kit ihp-sg13g2\] mismatch
        wavefront-sizer \[--kit ihp-sg13g2\] devices \[--sizes FILE\] \[--limits FILE\]
        wavefront-sizer \[--kit ihp-sg13g2\] ratios \[--sizes FILE\] \[--wiring FILE|none\] \[--limits FILE\] \[--samples N\]
-                       \[--folder DIR\]
+                       \[--folder DIR\] \[--fit FILE\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise-sources \[--netlist FILE\] \[--sizes FILE\] \[--limits FILE\] \[--folder DIR\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise \[--netlist FILE\] \[--corner tt|ss|ff\] \[--temp DEGC\] \[--sizes FILE\]
                        \[--limits FILE\] \[--folder DIR\] \[--params LIST\] \[--wiring FILE|none\] \[--seed N\]
@@ -108,17 +108,21 @@ proc wavefront::cli::main {argv} {
         }
         ratios {
             set values [dict merge {--sizes comparator/sizes.tcl --limits signoff/comparator.limits.toml
-                                    --samples 40 --folder build/sizer/ratios --wiring comparator/wiring.tcl} \
-                            [options $argv {--sizes --limits --samples --folder --wiring}]]
+                                    --samples 40 --folder build/sizer/ratios --wiring comparator/wiring.tcl
+                                    --fit ""} \
+                            [options $argv {--sizes --limits --samples --folder --wiring --fit}]]
             set wiringPath [dict get $values --wiring]
             if {$wiringPath eq "none"} {
                 set wiringPath ""
             }
             set result [wavefront::ratios::run [dict get $values --sizes] [dict get $values --limits] \
-                            [dict get $values --folder] [dict get $values --samples] $wiringPath]
+                            [dict get $values --folder] [dict get $values --samples] $wiringPath [dict get $values --fit]]
             puts "ratios: [dict get $values --sizes] against [dict get $values --limits],\
                 [dict get $values --samples] offset samples a point"
             puts [join [wavefront::ratios::report $result] \n]
+            set fitPath [wavefront::ratios::writeFit [file join [dict get $values --folder] fit.tcl] \
+                             [dict get $result fits] [dict get $values --sizes] $wiringPath]
+            puts "ratios: wrote $fitPath"
             lassign [wavefront::ratios::exitStatus [dict get $result rows] [dict get $result failures]] status reasons
             foreach reason $reasons {
                 puts "exit: $reason"

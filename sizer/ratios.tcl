@@ -8,6 +8,11 @@ namespace eval wavefront::ratios {
     variable targets {offset_sigma 4.0 noise 0.7 delay 400 energy 160 kickback 12}
     variable weighted {M5 M13 M17 M9 M11}
     variable step 0.01
+    variable fitKeys {t0 t1 c_add weights0 weights1}
+
+    # The second integration time comes from a capacitor of this share of the
+    # predicted C_X on each of XP and XN, so T1 is 1.5 T0.
+    variable addedShare 0.5
     variable benches {
         delay      benches/comparator/delay.sp
         energy     benches/comparator/energy.sp
@@ -134,6 +139,18 @@ proc wavefront::ratios::hottest {predictions points} {
     return $hottest
 }
 
+# The offset points, then every point at the hottest temperature, each once.
+proc wavefront::ratios::weightPoints {points offsetPoints} {
+    set hottest [tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]]
+    set chosen $offsetPoints
+    foreach point $points {
+        if {[lindex $point 1] == $hottest && $point ni $chosen} {
+            lappend chosen $point
+        }
+    }
+    return $chosen
+}
+
 # The offset sum needs the simulated weights of the point.
 proc wavefront::ratios::offsetPairs {sizes roles weights} {
     set pairs {}
@@ -192,14 +209,42 @@ proc wavefront::ratios::stepped {netlistPath device step outPath} {
     return $outPath
 }
 
+# ---- added integration capacitance -------------------------------------------
+# Adds a capacitor from XP and from XN of the deck's comparator instance to
+# ground, ahead of the deck's .end line.
+proc wavefront::ratios::addedCapacitance {deck capacitance} {
+    if {![string is double -strict $capacitance] || $capacitance <= 0} {
+        error "ratios: added capacitance '$capacitance' is not positive"
+    }
+    set lines [split [string trimright $deck \n] \n]
+    set instances [lsearch -all -inline -nocase -regexp $lines {^X\S*\s.*\scomparator\s*$}]
+    if {[llength $instances] != 1} {
+        error "ratios: the deck must hold one comparator instance to take the added capacitance"
+    }
+    if {![regexp -nocase {^\.end\s*$} [lindex $lines end]]} {
+        error "ratios: the deck does not end with .end"
+    }
+    regexp {^\S+} [lindex $instances 0] instance
+    set instance [string tolower $instance]
+    set added [list "* ---- added integration capacitance [string repeat - 41]" \
+        [format "CADDP %s.xp 0 %.6g" $instance $capacitance] \
+        [format "CADDN %s.xn 0 %.6g" $instance $capacitance]]
+    return [join [linsert $lines end-1 {*}$added] \n]\n
+}
+
 # ---- jobs -------------------------------------------------------------------
-proc wavefront::ratios::job {folder bench corner temperature parameters netlist wiring {seed ""}} {
+# An added capacitance goes on XP and XN of the deck, for the second
+# integration time of the weights.
+proc wavefront::ratios::job {folder bench corner temperature parameters netlist wiring {seed ""} {added ""}} {
     variable benches
     wavefront::ngspice::folder $folder
     set deckName $bench.sp
+    set deck [wavefront::bench::deck [dict get $benches $bench] $corner $temperature $parameters $netlist $seed $wiring]
+    if {$added ne ""} {
+        set deck [addedCapacitance $deck $added]
+    }
     set handle [open [file join $folder $deckName] w]
-    puts -nonewline $handle [wavefront::bench::deck [dict get $benches $bench] $corner $temperature \
-                                 $parameters $netlist $seed $wiring]
+    puts -nonewline $handle $deck
     close $handle
     return [list $folder $deckName]
 }
@@ -211,16 +256,24 @@ proc wavefront::ratios::pointName {point} {
 # ---- whole run --------------------------------------------------------------
 # Returns a dict with the rows of the table, the prediction at every point
 # and the cost of the run.
-# A wiring path of "" runs the schematic without wiring.
-proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}} {
+# A wiring path of "" runs the schematic without wiring. With a fit path, the
+# offset prediction takes the weights of that fit at this design's own T.
+proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""} {fitPath ""}} {
     variable weighted
     variable step
     variable targets
     variable benches
+    variable addedShare
     if {![string is integer -strict $samples] || $samples < 2} {
         error "ratios: sample count '$samples' is not a whole number of 2 or more"
     }
     set started [clock milliseconds]
+
+    # The fit is read before the folder is cleared, because it may lie inside it.
+    set givenFit ""
+    if {$fitPath ne ""} {
+        set givenFit [readFit $fitPath]
+    }
     set limits [wavefront::limits::read $limitsPath]
     set conditions [conditions $limits]
     set points [points $limits]
@@ -257,6 +310,12 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
     set noisiest [hottest $predictions $points]
     set typical {tt 27}
     set offsetPoints [lsort -unique [list $typical $weakest]]
+    set weightPoints [weightPoints $points $offsetPoints]
+    foreach point $offsetPoints {
+        if {$givenFit ne "" && ![dict exists $givenFit [pointName $point]]} {
+            error "ratios: fit file $fitPath has no fit at [pointName $point]"
+        }
+    }
 
     # ---- runs
     # The noise testbench is the longest run, so it goes first. Its static
@@ -298,16 +357,27 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
     lappend keys [list kickcharge $typical]
     lappend jobs [job [file join $folder kickcharge_[pointName $typical]] kickcharge {*}$typical \
         [list vdd $vdd vcm $vcm] $netlist $wiring]
-    foreach point $offsetPoints {
-        set base [file join $folder weight_[pointName $point]]
-        lappend keys [list weight $point none]
-        lappend jobs [job [file join $base none] offset {*}$point [list vdd $vdd vcm $vcm] $netlist $wiring]
-        foreach device $weighted {
-            set steppedNetlist [stepped $netlist $device $step [file join $folder step_$device.spice]]
-            lappend keys [list weight $point $device]
-            lappend jobs [job [file join $base $device] offset {*}$point [list vdd $vdd vcm $vcm] \
-                [file normalize $steppedNetlist] $wiring]
+    set steppedNetlists [dict create]
+    foreach device $weighted {
+        dict set steppedNetlists $device \
+            [file normalize [stepped $netlist $device $step [file join $folder step_$device.spice]]]
+    }
+    set addedOf [dict create]
+    foreach point $weightPoints {
+        set name [pointName $point]
+        dict set addedOf $name [expr {$addedShare * [dict get $predictions $name cx]}]
+        foreach {kind base added} [list weight [file join $folder weight_$name] "" \
+                                       weight_t1 [file join $folder weight_${name}_t1] [dict get $addedOf $name]] {
+            lappend keys [list $kind $point none]
+            lappend jobs [job [file join $base none] offset {*}$point [list vdd $vdd vcm $vcm] $netlist $wiring "" $added]
+            foreach device $weighted {
+                lappend keys [list $kind $point $device]
+                lappend jobs [job [file join $base $device] offset {*}$point [list vdd $vdd vcm $vcm] \
+                    [dict get $steppedNetlists $device] $wiring "" $added]
+            }
         }
+    }
+    foreach point $offsetPoints {
         for {set seed 1} {$seed <= $samples} {incr seed} {
             lappend keys [list sample $point $seed]
             lappend jobs [job [file join $folder offset_[pointName $point] seed_$seed] offset {*}$point \
@@ -390,7 +460,12 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
         if {$point eq $typical && $point eq $weakest} {
             set label "typical, lowest gain"
         }
-        set weights [weights $found $point]
+        if {$givenFit eq ""} {
+            set weights [weights $found $point]
+        } else {
+            set weights [weightsAt [dict get $givenFit [pointName $point]] \
+                             [dict get $predictions [pointName $point] delay integration]]
+        }
         set predicted ""
         if {$weights ne ""} {
             lassign [offsetPredicted $sizes [dict get $devices [pointName $point]] $weights $coefficients] predicted terms
@@ -409,6 +484,21 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
         lappend rows [row offset_sigma $point $label $predicted $simulated $targets $limitOf $stretch]
     }
 
+    set fits [dict create]
+    foreach point $weightPoints {
+        set name [pointName $point]
+        set weights0 [weights $found $point]
+        set weights1 [weights $found $point weight_t1]
+        if {$weights0 eq "" || $weights1 eq ""} {
+            continue
+        }
+        set t0 [dict get $predictions $name delay integration]
+        set cx [dict get $predictions $name cx]
+        set added [dict get $addedOf $name]
+        dict set fits $name [dict create t0 $t0 t1 [expr {$t0 * ($cx + $added) / $cx}] c_add $added \
+            weights0 $weights0 weights1 $weights1]
+    }
+
     set phases [dict create]
     foreach point [list $slowest $fastest] {
         if {[dict exists $found [list phases $point]]} {
@@ -420,7 +510,7 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
         runs [llength $jobs] device_runs $deviceRuns \
         static_runs [expr {$noisePrepared eq "" ? 0 : 4}] \
         static_cpu [expr {$noisePrepared eq "" ? 0.0 : [dict get $noisePrepared measured cpu]}] cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
-        kick $kickTerms offset $offsetTerms points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest] \
+        kick $kickTerms offset $offsetTerms fits $fits weight_points [lmap point $weightPoints {pointName $point}] weights_from $fitPath points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest] \
         conditions $conditions coefficients $coefficients wiring $wiringNote]
 }
 
@@ -432,22 +522,145 @@ proc wavefront::ratios::figure {found key name} {
 }
 
 # Input shift per volt of gate step, from the offset with and without it.
-proc wavefront::ratios::weights {found point} {
+# The kind names the runs, weight at T0 and weight_t1 at T1.
+proc wavefront::ratios::weights {found point {kind weight}} {
     variable weighted
     variable step
-    set base [figure $found [list weight $point none] offset_mv]
+    set base [figure $found [list $kind $point none] offset_mv]
     if {$base eq ""} {
         return ""
     }
     set weights [dict create]
     foreach device $weighted {
-        set shifted [figure $found [list weight $point $device] offset_mv]
+        set shifted [figure $found [list $kind $point $device] offset_mv]
         if {$shifted eq ""} {
             return ""
         }
         dict set weights $device [expr {($shifted - $base) * 1e-3 / $step}]
     }
     return $weights
+}
+
+# ---- weights against integration time ---------------------------------------
+# Each weight is linear in ln T through its values at t0 and t1 of one point's
+# fit, and is extrapolated beyond them.
+proc wavefront::ratios::weightsAt {fit time} {
+    variable weighted
+    variable fitKeys
+    if {![string is double -strict $time] || $time <= 0} {
+        error "ratios: integration time '$time' is not positive"
+    }
+    foreach key $fitKeys {
+        if {![dict exists $fit $key]} {
+            error "ratios: the fit lacks $key"
+        }
+    }
+    set t0 [dict get $fit t0]
+    set t1 [dict get $fit t1]
+    if {$t0 <= 0 || $t1 <= 0} {
+        error "ratios: the fit's times $t0 and $t1 are not both positive"
+    }
+    if {$t1 == $t0} {
+        error "ratios: the fit's times t0 and t1 are equal ($t0 s)"
+    }
+    set share [expr {log($time / $t0) / log($t1 / $t0)}]
+    set weights [dict create]
+    foreach device $weighted {
+        foreach key {weights0 weights1} {
+            if {![dict exists $fit $key $device]} {
+                error "ratios: the fit's $key lacks $device"
+            }
+        }
+        set first [dict get $fit weights0 $device]
+        set second [dict get $fit weights1 $device]
+        dict set weights $device [expr {$first + ($second - $first) * $share}]
+    }
+    return $weights
+}
+
+# ---- fit file -----------------------------------------------------------------
+proc wavefront::ratios::fitText {fits sizesPath wiringPath} {
+    set wiringNote [expr {$wiringPath eq "" ? "none" : $wiringPath}]
+    set lines [list "# [string repeat = 76]" \
+        "# fit.tcl - second-stage offset weights against integration time" \
+        "# [string repeat = 76]" \
+        "# Generated by 'sizer/wavefront-sizer ratios' from $sizesPath, wiring $wiringNote." \
+        "# Point name to fit, t0 and t1 in s, c_add in F, weights in V/V." ""]
+    dict for {name fit} $fits {
+        lappend lines "$name \{"
+        foreach key {t0 t1 c_add} {
+            lappend lines [format "    %-9s %.6g" $key [dict get $fit $key]]
+        }
+        foreach key {weights0 weights1} {
+            set pairs [lmap {device weight} [dict get $fit $key] {format "%s %.6g" $device $weight}]
+            lappend lines [format "    %-9s {%s}" $key [join $pairs " "]]
+        }
+        lappend lines "\}"
+    }
+    return [join $lines \n]\n
+}
+
+proc wavefront::ratios::writeFit {path fits sizesPath wiringPath} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [fitText $fits $sizesPath $wiringPath]
+    close $handle
+    return $path
+}
+
+# The file is parsed as a dict once its comment lines are dropped, and never
+# evaluated.
+proc wavefront::ratios::readFit {path} {
+    variable weighted
+    variable fitKeys
+    if {![file readable $path]} {
+        error "ratios: cannot read fit file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {[catch {dict size $body} count]} {
+        error "ratios: fit file $path is not a dict of point name to fit"
+    }
+    if {!$count} {
+        error "ratios: fit file $path holds no fit"
+    }
+    dict for {name fit} $body {
+        if {[catch {dict size $fit}]} {
+            error "ratios: fit file $path: the fit at $name is not a dict"
+        }
+        foreach key $fitKeys {
+            if {![dict exists $fit $key]} {
+                error "ratios: fit file $path: the fit at $name lacks $key"
+            }
+        }
+        foreach key {t0 t1 c_add} {
+            set value [dict get $fit $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "ratios: fit file $path: $key at $name is '$value', not a positive number"
+            }
+        }
+        if {[dict get $fit t0] == [dict get $fit t1]} {
+            error "ratios: fit file $path: t0 and t1 at $name are equal"
+        }
+        foreach key {weights0 weights1} {
+            set weights [dict get $fit $key]
+            if {[catch {dict size $weights}]} {
+                error "ratios: fit file $path: $key at $name is not a dict"
+            }
+            foreach device $weighted {
+                if {![dict exists $weights $device]} {
+                    error "ratios: fit file $path: $key at $name lacks $device"
+                }
+                if {![string is double -strict [dict get $weights $device]]} {
+                    error "ratios: fit file $path: $key of $device at $name is not a number"
+                }
+            }
+        }
+    }
+    return $body
 }
 
 # ---- statistics -------------------------------------------------------------
@@ -553,6 +766,7 @@ proc wavefront::ratios::table {rows} {
 
 # ---- printed report ---------------------------------------------------------
 proc wavefront::ratios::report {result} {
+    variable weighted
     set lines {}
     set conditions [dict get $result conditions]
     lappend lines "conditions: [join [lmap {key value} $conditions {string cat $key = $value}] {, }]"
@@ -596,6 +810,30 @@ proc wavefront::ratios::report {result} {
             }
             lappend lines [format "%-9s %-22s %10s %10.1f" $point $label $predicted $simulated]
         }
+    }
+    lappend lines ""
+
+    lappend lines "offset weights at two integration times, with c_add from XP and from XN to ground"
+    lappend lines [format "%-9s %-4s %8s %9s %8s %8s %8s %8s %8s" point time T_ps c_add_fF {*}$weighted]
+    foreach point [dict get $result weight_points] {
+        if {![dict exists $result fits $point]} {
+            lappend lines [format "%-9s no fit, because a gate-step run failed" $point]
+            continue
+        }
+        set fit [dict get $result fits $point]
+        foreach {label time added key} [list T0 [dict get $fit t0] 0.0 weights0 \
+                                            T1 [dict get $fit t1] [dict get $fit c_add] weights1] {
+            set shown [lmap device $weighted {format %8.3f [dict get $fit $key $device]}]
+            lappend lines [format "%-9s %-4s %8.1f %9.2f %s" $point $label [expr {$time * 1e12}] [expr {$added * 1e15}] \
+                [join $shown " "]]
+        }
+    }
+    lappend lines ""
+
+    if {[dict get $result weights_from] eq ""} {
+        lappend lines "offset prediction: this run's own weights at T0 of each point"
+    } else {
+        lappend lines "offset prediction: weights of [dict get $result weights_from] at this design's own T of each point"
     }
     lappend lines ""
 

@@ -75,6 +75,15 @@ set ratioResult [dict create \
             }
         }
     } \
+    fits {
+        tt_27 {
+            t0 1.234e-10 t1 1.851e-10 c_add 1.1728e-14
+            weights0 {M5 -0.1 M13 0.03 M17 0.566 M9 0.32 M11 0.14}
+            weights1 {M5 -0.08 M13 0.045 M17 0.481 M9 0.251 M11 0.117}
+        }
+    } \
+    weight_points {tt_27 ff_85} \
+    weights_from "" \
     kick {
         rise {charge 4.56  time 35.2 current 1.2954e-4 tau 1.23e-11 kick 0.1567}
         fall {charge -3.21 time 28.4 current 1.13e-4   tau 1.23e-11 kick 0.1389}
@@ -124,6 +133,24 @@ test reports-offset-terms {weights and the terms of each pair in mV} -body {
     set start [lsearch -exact $report "offset terms at tt_27, sigma in mV"]
     lmap line [lrange $report $start+1 $start+4] {words $line}
 } -result {{device weight threshold current total} {M1 1.000 2.100 0.450 2.148} {M17 0.566 1.200 0.330 1.245} {M5 -0.100 0.210 0.050 0.216}}
+
+test reports-weight-fits {both integration times, the added capacitance and every weight of a fit} -body {
+    list [wordsAt $report tt_27 T0] [wordsAt $report tt_27 T1]
+} -result {{tt_27 T0 123.4 0.00 -0.100 0.030 0.566 0.320 0.140} {tt_27 T1 185.1 11.73 -0.080 0.045 0.481 0.251 0.117}}
+
+test reports-weight-no-fit {a weight point without a fit is named} -body {
+    lsearch -inline $report {ff_85 *}
+} -result {ff_85     no fit, because a gate-step run failed}
+
+test reports-weights-own {the offset prediction names the run's own weights} -body {
+    lsearch -inline $report {offset prediction: *}
+} -result {offset prediction: this run's own weights at T0 of each point}
+
+test reports-weights-file {the offset prediction names the fit file it took} -body {
+    set fitted $ratioResult
+    dict set fitted weights_from build/sizer/first/fit.tcl
+    lsearch -inline [wavefront::ratios::report $fitted] {offset prediction: *}
+} -result {offset prediction: weights of build/sizer/first/fit.tcl at this design's own T of each point}
 
 test reports-kick {charge, time, current, time constant and kick of each edge} -body {
     lsearch -all -inline $report {kick at *}
