@@ -164,7 +164,7 @@ usage: wavefront-sizer [--kit ihp-sg13g2] netlist [--sizes FILE] [--out FILE]
        wavefront-sizer [--kit ihp-sg13g2] mismatch
        wavefront-sizer [--kit ihp-sg13g2] devices [--sizes FILE] [--limits FILE]
        wavefront-sizer [--kit ihp-sg13g2] ratios [--sizes FILE] [--wiring FILE|none] [--limits FILE] [--samples N]
-                       [--folder DIR]
+                       [--folder DIR] [--fit FILE]
        wavefront-sizer [--kit ihp-sg13g2] noise-sources [--netlist FILE] [--sizes FILE] [--limits FILE] [--folder DIR]
        wavefront-sizer [--kit ihp-sg13g2] noise [--netlist FILE] [--corner tt|ss|ff] [--temp DEGC] [--sizes FILE]
                        [--limits FILE] [--folder DIR] [--params LIST] [--wiring FILE|none] [--seed N]
