@@ -400,6 +400,30 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
             }
         }
     }
+
+    # The latch's noise at the trip and where regeneration starts, at every
+    # point of the hottest temperature.
+    set hottestPoints {}
+    foreach point $weightPoints {
+        if {[lindex $point 1] == [lindex $noisiest 1]} {
+            lappend hottestPoints $point
+        }
+    }
+    foreach point $hottestPoints {
+        set name [pointName $point]
+        set roles [dict get $devices $name]
+        set decks [wavefront::noise::latchDecks [wavefront::noise::header {*}$point $conditions] $netlist \
+            [expr {$vdd - [dict get $roles tail vth]}] [dict get $predictions $name rise xp] \
+            [dict get $roles latchn vth] $wiring]
+        dict for {state text} $decks {
+            set run [wavefront::ngspice::folder [file join $folder latch_$name $state]]
+            set handle [open [file join $run latch.sp] w]
+            puts -nonewline $handle $text
+            close $handle
+            lappend keys [list latch $point $state]
+            lappend jobs [list $run latch.sp]
+        }
+    }
     foreach point $offsetPoints {
         for {set seed 1} {$seed <= $samples} {incr seed} {
             lappend keys [list sample $point $seed]
@@ -479,8 +503,34 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
     if {$noiseFailure ne ""} {
         lappend failures [list [list noise $noisiest] $noiseFailure]
     }
-    lappend rows [row noise $noisiest hottest [expr {[dict get $predictions [pointName $noisiest] noise sigma] * 1e3}] \
-                      $noiseSimulated $targets $limitOf $stretch]
+
+    # Three-term estimate at the hottest points, with the weight of a step on
+    # XP from the run's own weights or the given fit at this design's T.
+    set noiseTerms [dict create]
+    foreach point $hottestPoints {
+        set name [pointName $point]
+        if {$givenFit ne "" && [dict exists $givenFit $name]} {
+            set weights [weightsAt [dict get $givenFit $name] [dict get $predictions $name delay integration]]
+        } else {
+            set weights [weights $found $point]
+        }
+        set trip [figure $found [list latch $point trip] transconductance]
+        set density [figure $found [list latch $point regeneration] density]
+        set regeneration [figure $found [list latch $point regeneration] transconductance]
+        if {$weights eq "" || $trip eq "" || $density eq "" || $regeneration eq ""} {
+            continue
+        }
+        set prediction [dict get $predictions $name]
+        dict set noiseTerms $name [wavefront::noise::estimate [dict get $devices $name] [dict get $prediction cx] \
+            [dict get $prediction gain] $vcm [expr {[lindex $point 1] + 273.15}] \
+            [dict create density $density gm_trip $trip gm_regeneration $regeneration \
+                 rise [dict get $prediction rise rise] weight [expr {[dict get $weights M17] + [dict get $weights M13]}]]]
+    }
+    set noisePredicted ""
+    if {[dict exists $noiseTerms [pointName $noisiest]]} {
+        set noisePredicted [expr {[dict get $noiseTerms [pointName $noisiest] sigma] * 1e3}]
+    }
+    lappend rows [row noise $noisiest hottest $noisePredicted $noiseSimulated $targets $limitOf $stretch]
 
     set offsetTerms [dict create]
     foreach point $offsetPoints {
@@ -538,7 +588,7 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
         runs [llength $jobs] device_runs $deviceRuns \
         static_runs [expr {$noisePrepared eq "" ? 0 : 4}] \
         static_cpu [expr {$noisePrepared eq "" ? 0.0 : [dict get $noisePrepared measured cpu]}] cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
-        kick $kickTerms offset $offsetTerms fits $fits weight_points [lmap point $weightPoints {pointName $point}] weights_from $fitPath points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest] \
+        kick $kickTerms offset $offsetTerms noise_terms $noiseTerms fits $fits weight_points [lmap point $weightPoints {pointName $point}] weights_from $fitPath points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest] \
         conditions $conditions coefficients $coefficients wiring $wiringNote]
 }
 
@@ -887,6 +937,18 @@ proc wavefront::ratios::report {result} {
         }
         lappend lines ""
     }
+
+    lappend lines "noise estimate at the hottest points, in mV, w_X the weight of a step held on XP"
+    lappend lines [format "%-9s %8s %8s %8s %8s %8s" point w_X first reset latch total]
+    foreach point [dict get $result weight_points] {
+        if {![dict exists $result noise_terms $point]} {
+            continue
+        }
+        set terms [dict get $result noise_terms $point]
+        lappend lines [format "%-9s %8.3f %8.3f %8.3f %8.3f %8.3f" $point [dict get $terms weight] \
+            {*}[lmap key {first reset latch sigma} {expr {[dict get $terms $key] * 1e3}}]]
+    }
+    lappend lines ""
 
     dict for {edge kick} [dict get $result kick] {
         lappend lines [format "kick at the %s edge: %.2f fC in %.1f ps, i = %.1f uA, R_out C_in = %.1f ps, V = %.1f mV" \
