@@ -322,7 +322,9 @@ proc wavefront::noise::point {benchPath folder header netlist sizes roles condit
 # referred through the weight of a step on XP instead, and the latch term is
 # added: its output current density where regeneration starts, over the mean
 # of XP's transconductance to the outputs at the trip and at that moment,
-# averaged over the rise.
+# averaged over the rise. The input noise is then averaged over the time the
+# signal is, T / (A_1 w_X), because the first stage goes on integrating
+# while the second stage responds.
 #   latch   {density gm_trip gm_regeneration rise weight}
 proc wavefront::noise::estimate {roles cx gain vcm kelvin {latch ""}} {
     variable boltzmann
@@ -347,6 +349,7 @@ proc wavefront::noise::estimate {roles cx gain vcm kelvin {latch ""}} {
         }
     }
     set weight [expr {abs($weight)}]
+    set first [expr {$first * sqrt($gain * $weight)}]
     set reset [expr {sqrt(2.0 * $boltzmann * $kelvin / $cx) * $weight}]
     set transconductance [expr {($gm_trip + $gm_regeneration) / 2.0}]
     set latchTerm [expr {sqrt($density / (2.0 * $rise)) / $transconductance * $weight}]

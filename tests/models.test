@@ -219,11 +219,13 @@ test models-three-term-no-split {a zero split fails} -body {
 # ---- noise estimate ---------------------------------------------------------------
 # At 358.15 K, k T = 4.9448e-21 J. gamma 0.8 from sid = 4 k T gamma g_m with
 # g_m = 300 uS, V_ov = 0.7 - 0.2 V, dV = 0.3 V and C_X = 27 fF:
-#   first  sqrt(2 k T 0.8 * 0.5 / (27 fF * 0.3))                   = 0.6988 mV
+#   first  sqrt(2 k T 0.8 * 0.5 / (27 fF * 0.3) * 1.07 * 0.667)    = 0.5904 mV
 #   reset  sqrt(2 k T / 27 fF) * 0.667                             = 0.4037 mV
 #   latch  sqrt(2.4e-23 / (2 * 173 ps)) / ((490 + 124) uS / 2) * 0.667 = 0.5722 mV
-#   total                                                          = 0.9893 mV
-# Without the latch dict the reset step is referred by the gain of 1.07:
+#   total                                                          = 0.9159 mV
+# Without the latch dict the first stage is averaged over T, and the reset
+# step is referred by the gain of 1.07:
+#   first  sqrt(2 k T 0.8 * 0.5 / (27 fF * 0.3))                   = 0.6988 mV
 #   reset  sqrt(2 k T / 27 fF) / 1.07                              = 0.5656 mV
 set noiseRoles {input {sid 4.747002617759999e-24 gm 3e-4 vth 0.2} tail {vth 0.3}}
 set latchValues {density 2.4e-23 gm_trip 4.9e-4 gm_regeneration 1.24e-4 rise 173e-12 weight 0.667}
@@ -231,12 +233,12 @@ set latchValues {density 2.4e-23 gm_trip 4.9e-4 gm_regeneration 1.24e-4 rise 173
 test models-noise-referral-hand {three terms, reset and latch referred by the XP weight} -body {
     set model [wavefront::noise::estimate $noiseRoles 27e-15 1.07 0.7 358.15 $latchValues]
     lmap key {first reset latch sigma} {expr {[dict get $model $key] * 1e3}}
-} -match near -result {0.6988 0.4037 0.5722 0.9893}
+} -match near -result {0.5904 0.4037 0.5722 0.9159}
 
 test models-noise-gain-referral {without the latch the reset step is referred by the gain} -body {
     set model [wavefront::noise::estimate $noiseRoles 27e-15 1.07 0.7 358.15]
-    list [expr {[dict get $model reset] * 1e3}] [dict exists $model latch]
-} -match near -result {0.5656 0}
+    list [expr {[dict get $model first] * 1e3}] [expr {[dict get $model reset] * 1e3}] [dict exists $model latch]
+} -match near -result {0.6988 0.5656 0}
 
 test models-noise-weight-sign {a negative weight refers by its size} -body {
     set model [wavefront::noise::estimate $noiseRoles 27e-15 1.07 0.7 358.15 [dict replace $latchValues weight -0.667]]
