@@ -33,8 +33,9 @@ section 5.3.
 
 ``ratios`` takes ``--sizes`` (comparator/sizes.tcl), ``--wiring``
 (comparator/wiring.tcl, or ``none``), ``--limits``
-(signoff/comparator.limits.toml), ``--samples`` (40 offset samples a point)
-and ``--folder`` (build/sizer/ratios).
+(signoff/comparator.limits.toml), ``--samples`` (40 offset samples a point),
+``--fit`` (a fit.tcl of another run, section 4.1) and ``--folder``
+(build/sizer/ratios).
 
 2 Inputs
 ========
@@ -176,22 +177,63 @@ with the gate of every unit of one device, in a copy of the netlist, and the
 shift is read by the offset testbench against a run without the step. The
 precharge devices M7 and M8 are off while CLK is high and get no term.
 
+The second stage responds while the first stage goes on integrating, so a
+weight depends on the integration time T = C_X dV / I_1. Each weight is
+therefore simulated at two integration times, the design's own T0 and
+T1 = 1.5 T0, made by a capacitor of half the predicted C_X from XP and from
+XN to ground in the testbench deck. It is taken as linear in ln T through
+the two::
+
+    w(T) = w(T0) + (w(T1) - w(T0)) ln(T / T0) / ln(T1 / T0)
+
+The weights run at the offset points and at every point of the hottest
+temperature, where the noise estimate needs them. ``ratios`` writes the fits
+to fit.tcl in its folder, and ``ratios --fit FILE`` predicts the offset with
+the weights of FILE at the design's own T instead of its own, so the fit of
+one design predicts the offset of another.
+
 4.2 Delay
 ---------
 
-The delay is the reference paper's equation 15, first-stage integration and
-then latch regeneration::
+The delay model has three terms: the first-stage integration of the reference
+paper's equation 15, the rise of both outputs to the threshold of the latch's
+nmos pair, and the regeneration from the split that the rise leaves::
 
-    t = 2 dV_X C_X / (beta (V_cm - V_th)^2)
-        + tau / (A_inv - 1) ln( V_DD / 2 / (g_m2 r_out (g_m/I_D) dV_X v_in) )
+    t = 2 dV_X C_X / (beta (V_cm - V_th)^2) + t_rise
+        + tau / (A_inv - 1) ln( 2 (V_DD / 2 - V_th11) / v_split )
 
-dV_X is the fall of XP that turns M17 on (the magnitude of V_th of the tail role), C_X the
-capacitance of XP, beta the current factor of one input side, g_m2 the
-transconductance of M17 and M13 together from XP to the output, and r_out
-the output resistance of M9, M11 and M13 at the metastable point. tau is
-r_out times the output capacitance with the 10 fF load, and A_inv is the
-latch inverter's g_m r_out. The first-stage gain (g_m/I_D) dV_X is the
-reference paper's equation 13 and picks the point of lowest gain.
+dV_X is the fall of XP that turns M17 on (the magnitude of V_th of the tail
+role), C_X the capacitance of XP, beta the current factor of one input side.
+The first term is the integration time T = C_X dV_X / I_1. tau is r_out
+times the output capacitance with the 10 fF load, r_out the output
+resistance of M9, M11 and M13 at the metastable point, and A_inv the latch
+inverter's g_m r_out. The rising output reads the decision at half the
+supply while the outputs' mean stays near V_th of M11, so the split grows to
+twice their difference.
+
+The rise t_rise and the split v_split come from a step-by-step integration
+of both sides in 0.5 ps steps, bounded at 20,000 steps. From the trip, XP
+falls on at I_1 / C_X and stops at VSS. XN stays above it by the difference
+that the integration left, (g_m/I_D) dV_X v_in (equation 13). The difference
+is held rather than grown, because TP's faster rise pulls XP back through
+the gate-drain capacitance of M17 once M17 conducts. The phase run at ss and
+85 degC shows it growing from 16 to 22 mV over the whole rise, where I_1 / C_X
+alone would take it to about 50 mV. M17 charges TP from the magnitude of
+V_th of M9, where reset leaves it. M9, cross-coupled to the other output,
+passes the charge to the output against M13 (in triode while XP is high) and
+M11. The device currents are read from a drain-current grid of each unit
+(gate and drain from 0 to VDD in 50 mV steps) that the device runs write at
+every point. The rise ends when the outputs' mean reaches V_th of M11.
+
+Because XP's ramp stops at VSS, the rise splits into a ramp part, up to the
+time XP reaches VSS, which scales with T, and a full-drive part after it,
+set by M17 and M18 against the output load. The report prints both. A
+closed form taken where XP passes the threshold of M17 divides by a current
+well under 1 uA and gives nanoseconds, so the model integrates instead.
+
+Equation 15 alone (the first term and tau / (A_inv - 1) ln(V_DD / 2 /
+(g_m2 r_out (g_m/I_D) dV_X v_in)), with g_m2 the transconductance of M17 and
+M13) stays in the ratio table as delay_eq15.
 
 4.3 Kickback
 ------------
@@ -210,23 +252,41 @@ The worse edge is reported.
 ----------
 
 The energy is the charge drawn in one decision times VDD. XP and XN fall to
-VSS in every evaluation (2 C_X VDD), one output rises to VDD (C_out VDD), TP
-and TN are restored from the magnitude of V_th of M9 (2 C_T (VDD - V_th)), and the clock
-charges the gates of M5 to M8 (C_ox W L (VDD - V_th) plus both overlaps,
-times VDD).
+VSS in every evaluation (2 C_X VDD), one output rises to VDD (C_out VDD), the
+losing output rises to its peak V_lose before the latch pulls it back
+(C_out V_lose), TP and TN are restored from the magnitude of V_th of M9
+(2 C_T (VDD - V_th)), and the clock charges the gates of M5 to M8 (C_ox W L
+(VDD - V_th) plus both overlaps) and the wiring on CLK (its capacitance to
+every node of the wiring table times VDD). V_lose is the peak of the losing
+output in the rise integration of section 4.2, run on to the decision.
 
 4.5 Noise
 ---------
 
-The noise estimate adds the first stage and the reset noise of XP and XN::
+The noise estimate has three terms::
 
-    sigma^2 = 2 k T gamma V_ov / (C_X dV) + (2 k T / C_X) / A_1^2
+    sigma^2 = 2 k T gamma V_ov / (C_X dV) A_1 w_X + (2 k T / C_X) w_X^2
+              + S_out / (2 t_rise g_mX^2) w_X^2
 
 V_ov is the input pair's overdrive at vcm, dV the fall of XP that turns M17
-on, and A_1 the first-stage gain of equation 13. gamma is the kit's channel
-noise of the input unit at its integration bias, sid / (4 k T g_m), which is
-0.82 at tt and 27 degC and 0.84 at ff and 85 degC. The estimate holds no
-latch noise.
+on. gamma is the kit's channel noise of the input unit at its integration
+bias, sid / (4 k T g_m), which is 0.82 at tt and 27 degC and 0.84 at ff and
+85 degC. w_X is the input shift per volt of a differential step held on XP
+and XN, the sum of the gate-step weights of M17 and M13 (section 4.1), since
+XP drives both gates. It is smaller than the inverse of the first-stage gain
+A_1 of equation 13, because the first stage goes on integrating while the
+second stage responds. The signal is therefore integrated for T / (A_1 w_X)
+rather than T, and the input noise is averaged over the same time, which
+gives the factor A_1 w_X of the first term. The reset step that M7 and M8
+leave on XP and XN reaches the decision through w_X. S_out is the differential current density of the outputs where
+regeneration starts, from a static .noise case with CLK high, the outputs at
+V_th of M11 and XP where the rise integration places it then. g_mX is the
+mean of XP's transconductance to the outputs at the trip and at that moment,
+from the same case with XP at the trip voltage, and t_rise the rise of
+section 4.2. The two latch cases run at each point of the hottest
+temperature. Where no weights were simulated, the estimate keeps the first
+two terms with the reset step over the first-stage gain of equation 13, and
+that estimate picks the noisiest of the hottest points.
 
 5 Ratio table
 =============

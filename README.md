@@ -88,10 +88,16 @@ with the wiring table at the points it chooses, and prints each predicted
 figure beside the simulated one with their ratio and margins. A figure past
 its target or limit is marked, and the verdict on every row stays with
 sign-off. The command exits non-zero only for a run that failed or did not
-converge, or a figure that no run gave. `wavefront-sizer mismatch` and
-`wavefront-sizer devices` print the kit's mismatch coefficients and the
-device parameters that the models use. doc/sizing.rst describes the models
-and holds the ratio table of this revision.
+converge, or a figure that no run gave. The delay model adds the rise of the
+outputs to the reference paper's equation 15, which stays in the table as
+delay_eq15, and the noise estimate adds the latch. The offset weights of the
+second stage are simulated at two integration times and written to fit.tcl
+in the run's folder, and `ratios --fit FILE` predicts the offset of other
+sizes from such a fit. `wavefront-sizer mismatch` and `wavefront-sizer
+devices` print the kit's mismatch coefficients and the device parameters
+that the models use. doc/sizing.rst describes the models and holds the ratio
+table of this revision and the predicted and simulated changes of three
+variants of the first cut.
 
 `sizer/wavefront-sizer noise-sources` runs the static noise cases on a
 netlist at every point and writes the random source sizes of the noise
