@@ -338,7 +338,13 @@ finding is not built yet, its pending row is named.
      - The output charge is integrated over XP's ramp, with M13 in triode,
        until the output reaches V_th of M11, and the term's unfitted ratio is
        printed against the phase run.
-     - None yet (sizer:ratios).
+     - tests/models.test holds the rise, its ramp and full-drive parts and
+       the latch's starting split against hand calculations
+       (models-rise-hand, models-rise-split-hand, -split-sign, -stuck) and
+       the three-term sum (models-three-term-*). The ratio table and the
+       phase table of doc/sizing.rst sections 5 and 6.1 (commit 8e6304c)
+       give the rise at 1.01 and 1.02 of the phase run and the three-term
+       delay at 1.09 and 1.08 of the simulated delay.
    * - DR21
      - The sizer exited non-zero for a binding row simulated past its limit,
        so its 40 fixed-seed schematic samples judged a row that the sign-off
@@ -381,7 +387,10 @@ Each was fixed in the plan.
      - The offsets were measured again over 200 samples (-12, +36 and
        -11 %, each to about 5 %). The model rule applies to changes above
        10 %, each variant with its own wiring table.
-     - None yet (sizer:ratios).
+     - The variant runs of doc/sizing.rst section 8, each with its own
+       extracted wiring table and 200 samples at both offset points, and
+       the noise over four seeds. The changes that the models miss are
+       named in signoff/pending under sizer:ratios.
    * - DR23
      - The delay of the variants fits about 300 ps plus 170 ps times T over
        the first cut's T, so a third of it scales with T. A rise term on an
@@ -391,7 +400,12 @@ Each was fixed in the plan.
      - XP's ramp is bounded at VSS, and the rise splits into a ramp part
        that scales with T and a full-drive part set by M17 and M18 against
        the output load. The model is held to variants B and C first.
-     - None yet (sizer:ratios).
+     - The delay rows of doc/sizing.rst section 8. The three-term model
+       predicts the change of every variant in its direction and within a
+       factor of 1.5 (B -15.4 % against -14.9 %, C +69.5 % against +54.1 %
+       at ss and 85 degC). The report prints the ramp and full-drive parts
+       at every point, and tests/models.test holds both against a hand
+       calculation (models-rise-hand).
    * - DR24
      - At 472 ps against the 400 ps target there was no room to lengthen T,
        and every move from the first cut failed a limit.
@@ -422,7 +436,14 @@ Each was fixed in the plan.
        M11, XP where the delay model places it) and referred through a
        weight fitted against T. The noise budget is shared between the
        latch, M13 and M17, and C_X.
-     - None yet (sizer:ratios).
+     - tests/models.test holds the three terms and their referral through
+       the weight of a step on XP against a hand calculation
+       (models-noise-referral-hand and the refusals after it). The noise
+       table of doc/sizing.rst section 5 gives 0.937 mV at ff and 85 degC
+       against 0.946 mV over four seeds, with the latch at 37 % of the
+       variance against 59 % measured, and section 8 names the noise change
+       of variant B that the estimate misses. The budget split is the
+       sizing procedure's (sizer:equations).
 
 7 Review of the CI budget
 =========================

@@ -292,47 +292,52 @@ that estimate picks the noisiest of the hottest points.
 =============
 
 The table below was printed by ``sizer/wavefront-sizer ratios`` (40 samples
-a point) on commit a862439, on the schematic netlist of the first cut with
+a point) on commit 8e6304c, on the schematic netlist of the first cut with
 the committed wiring table (comparator/wiring.tcl, extracted from these
-sizes). The sizer chose ss and 85 degC as slowest, ff and -40 degC as
-fastest, ff and 85 degC as the point of lowest first-stage gain (1.07,
-against 1.62 at tt and 27 degC), and ff and 85 degC as the noisiest of the
-hottest points. The margins are the target and the limit less the simulated
-figure.
+sizes). Every prediction is the model with its factor at 1. The sizer chose
+ss and 85 degC as slowest, ff and -40 degC as fastest, ff and 85 degC as the
+point of lowest first-stage gain (1.07, against 1.62 at tt and 27 degC), and
+ff and 85 degC as the noisiest of the hottest points. The margins are the
+target and the limit less the simulated figure.
 
 ============  ===========  =========  =========  =====  =========  ========  ====================
 figure        point        predicted  simulated  ratio  to target  to limit  mark
 ============  ===========  =========  =========  =====  =========  ========  ====================
-delay         ss, 85 C     218.4 ps   473.5 ps   0.46   -73.5      +26.5     past target
-delay         ff, -40 C    107.8 ps   264.6 ps   0.41   +135.4     +235.4
-energy        ff, -40 C    150.0 fJ   176.9 fJ   0.85   -16.9      +23.2     past target
-energy        ss, 85 C     143.1 fJ   170.8 fJ   0.84   -10.8      +29.2     past target
+delay         ss, 85 C     517.6 ps   473.5 ps   1.09   -73.5      +26.5     past target
+delay         ff, -40 C    285.3 ps   264.6 ps   1.08   +135.4     +235.4
+delay_eq15    ss, 85 C     218.4 ps   473.5 ps   0.46   -73.5      +26.5     past target
+delay_eq15    ff, -40 C    107.8 ps   264.6 ps   0.41   +135.4     +235.4
+energy        ff, -40 C    168.9 fJ   176.9 fJ   0.96   -16.9      +23.2     past target
+energy        ss, 85 C     161.2 fJ   170.8 fJ   0.94   -10.8      +29.2     past target
 kickback      tt, 27 C     150.2 mV   131.0 mV   1.15   -119.0     -116.0    stretch, past limit
-noise         ff, 85 C     0.93 mV    1.16 mV    0.80   -0.46      -0.16     past limit
-offset_sigma  ff, 85 C     4.33 mV    4.13 mV    1.05   -0.13      +0.87     past target
-offset_sigma  tt, 27 C     3.55 mV    3.42 mV    1.04   +0.58      +1.58
+noise         ff, 85 C     0.94 mV    0.98 mV    0.96   -0.28      +0.02     past target
+offset_sigma  ff, 85 C     4.34 mV    4.13 mV    1.05   -0.13      +0.87     past target
+offset_sigma  tt, 27 C     3.46 mV    3.42 mV    1.01   +0.58      +1.58
 ============  ===========  =========  =========  =====  =========  ========  ====================
 
-The run exits with 0. The noise at ff and 85 degC is marked past its limit
-and sets no exit status, because the verdict on that row is sign-off's
-(section 6.3 compares it with the extracted netlist). The run took
-305.1 CPU seconds in 101 testbench runs, 1.3 in four static noise runs and
-2.3 in nine device runs, 95.8 s of wall time on eight cores.
+The run exits with 0. The three-term delay, the energy and the noise
+estimate lie within 0.8 to 1.25 of the simulation at every point of the
+table. Equation 15 alone gives 0.41 to 0.46 of the delay. The noise figure
+is one probit fit (seed 1). Over seeds 1 to 4 the same point reads 0.976,
+0.996, 0.912 and 0.901 mV (``sizer/wavefront-sizer noise --corner ff --temp
+85 --wiring comparator/wiring.tcl --seed N`` on commit a0ba5e2), a mean of
+0.946 mV and a ratio of 0.99.
 
-The schematic with the wiring and the extracted netlist of the sign-off run
-are compared at ff and 85 degC in the following table. The extracted
-figures come from ``signoff run`` in CI on commit 886e210 (README.md
-section 5), which used the same sizes and layout.
+The noise terms at the three hottest points are listed in the following
+table, in mV. w_X is the weight of a step held on XP.
 
-=====================  =====================  ==================  =====
-figure                 schematic with wiring  extracted, CI run   ratio
-=====================  =====================  ==================  =====
-offset sigma, 40 runs  4.13 mV                4.45 mV             0.93
-noise, seed 1          1.16 mV                0.83 mV             1.40
-=====================  =====================  ==================  =====
+=========  =====  ===========  =====  =====  =====
+point      w_X    first stage  reset  latch  total
+=========  =====  ===========  =====  =====  =====
+ff, 85 C   0.667  0.626        0.403  0.569  0.937
+tt, 85 C   0.570  0.588        0.351  0.392  0.789
+ss, 85 C   0.461  0.537        0.289  0.287  0.674
+=========  =====  ===========  =====  =====  =====
 
-The offset sigma lies within 10 % of the extracted figure. The noise does
-not lie within 15 %, and section 6.3 gives the cause.
+At ff and 85 degC the model gives the first stage 45 % of the variance, the
+reset 18 % and the latch 37 %, where the noise testbench with the source
+groups switched off in turn gave 30, 12 and 59 % on the extracted netlist
+(README.md section 5.3). The total is right, and the split is not.
 
 The offset terms at ff and 85 degC are listed in the following table, in mV.
 
@@ -340,61 +345,87 @@ The offset terms at ff and 85 degC are listed in the following table, in mV.
 device  weight  threshold  current  total
 ======  ======  =========  =======  =====
 M1      1.000   2.419      1.122    2.666
-M5      -0.098  0.747      0.104    0.754
-M13     0.166   1.672      0.926    1.911
-M17     0.498   1.550      0.386    1.597
-M9      0.234   1.331      0.596    1.459
-M11     0.156   1.573      0.528    1.660
+M5      -0.100  0.766      0.106    0.773
+M13     0.169   1.698      0.941    1.941
+M17     0.498   1.550      0.386    1.598
+M9      0.232   1.318      0.590    1.444
+M11     0.155   1.563      0.524    1.648
 ======  ======  =========  =======  =====
 
-At tt and 27 degC the weight of M13 is 0.049 against 0.166 at ff and
+At tt and 27 degC the weight of M13 is 0.039 against 0.169 at ff and
 85 degC, so the second stage sets most of the offset at the point of lowest
 gain. The weights are read from offsets found to 0.1 mV, so each weight
-is known to about 0.01.
+is known to about 0.01. The weights at the two integration times are listed
+in the following table. Every weight falls as T grows except that of M13.
 
-6 Terms the models lack
-=======================
+=========  ========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+point      T0, T1    M5              M13             M17             M9              M11
+---------  --------  --------------  --------------  --------------  --------------  --------------
+\          ps        T0      T1      T0      T1      T0      T1      T0      T1      T0      T1
+=========  ========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+ff, 85 C   72, 107   -0.100  -0.078  0.169   0.174   0.498   0.413   0.232   0.158   0.155   0.111
+tt, 27 C   90, 134   -0.100  -0.074  0.039   0.061   0.435   0.391   0.220   0.159   0.092   0.077
+tt, 85 C   97, 145   -0.084  -0.072  0.100   0.113   0.470   0.405   0.219   0.153   0.123   0.090
+ss, 85 C   130, 196  -0.088  -0.074  0.039   0.053   0.422   0.377   0.207   0.148   0.085   0.068
+=========  ========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+6 Phase split
+=============
 
 6.1 Delay
 ---------
 
-The delay ratio is 0.41 to 0.46. The phase run of the same ``ratios`` command
-(benches/comparator/phases.sp, +10 mV after two warm-up cycles) splits the
-simulated delay at the crossing of XP through VDD minus the magnitude of
-V_th of M17 and at the rise of the outputs' mean to V_th of M11, as listed
-in the following table.
+The phase run of the same ``ratios`` command (benches/comparator/phases.sp,
++10 mV after two warm-up cycles) splits the simulated delay at the crossing
+of XP through VDD minus the magnitude of V_th of M17 and at the rise of the
+outputs' mean to V_th of M11. The terms of the three-term model and of
+equation 15 are listed against it in the following table.
 
-=====================  ============  ============  =============  =============
-term                   model ss 85   sim ss 85     model ff -40   sim ff -40
-=====================  ============  ============  =============  =============
-integration            130.3 ps      91.1 ps       58.1 ps        42.8 ps
-output common rise     none          268.9 ps      none           136.7 ps
-regeneration           88.1 ps       113.5 ps      49.7 ps        84.7 ps
-latch imbalance        156.6 mV      55.9 mV       153.2 mV       38.4 mV
-=====================  ============  ============  =============  =============
+======================  ============  ============  =============  =============
+term                    model ss 85   sim ss 85     model ff -40   sim ff -40
+======================  ============  ============  =============  =============
+integration             130.3 ps      91.1 ps       58.1 ps        42.8 ps
+output common rise      272.0 ps      268.9 ps      139.0 ps       136.7 ps
+regeneration            115.2 ps      113.5 ps      88.2 ps        84.7 ps
+regeneration, eq. 15    88.1 ps       113.5 ps      49.7 ps        84.7 ps
+latch imbalance         68.6 mV       55.9 mV       42.8 mV        38.4 mV
+imbalance, eq. 15       156.6 mV      55.9 mV       153.2 mV       38.4 mV
+======================  ============  ============  =============  =============
 
-Equation 15 lacks the rise of both outputs from VSS to the threshold of the
-latch's nmos pair, during which M17 and M9 charge the outputs against M13
-and the latch has no gain. It is the largest single part of the delay (269
-of 474 ps at ss and 85 degC). The regeneration then starts from 56 mV,
-about a third of the static gain g_m2 r_out that the model assumes, because
-the second stage never settles before the latch takes over. The integration
-is shorter than the model's, because XP shares its charge with DP as M5
-turns on and the clock couples into XP through the wiring. XP stands at
-1132 mV when CLK reaches VDD, against 910 mV predicted from charge sharing
-with DP alone.
+The rise is the largest single part of the delay and the model follows it
+within 2 %. At ss and 85 degC XP reaches VSS 267 ps after the trip, so the
+ramp part takes 267 ps and the full-drive part 5 ps. The latch then starts
+from 38 to 56 mV, a quarter to a third of what the static gain g_m2 r_out of
+equation 15 gives, because the second stage never settles before the latch
+takes over. The model's split lies 11 to 23 % high. The integration term is 36 to 43 % long. XP shares its charge with DP
+as M5 turns on, and the clock couples into it through the wiring, so it
+stands at 1132 mV when CLK reaches VDD and falls faster than I_1 / C_X from
+there. The charge-sharing estimate of XP at the clock edge (910 mV) misses
+the coupling.
 
 6.2 Energy
 ----------
 
-The energy ratio is 0.84 to 0.85. The same phase run splits the supply
-charge into the evaluation and reset phases. The reset phase (69.0 fJ
-simulated against 72.2 fJ for 2 C_X VDD^2 at ss and 85 degC) is modelled
-well. The evaluation phase draws 69.0 fJ against 48.1 fJ for the output and
-the tails. The model lacks the rise of the losing output, which peaks at
-441 mV before the latch pulls it back, worth about 13 fJ with the 24.7 fF
-of the output, load and wiring included (C_out times that peak times VDD).
-The rest of the gap, about 8 fJ, is not split by this run. The clock draws 32.9 fJ against 22.8 fJ.
+The same phase run splits the supply charge into the evaluation and reset
+phases, as listed in the following table.
+
+============  ============  ============  =============  =============
+phase         model ss 85   sim ss 85     model ff -40   sim ff -40
+============  ============  ============  =============  =============
+reset         72.2 fJ       69.0 fJ       76.1 fJ        69.5 fJ
+evaluation    60.3 fJ       69.0 fJ       62.0 fJ        72.7 fJ
+clock         28.7 fJ       32.9 fJ       30.8 fJ        34.6 fJ
+losing peak   412 mV        441 mV        430 mV         455 mV
+============  ============  ============  =============  =============
+
+The losing output's rise adds 12.2 fJ at ss and 85 degC, and the wiring on
+CLK 5.9 fJ. The evaluation still lacks about 9 fJ, of which the losing
+output's peak accounts for about 1 fJ (the rise integration places it 29 mV
+low). A scratch run of the same deck with the device currents saved shows
+two more draws that the model lacks, the crowbar current of M11 and M13
+while the outputs rise, and TP falling below the magnitude of V_th of M9
+during the integration (to 0.34 V at ss and 85 degC). The phase run does not
+split them.
 
 6.3 Kickback, noise and offset
 ------------------------------
@@ -406,7 +437,8 @@ noise of 1.34 mV at ff and 85 degC (commit 1834f4e), against 4.45 and
 0.83 mV on the extracted netlist. With the wiring and pre_layout=0 the
 offset sigma is 4.13 mV, 0.93 of the extracted figure.
 
-The noise is 1.16 mV, 1.40 times the extracted 0.83 mV. The cause is the
+On commit a862439, before the noise testbench's window was shortened, the
+noise read 1.16 mV, 1.40 times the extracted 0.83 mV. The cause was the
 spread of the measurement, not the netlist. The noise of the same point
 over seeds 1 to 4 (``sizer/wavefront-sizer noise --corner ff --temp 85
 --seed N`` on commit a862439) is listed in the following table. The level
@@ -438,34 +470,136 @@ sizer's error screen counts that warning as a failed run.
 7 Cost of a ratios run
 ======================
 
-One ``ratios`` run with 40 samples a point makes 101 testbench runs: one
+One ``ratios`` run with 40 samples a point makes 143 testbench runs: one
 noise run, two delay, two energy, two phase, one kickback and one
-kick-charge run, six offset runs for the gate-step weights at each of the
-two offset points, and 40 offset samples at each. The noise run needs four
+kick-charge run, 48 gate-step runs (a run without a step and one for each
+of the five devices, at two integration times, at each of the four weight
+points), two latch noise cases at each of the three hottest points, and 40
+offset samples at each of the two offset points. The noise run needs four
 static runs first, and the device table adds nine runs when it is not
-cached. On commit 1834f4e, with an empty build/sizer, on six cores
-(``taskset -c 2-7``) while a CI run used the other two, the run took
-184.7 CPU seconds in its testbenches, 0.8 in its static runs and 1.6 in its
-device runs, 63.8 s of wall time. The CPU time of each kind of run, summed
-from the ``times`` line that each run's output keeps, is listed in the
-following table.
+cached. The run prints the count and the CPU seconds on its last line. On
+commit 8e6304c on an idle machine with eight cores, the run of section 5
+took 215.8 CPU seconds in its testbenches and 1.1 in its static runs, 43.0 s
+of wall time, with the device table cached. The CPU time of each kind of
+run, summed from the ``times`` line that each run's output keeps, is listed
+in the following table.
 
 ==================  ====  ============
 run                 runs  CPU seconds
 ==================  ====  ============
-offset samples      80    62.1
-noise               1     62.8
-energy              2     30.7
-gate-step weights   12    8.7
-delay               2     8.3
-phase               2     6.3
-kickback            1     3.7
-kick charge         1     2.2
-noise static        4     0.8
+offset samples      80    56.8
+energy              2     52.0
+noise               1     40.0
+gate-step weights   48    34.4
+phase               2     10.6
+delay               2     10.2
+kickback            1     6.1
+kick charge         1     3.8
+latch noise cases   6     1.9
+noise static        4     1.1
 ==================  ====  ============
 
-The noise run and the two energy runs set the wall time. The same run without
-the noise row, on commit 2283c26 on an idle machine with eight cores, took
-88.8 CPU seconds (44.3 in the offset samples and 22.6 in the energy runs) and
-12.2 s of wall time, so the figures above run about 40 % high from the shared
-machine.
+The second integration time and the weights at the hottest points add 36
+runs to the 101 of commit f028cd0, about 26 CPU seconds at this run's rate,
+and the latch cases six runs and 2 CPU seconds. The rise integration adds
+about 0.1 s of Tcl a point.
+
+8 Variants of the first cut
+===========================
+
+Three variants of the first cut show which sizes move the figures. Their
+sizes and their extracted wiring tables are in tests/cases/variants. Each
+table was written by ``sizer/wavefront-sizer wiring`` from the extraction of
+the variant's own layout (``make netlist extracted wiring`` in a copy with
+the variant as comparator/sizes.tcl).
+
+=======  ====================================================================
+variant  change from the first cut
+=======  ====================================================================
+A        M9 to M18 at twice their units
+B        M1, M2, M5 and M6 at twice their units
+C        M1 and M2 at 1.2 um by 2.2 um, M5 and M6 at 1.2 um wide
+=======  ====================================================================
+
+The first cut was run with ``sizer/wavefront-sizer ratios --samples 200``,
+and its fit (tests/cases/variants/first_cut_fit.tcl, written by that run)
+predicted the offset of each variant at the variant's own integration time.
+Each variant was run with ``sizer/wavefront-sizer ratios --samples 200
+--sizes tests/cases/variants/X.tcl --wiring tests/cases/variants/X_wiring.tcl
+--fit tests/cases/variants/first_cut_fit.tcl``, all on the code of commit
+e4c22fd. The noise was measured again over seeds 1 to 4 at ff and 85 degC
+with ``sizer/wavefront-sizer noise`` on each wired netlist (commit a0ba5e2,
+the same noise code), because one probit fit spreads by about 10 %. Each
+change is the figure of the variant over that of the first cut, less one,
+the predicted change from the models with factors at 1 and the simulated
+change from the runs. The changes are listed in the following table.
+
+=====================  ===========  ===========  ===========  ===========  ===========  ===========
+figure                 A predicted  A simulated  B predicted  B simulated  C predicted  C simulated
+=====================  ===========  ===========  ===========  ===========  ===========  ===========
+delay, ss 85 C         +11.2 %      +7.8 %       -15.4 %      -14.9 %      +69.5 %      +54.1 %
+delay, ff -40 C        +7.3 %       +3.8 %       -12.9 %      -10.8 %      +58.3 %      +42.2 %
+energy, ff -40 C       +47.6 %      +44.3 %      +25.0 %      +26.0 %      -7.6 %       -7.6 %
+energy, ss 85 C        +46.3 %      +41.5 %      +25.3 %      +26.4 %      -7.6 %       -14.1 %
+offset, ff 85 C        -22.4 %      -20.8 %      +3.0 %       +49.7 %      -15.7 %      -3.0 %
+offset, tt 27 C        -14.5 %      -17.2 %      -6.6 %       +31.3 %      -9.5 %       -7.5 %
+noise, ff 85 C         -35.1 %      -42.4 %      +13.8 %      +53.2 %      -28.7 %      -33.0 %
+=====================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The figures behind the changes are listed in the following table. Offsets
+are over 200 samples, noise is the mean of four seeds, and the predicted
+noise is that of each ``ratios`` run.
+
+=====================  ====================  ====================  ====================  ====================
+figure                 first cut             A                     B                     C
+=====================  ====================  ====================  ====================  ====================
+delay, ss 85 C         517.6 / 473.5 ps      575.4 / 510.3 ps      437.9 / 403.1 ps      877.5 / 729.5 ps
+delay, ff -40 C        285.3 / 264.6 ps      306.2 / 274.7 ps      248.7 / 236.0 ps      451.6 / 376.4 ps
+energy, ff -40 C       168.9 / 176.9 fJ      249.3 / 255.2 fJ      211.2 / 222.9 fJ      156.1 / 163.4 fJ
+energy, ss 85 C        161.2 / 170.8 fJ      235.8 / 241.7 fJ      201.9 / 215.8 fJ      148.9 / 146.7 fJ
+offset, ff 85 C        4.34 / 4.33 mV        3.37 / 3.43 mV        4.47 / 6.48 mV        3.66 / 4.20 mV
+offset, tt 27 C        3.46 / 3.61 mV        2.96 / 2.99 mV        3.23 / 4.74 mV        3.13 / 3.34 mV
+noise, ff 85 C         0.937 / 0.946 mV      0.608 / 0.545 mV      1.074 / 1.449 mV      0.666 / 0.634 mV
+integration time T     71.6 ps               112.8 ps              44.5 ps               186.5 ps
+=====================  ====================  ====================  ====================  ====================
+
+Each pair is predicted / simulated, and T is the predicted C_X dV / I_1 at
+ff and 85 degC. The models predict the direction and the size within a
+factor of 2 of every delay and energy change above 10 %, and of every change
+of variant A. They miss four changes, which are listed in the following
+table.
+
+=======  ==================  =========  =========
+variant  figure              predicted  simulated
+=======  ==================  =========  =========
+B        offset, ff 85 C     +3.0 %     +49.7 %
+B        offset, tt 27 C     -6.6 %     +31.3 %
+C        offset, ff 85 C     -15.7 %    -3.0 %
+B        noise, ff 85 C      +13.8 %    +53.2 %
+=======  ==================  =========  =========
+
+The offset of B at tt and 27 degC is predicted in the wrong direction.
+
+Every miss comes from the second-stage weights. Three ways of predicting
+them were tried on variant B at ff and 85 degC, whose offset is simulated
+at 6.48 mV.
+
+#. The first cut's fit, linear in ln T from T0 and 1.5 T0 made by added
+   capacitance: 4.47 mV. The fit gives M17 0.598 at B's T of 44.5 ps,
+   where B's own runs give 0.802.
+#. A fit in 1/T through T0 and the time of a copy with the input pair at
+   half its width (134 ps, scratch runs of the gate-step testbench on the
+   code of commit a0ba5e2): about 4.9 mV. Scaling the pair gives other
+   weights than added capacitance at the same T (M17 0.300 at 134 ps
+   against 0.364 at 143 ps), so the weights do not follow T alone.
+#. B's own simulated weights at its own T: 5.30 mV, still 18 % low,
+   against 3.42 and 4.46 mV for variants A and C (3.43 and 4.20 mV
+   simulated).
+
+The third shows that even exact weights leave B 18 % low. B doubles DP's
+capacitance, so XP shares more of its charge with DP as the clock rises and
+starts its integration closer to the trip (1015 against 1132 mV at ss and
+85 degC in the phase run), which cuts the first-stage gain at the trip from
+1.47 to 1.1. Neither T nor equation 13 sees that. Variant C raises the weight of M13 from 0.169 to 0.271,
+where the fit, and the half-width copy at the same L, give 0.18 to 0.21. The
+misses are named in signoff/pending under sizer:ratios.

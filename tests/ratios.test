@@ -338,34 +338,46 @@ test ratios-cli-fit-garbled {a garbled fit file is refused before any run} -body
 
 # A short run with two samples a point on the schematic with the committed
 # wiring: every row is made, so the table holds a ratio on each row, the cost
-# line counts the runs and the run exits 0. The 61 bench runs are one noise,
+# line counts the runs and the run exits 0. The 67 bench runs are one noise,
 # two delay, two energy, two phase, one kickback and one kick-charge run, 12
-# gate-step runs at each of the four weight points and two samples at each of
-# the two offset points.
+# gate-step runs at each of the four weight points, two latch noise cases at
+# each of the three hottest points and two samples at each of the two offset
+# points.
 test ratios-cli-short {a two-sample run fills every row and exits 0} -body {
     lassign [sizerCommand ratios --samples 2 --folder $scratch/ratios_cli_short] status output
     set shortOutput $output
-    set rows [regexp -all -line {^(delay|energy|kickback|offset_sigma|noise)\s+\S+ \([a-z, ]+\)\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+\s} $output]
-    list $status $rows [regexp {not run} $output] [regexp {cost: 61 bench runs} $output] \
+    set rows [regexp -all -line {^(delay|delay_eq15|energy|kickback|offset_sigma|noise)\s+\S+ \([a-z, ]+\)\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+\s} $output]
+    list $status $rows [regexp {not run} $output] [regexp {cost: 67 bench runs} $output] \
          [regexp -line {^wiring: comparator/wiring.tcl, extracted from these sizes$} $output] \
          [regexp -all -line {^(tt|ss|ff)_-?\d+\s+T[01]\s+[0-9.]+\s+[0-9.]+(\s+-?[0-9.]+){5}$} $output] \
          [regexp -line {^offset prediction: this run's own weights at T0 of each point$} $output] \
-         [dict keys [wavefront::ratios::readFit $scratch/ratios_cli_short/fit.tcl]]
-} -result {0 8 0 1 1 8 1 {ff_85 tt_27 tt_85 ss_85}}
+         [dict keys [wavefront::ratios::readFit $scratch/ratios_cli_short/fit.tcl]] \
+         [regexp -all -line {^(tt|ss|ff)_85\s+[0-9.]+(\s+[0-9.]+){4}$} $output]
+} -result {0 10 0 1 1 8 1 {ff_85 tt_27 tt_85 ss_85} 3}
 
-# The short run's own fit, taken at this design's own T, gives the offset
-# predictions of that run to the printed digits.
+# The short run's own fit, read back and taken at each offset point's own T,
+# gives the offset predictions of that run to the printed digits. This is the
+# prediction that --fit makes, without a second run.
 proc offsetPredictions {output} {
     lmap {line value} [regexp -all -inline -line {^offset_sigma\s+\S+ \([a-z, ]+\)\s+([0-9.]+)} $output] {set value}
 }
 
-test ratios-cli-fit-own {a run with its own earlier fit predicts the same offset} -body {
-    set fitPath $scratch/ratios_cli_fit_own.tcl
-    file copy -force $scratch/ratios_cli_short/fit.tcl $fitPath
-    lassign [sizerCommand ratios --samples 2 --folder $scratch/ratios_cli_fit_own --fit $fitPath] status output
-    list $status [llength [offsetPredictions $output]] \
-         [expr {[offsetPredictions $output] eq [offsetPredictions $shortOutput]}] \
-         [expr {"offset prediction: weights of $fitPath at this design's own T of each point" in [split $output \n]}]
-} -result {0 2 1 1}
+test ratios-cli-fit-own {the run's own fit at its own T predicts the same offset} -body {
+    set fits [wavefront::ratios::readFit $scratch/ratios_cli_short/fit.tcl]
+    lassign [wavefront::sizes::read comparator/sizes.tcl] order sizes
+    set limits [wavefront::limits::read signoff/comparator.limits.toml]
+    set conditions [wavefront::ratios::conditions $limits]
+    set devices [wavefront::devices::extract $sizes [wavefront::ratios::points $limits] $conditions]
+    set coefficients [wavefront::kit::mismatch \
+        [file join [wavefront::kit::models ihp-sg13g2] sg13g2_moslv_mismatch.lib]]
+    set predicted {}
+    foreach point {ff_85 tt_27} {
+        set fit [dict get $fits $point]
+        set weights [wavefront::ratios::weightsAt $fit [dict get $fit t0]]
+        lappend predicted [format %.2f [lindex [wavefront::ratios::offsetPredicted $sizes [dict get $devices $point] \
+            $weights $coefficients] 0]]
+    }
+    list [llength [offsetPredictions $shortOutput]] [expr {$predicted eq [offsetPredictions $shortOutput]}]
+} -result {2 1}
 
 cleanupTests

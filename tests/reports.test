@@ -90,6 +90,9 @@ set ratioResult [dict create \
     } \
     weight_points {tt_27 ff_85} \
     weights_from "" \
+    noise_terms {
+        tt_27 {weight 0.596 first 6.1e-4 reset 3.2e-4 latch 4.4e-4 sigma 8.18e-4}
+    } \
     kick {
         rise {charge 4.56  time 35.2 current 1.2954e-4 tau 1.23e-11 kick 0.1567}
         fall {charge -3.21 time 28.4 current 1.13e-4   tau 1.23e-11 kick 0.1389}
@@ -158,6 +161,11 @@ test reports-weights-file {the offset prediction names the fit file it took} -bo
     dict set fitted weights_from build/sizer/first/fit.tcl
     lsearch -inline [wavefront::ratios::report $fitted] {offset prediction: *}
 } -result {offset prediction: weights of build/sizer/first/fit.tcl at this design's own T of each point}
+
+test reports-noise-terms {the weight and each noise term in mV, a point without terms left out} -body {
+    set start [lsearch -glob $report "noise estimate at the hottest points*"]
+    lmap line [lrange $report $start+1 $start+3] {words $line}
+} -result {{point w_X first reset latch total} {tt_27 0.596 0.610 0.320 0.440 0.818} {}}
 
 test reports-kick {charge, time, current, time constant and kick of each edge} -body {
     lsearch -all -inline $report {kick at *}
