@@ -564,7 +564,12 @@ integration time T     71.6 ps               112.8 ps              44.5 ps      
 =====================  ====================  ====================  ====================  ====================
 
 Each pair is predicted / simulated, and T is the predicted C_X dV / I_1 at
-ff and 85 degC. The models predict the direction and the size within a
+ff and 85 degC. A straight line through the four delays at ss and 85 degC
+against T over the first cut's T (1, 1.54, 0.63 and 2.57 there) gives
+293 ps plus 165 ps times T / T0 for the simulation and 280 ps plus 224 ps
+times T / T0 for the model. The part that does not scale with T is right
+within 5 %, and the part that does is 36 % high, as equation 15's
+integration term is (section 6.1). The models predict the direction and the size within a
 factor of 2 of every delay and energy change above 10 %, and of every change
 of variant A. They miss four changes, which are listed in the following
 table.

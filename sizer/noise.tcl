@@ -47,20 +47,56 @@ proc wavefront::noise::header {corner temperature conditions {seed 1}} {
 }
 
 # ---- static cases -----------------------------------------------------------
+# The supply, the comparator, its loads and its wiring, after the header.
+proc wavefront::noise::commonLines {header netlist {wiring ""}} {
+    set lines [list $header ".include [file normalize $netlist]" \
+        "VDD   vdd  0  {vdd}" \
+        "XDUT  inp inn clk outp outn vdd 0 comparator" \
+        "CLP   outp 0  10f" \
+        "CLN   outn 0  10f"]
+    if {$wiring ne ""} {
+        lappend lines {*}[wavefront::wiring::lines $wiring "XDUT inp inn clk outp outn vdd 0 comparator"]
+    }
+    return $lines
+}
+
+# The latch with CLK high, the inputs at the common mode, XP and XN held
+# about xp and both outputs held at meta. The density is that of the
+# differential current of the output sources, referred also to a
+# differential step on XP and XN, and the transconductance that of the step.
+proc wavefront::noise::latchCase {title header netlist xp meta {wiring ""}} {
+    variable band
+    lassign $band low high
+    set lines [concat [list $title] [commonLines $header $netlist $wiring] [list \
+        "VCLK  clk  0  {vdd}" \
+        "VINP  inp  0  {vcm}" \
+        "VINN  inn  0  {vcm}" \
+        "VXD   d    0  dc 0 ac 1" \
+        "VT    t    0  $xp" \
+        "EXP   xdut.xp t d 0 0.5" \
+        "EXN   xdut.xn t d 0 -0.5" \
+        "VOP   outp 0  $meta" \
+        "VON   outn 0  $meta" \
+        "HP    op   0  VOP 1" \
+        "HN    on   0  VON 1" \
+        ".control" \
+        "noise v(op,on) VXD lin 100 $low $high" \
+        "setplot noise1" \
+        "let density = mean(onoise_spectrum^2)" \
+        "let referred = mean(inoise_spectrum^2)" \
+        "let transconductance = mean(onoise_spectrum / inoise_spectrum)" \
+        "print density referred transconductance" \
+        ".endc" ".end"]]
+    return [join $lines \n]\n
+}
+
 # Every case holds CLK and both inputs at DC. XP and XN are reached by their
 # hierarchical names, OUTP and OUTN by the ports.
 proc wavefront::noise::cases {header netlist trip meta {wiring ""}} {
     variable band
     variable resetTop
     lassign $band low high
-    set common [list $header ".include [file normalize $netlist]" \
-        "VDD   vdd  0  {vdd}" \
-        "XDUT  inp inn clk outp outn vdd 0 comparator" \
-        "CLP   outp 0  10f" \
-        "CLN   outn 0  10f"]
-    if {$wiring ne ""} {
-        lappend common {*}[wavefront::wiring::lines $wiring "XDUT inp inn clk outp outn vdd 0 comparator"]
-    }
+    set common [commonLines $header $netlist $wiring]
     set differential [list \
         "VCM   cm   0  {vcm}" \
         "VID   d    0  dc 0 ac 1" \
@@ -81,26 +117,7 @@ proc wavefront::noise::cases {header netlist trip meta {wiring ""}} {
         "print density transconductance" \
         ".endc" ".end"]]
 
-    set latch [concat [list "latch at its metastable point"] $common [list \
-        "VCLK  clk  0  {vdd}" \
-        "VINP  inp  0  {vcm}" \
-        "VINN  inn  0  {vcm}" \
-        "VXD   d    0  dc 0 ac 1" \
-        "VT    t    0  $trip" \
-        "EXP   xdut.xp t d 0 0.5" \
-        "EXN   xdut.xn t d 0 -0.5" \
-        "VOP   outp 0  $meta" \
-        "VON   outn 0  $meta" \
-        "HP    op   0  VOP 1" \
-        "HN    on   0  VON 1" \
-        ".control" \
-        "noise v(op,on) VXD lin 100 $low $high" \
-        "setplot noise1" \
-        "let density = mean(onoise_spectrum^2)" \
-        "let referred = mean(inoise_spectrum^2)" \
-        "let transconductance = mean(onoise_spectrum / inoise_spectrum)" \
-        "print density referred transconductance" \
-        ".endc" ".end"]]
+    set latch [latchCase "latch at its metastable point" $header $netlist $trip $meta $wiring]
 
     set reset [concat [list "reset noise with CLK low"] $common $differential [list \
         "VCLK  clk  0  0" \
@@ -122,7 +139,7 @@ proc wavefront::noise::cases {header netlist trip meta {wiring ""}} {
         "print capacitance" \
         ".endc" ".end"]]
 
-    return [dict create first [join $first \n]\n latch [join $latch \n]\n \
+    return [dict create first [join $first \n]\n latch $latch \
         reset [join $reset \n]\n capacitance [join $capacitance \n]\n]
 }
 
@@ -357,43 +374,12 @@ proc wavefront::noise::estimate {roles cx gain vcm kelvin {latch ""}} {
         latch $latchTerm gamma $gamma weight $weight]
 }
 
-# The latch at the trip and where regeneration starts, each with CLK high,
-# the inputs at the common mode and both outputs held at V_th of M11. The
-# density is that of the differential current of the output sources, and
-# the transconductance that from a differential step on XP and XN.
+# The latch at the trip and where regeneration starts, the outputs held at
+# V_th of M11 in both.
 proc wavefront::noise::latchDecks {header netlist trip regeneration meta {wiring ""}} {
-    variable band
-    lassign $band low high
     set decks [dict create]
     foreach {name xp} [list trip $trip regeneration $regeneration] {
-        set lines [list "latch with XP at $name" $header ".include [file normalize $netlist]" \
-            "VDD   vdd  0  {vdd}" \
-            "XDUT  inp inn clk outp outn vdd 0 comparator" \
-            "CLP   outp 0  10f" \
-            "CLN   outn 0  10f"]
-        if {$wiring ne ""} {
-            lappend lines {*}[wavefront::wiring::lines $wiring "XDUT inp inn clk outp outn vdd 0 comparator"]
-        }
-        lappend lines \
-            "VCLK  clk  0  {vdd}" \
-            "VINP  inp  0  {vcm}" \
-            "VINN  inn  0  {vcm}" \
-            "VXD   d    0  dc 0 ac 1" \
-            "VT    t    0  $xp" \
-            "EXP   xdut.xp t d 0 0.5" \
-            "EXN   xdut.xn t d 0 -0.5" \
-            "VOP   outp 0  $meta" \
-            "VON   outn 0  $meta" \
-            "HP    op   0  VOP 1" \
-            "HN    on   0  VON 1" \
-            ".control" \
-            "noise v(op,on) VXD lin 100 $low $high" \
-            "setplot noise1" \
-            "let density = mean(onoise_spectrum^2)" \
-            "let transconductance = mean(onoise_spectrum / inoise_spectrum)" \
-            "print density transconductance" \
-            ".endc" ".end"
-        dict set decks $name [join $lines \n]\n
+        dict set decks $name [latchCase "latch with XP at $name" $header $netlist $xp $meta $wiring]
     }
     return $decks
 }
