@@ -23,7 +23,9 @@ XDUT  inp inn clk outp outn vdd 0 comparator
 CLP   outp  0    10f
 CLN   outn  0    10f
 
-.tran 1p {tstart+4*tper}
+* A 3 ps step moves the delay by under 0.05 ps against 1 ps on the extracted
+* netlist at four points, for about a third of the CPU time.
+.tran 3p {tstart+4*tper}
 
 .control
 run

@@ -26,7 +26,9 @@ XDUT  inp inn clk outp outn vdd 0 comparator
 CLP   outp  0    10f
 CLN   outn  0    10f
 
-.tran 1p {tlast+1p}
+* A 3 ps step moves the energy by under 0.02 % against 1 ps on the extracted
+* netlist at four points, for about a third of the CPU time.
+.tran 3p {tlast+1p}
 
 .control
 run
