@@ -325,7 +325,7 @@ finding is not built yet, its pending row is named.
        figure. ``make`` extracts its own layout and writes the table again,
        and ``rebuilt`` holds the committed comparator/wiring.tcl to it.
      - tests/wiring.test holds the rule just inside and just past each bound,
-       at 10, 2 and 0 fF (wiring-moved-*), and the node figures against a
+       at 10, 2 and 0 fF (wiring-moved-\*), and the node figures against a
        hand sum and a second sum over the extracted netlist
        (wiring-small-totals, wiring-extracted-xp). The ``rebuilt`` check of
        ``signoff run`` compares comparator/wiring.tcl with the fresh table.
@@ -341,7 +341,7 @@ finding is not built yet, its pending row is named.
      - tests/models.test holds the rise, its ramp and full-drive parts and
        the latch's starting split against hand calculations
        (models-rise-hand, models-rise-split-hand, -split-sign, -stuck) and
-       the three-term sum (models-three-term-*). The ratio table and the
+       the three-term sum (models-three-term-hand, -large-split, -no-split). The ratio table and the
        phase table of doc/sizing.rst sections 5 and 6.1 (commit 8e6304c)
        give the rise at 1.01 and 1.02 of the phase run and the three-term
        delay at 1.09 and 1.08 of the simulated delay.
@@ -356,7 +356,7 @@ finding is not built yet, its pending row is named.
        its margins and marked.
      - tests/ratios.test holds each rule on both sides (ratios-exit-just-past,
        -far-past, -stretch, -not-run, -no-model, -failed, -no-failure,
-       -reasons) and the marks (ratios-mark-*). The ratios run of
+       -reasons) and the marks (ratios-mark-\*). The ratios run of
        doc/sizing.rst section 5 exits 0 with the noise at ff and 85 degC
        marked past its limit.
 
