@@ -154,6 +154,25 @@ points (the sum of `noise_cpu_s`), against 1,753 in the run of commit
 cores right after both runs, so the machine drifted by about 10 % while
 they ran.
 
+The models of the sizer added 36 gate-step runs and six latch noise cases
+to each `ratios` run, and a current grid to every device run. The delay,
+energy and kickback testbenches now step at 3 ps instead of 1 ps, which
+moves their figures by at most 0.04 ps, 0.02 % and 0.1 mV and takes about a
+third of their CPU time. Commit f028cd0 and commit 4d97e06 were run side by
+side in the same way, on another machine, as listed in the following table.
+
+| part      | f028cd0 | 4d97e06 | ratio |
+|-----------|---------|---------|-------|
+| yardstick | 8.36 CPU s | 8.94 CPU s |    |
+| tests     | 184 s   | 179 s   | 0.97  |
+| spec rows | 942 s   | 769 s   | 0.82  |
+| faults    | 552 s   | 542 s   | 0.98  |
+| total     | 1689 s  | 1499 s  | 0.89  |
+
+Both runs end with SIGNOFF PASS and the same sign-off figures to within
+those steps (delay 472.47 and 472.51 ps at ss and 85 degC, energy 190.49 fJ
+at ff and 85 degC in both).
+
 ## 4 Specification
 
 The specification is the locked limits file signoff/comparator.limits.toml.
@@ -166,7 +185,8 @@ Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
 
 The figures below come from `signoff run signoff/comparator.toml` in CI on
 commit 398567c, with RC parasitics extracted by Magic, over the nine points
-of the specification. The run ends with SIGNOFF PASS for the comparator. The offset rows hold 40 fixed-seed mismatch
+of the specification. The CI run of commit 4d97e06 (section 3) gives the
+same figures to the digits shown. The run ends with SIGNOFF PASS for the comparator. The offset rows hold 40 fixed-seed mismatch
 samples at each point, and the noise row 448 decisions at each point.
 
 | row          | limit        | worst     | where          | range              | status          |
