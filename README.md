@@ -159,7 +159,7 @@ to each `ratios` run, and a current grid to every device run. The delay,
 energy and kickback testbenches now step at 3 ps instead of 1 ps, which
 moves their figures by at most 0.04 ps, 0.02 % and 0.1 mV and takes about a
 third of their CPU time. Commit f028cd0 and commit 4d97e06 were run side by
-side in the same way, on another machine, as listed in the following table.
+side in the same way, as listed in the following table.
 
 | part      | f028cd0 | 4d97e06 | ratio |
 |-----------|---------|---------|-------|
