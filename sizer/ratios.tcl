@@ -121,8 +121,7 @@ proc wavefront::ratios::predict {sizes roles conditions {wiring ""}} {
         vlatch [dict get $roles latchp vth] clock [expr {$clock + $clockWire * $vdd}] losing [dict get $rise losing]]]
 
     return [dict create delay $delay three_term $threeTerm rise $rise energy $energy cx $cx cout $cout ct $ct \
-        cin $cin cdp $cdp clock $clock clock_wire $clockWire shared [expr {$vdd * $cx / ($cx + $cdp)}] gain $gain \
-        integration_time $integration]
+        cin $cin cdp $cdp clock $clock shared [expr {$vdd * $cx / ($cx + $cdp)}] gain $gain]
 }
 
 # Slowest and fastest by the predicted delay, and the point of lowest
