@@ -342,7 +342,7 @@ finding is not built yet, its pending row is named.
        the latch's starting split against hand calculations
        (models-rise-hand, models-rise-split-hand, -split-sign, -stuck) and
        the three-term sum (models-three-term-hand, -large-split, -no-split). The ratio table and the
-       phase table of doc/sizing.rst sections 5 and 6.1 (commit 8e6304c)
+       phase table of doc/sizing.rst sections 5 and 6.1 (commit e519ea4)
        give the rise at 1.01 and 1.02 of the phase run and the three-term
        delay at 1.09 and 1.08 of the simulated delay.
    * - DR21

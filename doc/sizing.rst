@@ -292,7 +292,7 @@ that estimate picks the noisiest of the hottest points.
 =============
 
 The table below was printed by ``sizer/wavefront-sizer ratios`` (40 samples
-a point) on commit 8e6304c, on the schematic netlist of the first cut with
+a point) on commit e519ea4, on the schematic netlist of the first cut with
 the committed wiring table (comparator/wiring.tcl, extracted from these
 sizes). Every prediction is the model with its factor at 1. The sizer chose
 ss and 85 degC as slowest, ff and -40 degC as fastest, ff and 85 degC as the
@@ -309,7 +309,7 @@ delay_eq15    ss, 85 C     218.4 ps   473.5 ps   0.46   -73.5      +26.5     pas
 delay_eq15    ff, -40 C    107.8 ps   264.6 ps   0.41   +135.4     +235.4
 energy        ff, -40 C    168.9 fJ   176.9 fJ   0.96   -16.9      +23.2     past target
 energy        ss, 85 C     161.2 fJ   170.8 fJ   0.94   -10.8      +29.2     past target
-kickback      tt, 27 C     150.2 mV   131.0 mV   1.15   -119.0     -116.0    stretch, past limit
+kickback      tt, 27 C     150.2 mV   130.9 mV   1.15   -118.9     -115.9    stretch, past limit
 noise         ff, 85 C     0.94 mV    0.98 mV    0.96   -0.28      +0.02     past target
 offset_sigma  ff, 85 C     4.34 mV    4.13 mV    1.05   -0.13      +0.87     past target
 offset_sigma  tt, 27 C     3.46 mV    3.42 mV    1.01   +0.58      +1.58
@@ -478,31 +478,33 @@ points), two latch noise cases at each of the three hottest points, and 40
 offset samples at each of the two offset points. The noise run needs four
 static runs first, and the device table adds nine runs when it is not
 cached. The run prints the count and the CPU seconds on its last line. On
-commit 8e6304c on an idle machine with eight cores, the run of section 5
-took 215.8 CPU seconds in its testbenches and 1.1 in its static runs, 43.0 s
-of wall time, with the device table cached. The CPU time of each kind of
-run, summed from the ``times`` line that each run's output keeps, is listed
-in the following table.
+commit e519ea4 on eight cores, while a CI run shared them, the run of
+section 5 took 165.8 CPU seconds in its testbenches, 1.3 in its static runs
+and 3.8 in its device runs, 44.0 s of wall time. The CPU time of each kind
+of run, summed from the ``times`` line that each run's output keeps, is
+listed in the following table.
 
 ==================  ====  ============
 run                 runs  CPU seconds
 ==================  ====  ============
-offset samples      80    56.8
-energy              2     52.0
-noise               1     40.0
-gate-step weights   48    34.4
-phase               2     10.6
-delay               2     10.2
-kickback            1     6.1
-kick charge         1     3.8
-latch noise cases   6     1.9
-noise static        4     1.1
+offset samples      80    53.1
+noise               1     38.5
+gate-step weights   48    34.3
+energy              2     17.3
+phase               2     9.6
+delay               2     5.4
+kick charge         1     3.4
+kickback            1     2.5
+latch noise cases   6     1.7
+noise static        4     1.3
 ==================  ====  ============
 
 The second integration time and the weights at the hottest points add 36
 runs to the 101 of commit f028cd0, about 26 CPU seconds at this run's rate,
 and the latch cases six runs and 2 CPU seconds. The rise integration adds
-about 0.1 s of Tcl a point.
+about 0.1 s of Tcl a point. The same run on commit 8e6304c, before the
+delay, energy and kickback testbenches stepped at 3 ps, took 215.8 CPU
+seconds, 52.0 of them in the energy runs.
 
 8 Variants of the first cut
 ===========================
