@@ -21,7 +21,7 @@ namespace eval wavefront::devices {
 
     # Drain-current grid of the roles that the rise of the outputs runs on,
     # one unit each, gate and drain magnitudes from 0 to vdd.
-    variable curveRoles {input tail latchp latchn reset}
+    variable curveRoles {tail latchp latchn reset}
     variable curveStep 0.05
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     variable sources [file dirname [file normalize [info script]]]
@@ -124,17 +124,23 @@ proc wavefront::devices::curves {path vdd} {
     foreach role $curveRoles {
         dict set grids $role {}
     }
+    set index 0
     foreach row $rows {
         set words [regexp -all -inline {\S+} $row]
         if {[llength $words] != 2 * [llength $curveRoles]} {
             error "devices: $path has a row of [llength $words] words: $row"
         }
+        set drain [expr {($index % $count) * $curveStep}]
         foreach role $curveRoles {x value} $words {
-            if {![string is double -strict $value]} {
-                error "devices: $path has a figure that is not a number: $value"
+            if {![string is double -strict $x] || ![string is double -strict $value]} {
+                error "devices: $path has a figure that is not a number: $row"
+            }
+            if {abs($x - $drain) > 1e-6} {
+                error "devices: $path row [expr {$index + 1}] is at $x V, not at a drain voltage of $drain V"
             }
             dict lappend grids $role [expr {abs($value)}]
         }
+        incr index
     }
     return [list $curveStep $count $grids]
 }

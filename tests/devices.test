@@ -102,6 +102,42 @@ test devices-square-law {the current factor gives the run's current back} -body 
     withinPercent 0.1 [dict get $input ids] $current
 } -result 1
 
+# The current grid is a dc sweep of the same units, so at each role's own
+# bias it must give the operating point's current back.
+test devices-grid-operating-point {the grid at each role's bias against its operating point} -body {
+    lmap {role gate drain} {tail 0.4 0.6 latchp 0.6 0.6 latchn 0.6 0.6 reset 0.8 0.6} {
+        set curve [dict get $extracted tt_27 $role curve]
+        withinPercent 0.5 [dict get $extracted tt_27 $role ids] [wavefront::models::current $curve $gate $drain]
+    }
+} -result {1 1 1 1}
+
+# ---- current grid files -----------------------------------------------------------
+# Grids of a 0.1 V supply, three by three points with the drain sweep inner.
+test devices-grid-read {a grid is read in drain-inner order as magnitudes} -body {
+    lassign [wavefront::devices::curves tests/cases/devices/curves_good.txt 0.1] step count grids
+    list $step $count [lmap value [dict get $grids latchp] {format %.0f [expr {$value * 1e6}]}]
+} -result {0.05 3 {0 2 4 6 8 10 12 14 16}}
+
+test devices-grid-short {a grid with a row missing fails} -body {
+    wavefront::devices::curves tests/cases/devices/curves_short.txt 0.1
+} -returnCodes error -result {devices: tests/cases/devices/curves_short.txt holds 8 rows, not 9}
+
+test devices-grid-garbled {a grid with a figure that is not a number fails} -body {
+    wavefront::devices::curves tests/cases/devices/curves_garbled.txt 0.1
+} -returnCodes error -match glob -result {devices: tests/cases/devices/curves_garbled.txt has a figure that is not a number: *}
+
+test devices-grid-swapped {a grid with the gate sweep inner fails} -body {
+    wavefront::devices::curves tests/cases/devices/curves_swapped.txt 0.1
+} -returnCodes error -result {devices: tests/cases/devices/curves_swapped.txt row 2 is at 0.00000000e+00 V, not at a drain voltage of 0.05 V}
+
+test devices-grid-missing {a missing grid fails} -body {
+    wavefront::devices::curves tests/cases/devices/no_such_grid.txt 0.1
+} -returnCodes error -result {devices: no current grid at tests/cases/devices/no_such_grid.txt}
+
+test devices-grid-supply {a supply off the grid step fails} -body {
+    wavefront::devices::curves tests/cases/devices/curves_good.txt 0.12
+} -returnCodes error -result {devices: vdd 0.12 is not a whole number of 0.05 V steps}
+
 # ---- cache ----------------------------------------------------------------------
 test devices-cache-reuse {a second extraction reads the cache and runs nothing} -body {
     set again [wavefront::devices::extract $sizes {{tt 27}} $conditions $cacheRoot]
