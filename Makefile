@@ -14,9 +14,23 @@ EXTRACTED  := build/extracted/comparator.spice
 export PDK        := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlist layout extracted wiring views test test-setup yardstick signoff clean
+.PHONY: all size adopt netlist layout extracted wiring views test test-setup yardstick signoff clean
 
 all: netlist layout wiring
+
+# ---- sizing -----------------------------------------------------------------
+# The sizer writes build/comparator/sizes.tcl with its wiring table and
+# prints the ratio table, and leaves comparator/ alone. adopt copies both
+# into comparator/. Neither is part of all yet: the sized design has not
+# been signed off (signoff/pending, sizer:equations).
+size:
+	$(SIZER) size --out $(BUILD)/sizes.tcl --wiring-out $(BUILD)/size_wiring.tcl
+
+adopt:
+	@cmp -s $(BUILD)/sizes.tcl comparator/sizes.tcl \
+	    || { cp $(BUILD)/sizes.tcl comparator/sizes.tcl; echo "adopt: comparator/sizes.tcl takes the fresh sizes"; }
+	@cmp -s $(BUILD)/size_wiring.tcl comparator/wiring.tcl \
+	    || { cp $(BUILD)/size_wiring.tcl comparator/wiring.tcl; echo "adopt: comparator/wiring.tcl takes their wiring"; }
 
 # ---- comparator views -------------------------------------------------------
 netlist: $(BUILD)/comparator.spice

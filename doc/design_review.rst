@@ -306,7 +306,13 @@ finding is not built yet, its pending row is named.
        budget that remains, as far as the delay and energy targets allow,
        and otherwise the noise limit less its 8 % estimation margin, with the
        missed target printed. The energy step may shrink C_X to that floor.
-     - None yet (sizer:equations).
+     - In part. The sizing runs of ``make size`` (doc/sizing.rst section
+       9.1) print step 3's choice and the conflict with the noise figure,
+       target and limit; tests/procedure.test holds the fallbacks
+       (procedure-targets) and a noise target that no size meets
+       (procedure-unreachable-target). The sized design missed the noise
+       limit on its extracted netlist and is not adopted
+       (sizer:equations).
    * - DR18
      - A tightened-specification test that ran the whole sizer was a second
        sizer run inside ``make test``, and the noise saving it counted on had
@@ -315,7 +321,11 @@ finding is not built yet, its pending row is named.
      - The test runs the equation steps alone with the committed factors and
        wiring and simulates nothing. The sizer is counted at two passes, and
        CI is measured again before the read path lands.
-     - None yet (sizer:equations).
+     - tests/procedure.test runs steps 1 to 5 for the locked and the
+       tightened specification with the committed calibration and wiring
+       and the cached device tables, and fails on any device run
+       (procedure-steps-simulate-nothing). The sizer is not yet part of
+       .ci/run, so its two passes are not in CI's time.
    * - DR19
      - DP and DN carry almost no wiring, so a 20 % rule divides by zero or
        fires on every layout change, the repeat stops at its count, and a
@@ -416,7 +426,12 @@ Each was fixed in the plan.
        within the energy limit less its margin, the offset is sized for its
        limit less one standard error of a 40-sample estimate (about
        4.4 mV), and the missed targets are printed.
-     - None yet (sizer:equations).
+     - In part. The sizing runs of ``make size`` print step 1's second
+       stages with their delay and energy, step 2's T and area moves and
+       the conflict (doc/sizing.rst section 9.1); tests/procedure.test holds
+       the fallback of 4.43 mV (procedure-targets) and the steps' order
+       (procedure-steps-order). The delay and energy bounds are kept before
+       the offset and noise, so spare delay is not spent on T (section 9.1).
    * - DR25
      - T was set against a C_X that later steps changed at a fixed I_1. The
        energy step could remove about 10.6 fF and shorten T to 0.58 to 0.82
@@ -425,7 +440,10 @@ Each was fixed in the plan.
      - Every change of C_X after T is set scales the input pair's width at
        its length, so T holds, and the offset is evaluated again after the
        energy step.
-     - None yet (sizer:equations).
+     - In part. Every step after step 2 calls holdT on each candidate, and
+       step 5 prints the offset evaluated again (doc/sizing.rst section 9).
+       The sized design is not adopted, so no offset row of ``signoff
+       run`` covers it yet.
    * - DR26
      - The latch noise came from a static case that the cycle never passes
        and was taken as independent of capacitance, yet the schematic and

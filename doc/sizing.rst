@@ -610,3 +610,124 @@ starts its integration closer to the trip (1015 against 1132 mV at ss and
 1.47 to 1.1. Neither T nor equation 13 sees that. Variant C raises the weight of M13 from 0.169 to 0.271,
 where the fit, and the half-width copy at the same L, give 0.18 to 0.21. The
 misses are named in signoff/pending under sizer:ratios.
+
+9 Sizing procedure
+==================
+
+``sizer/wavefront-sizer size`` (``make size``) runs the procedure of the
+architecture's section 3.3 in sizer/procedure.tcl. It works on the free sizes
+of the design (the input pair's width, length and unit count, the unit count
+of M17, M18, M9 and M10, the unit counts of M11, M12 and of M13, M14, and the
+width of M7 and M8), every other size being the unit size of its role, so
+that every device's parameters come from its role's unit run. The input pair
+takes its figures from device runs at each of its four lengths (1.30, 1.60,
+2.00 and 2.50 um), scaled to its width; these runs are cached like the
+others.
+
+Each model of section 4 is used as the ratio table uses it, times its
+factor: the three-term delay at the slowest point, the energy at the
+fastest, the offset with the second-stage weights of the calibration at the
+design's own T at the point of lowest first-stage gain, and the three-term
+noise at the noisiest of the hottest points, whose latch density is scaled
+with the latch units and whose XP-to-output transconductance is scaled with
+the units of M17 and M13. The procedure integrates the rise in 1 ps steps,
+and takes its factors against its own models.
+
+The targets are the limits times the budget's shares (offset 0.8, noise 0.7,
+delay 0.8, energy 0.8), and each has a fallback: the offset at its limit less
+one standard error of a 40-sample sigma (4.43 mV), the noise at its limit
+less 8 % (0.92 mV), and the delay and energy at their limits less 5 %, the
+share kept for the shift from the schematic with its wiring table to the
+extracted netlist and for the models' remaining error. The steps run first
+to the targets, then to the targets raised by 10, 20 and 30 %, each held at
+its fallback, and last to the fallbacks alone. The first set of bounds that
+the design meets is taken. Where none is met, the delay and energy
+fallbacks are kept first, and of the designs within them the one least far
+past the offset and noise fallbacks is taken, and the conflict is printed
+with the figure, target and limit of each.
+
+#. Step 1 tries one to six units of M17, M18, M9 and M10 (M11 to M14 at half
+   as many, rounded up), each with T held, and takes, among those within the
+   energy bound, the smallest that meets the delay bound at the slowest
+   point, or else the smallest past which one more unit cuts the delay by
+   less than 5 %.
+#. Step 2 sets T on a ladder from half to three times its value (13 rungs
+   and three halvings of the last step), the longest that meets the delay
+   and energy bounds, then adds area, least energy a unit of offset
+   variance first, until the offset bound is met: the input pair one length
+   up, or one more unit of M11 and M12, each with T held, at most 16 moves.
+#. Step 3 adds units of M13 and M14, whose gates load XP and XN, until the
+   noise bound is met within the delay and energy bounds, or else takes the
+   count with the least noise within them. It is the floor of step 5.
+#. Step 4 checks that M5 has ten or more times the W/L of M1 and sizes M7 for
+   five triode time constants on C_X within half the reset half-period at
+   the slowest point.
+#. Step 5 takes units of the second stage back while the delay bound holds,
+   and units of M13 down to the floor of step 3, while the energy lies past
+   its bound, at most 12 moves, and evaluates the offset again.
+
+Every change of C_X after step 2 scales the input pair's width at its
+length (holdT, at most six rounds, with the unit count doubled past 4 um),
+so T holds within 2 %. Where step 3 or 5 leaves the delay past its bound,
+steps 2 to 5 run once more from their design.
+
+The first pass runs with every factor at 1 and the weights and latch figures
+of comparator/seed.tcl, which ``sizer/wavefront-sizer seed`` writes from a
+ratios run of the first cut (comparator/first_cut.tcl) with its own wiring
+table. The first pass's design is simulated (the ratios run of section 5,
+40 offset samples a point), each factor is set to the simulated figure over
+the procedure's own model of that design, and the weights and latch
+figures of that run replace the seed's (build/sizer/size/calibration.tcl).
+The steps then run again, and the result is drawn and extracted in a copy
+of the project. Where a node's wiring has moved past the larger of 20 % and
+0.5 fF from the table it was sized with, the steps run again with the new
+table, at most twice, and the command exits non-zero if it still moves. The
+final design is simulated once more and its ratio table printed.
+
+9.1 Sizing runs
+---------------
+
+``make size`` was run three times in a row on the sizer of this commit,
+each run with the wiring table that the one before had extracted (the
+first with the first cut's), and ``make adopt`` after each. The third run
+wrote the same sizes and the same wiring table as the second, so the
+procedure came to a fixed point. In every run no set of bounds was met, and
+the conflict was printed for all four targets. The second pass of the last
+run chose M1 and M2 at 2.46 um by 1.60 um, two units a side, M7 and M8 at
+0.60 um and the second stage of the first cut, with the calibrated models
+giving 474.0 ps, 186.5 fJ, 4.26 mV and 0.986 mV. Its factors were delay
+0.907, energy 1.049, offset 1.053, noise 1.063 and kickback 0.888. Its
+final ratio table, on the schematic with the wiring table, is listed below.
+
+============  ===========  =========  =========  =====
+figure        point        predicted  simulated  ratio
+============  ===========  =========  =========  =====
+delay         ss, 85 C     519.0 ps   451.5 ps   1.15
+energy        ff, -40 C    177.6 fJ   186.2 fJ   0.95
+noise         ff, 85 C     1.06 mV    1.01 mV    1.05
+offset_sigma  ff, 85 C     4.55 mV    4.62 mV    0.98
+offset_sigma  tt, 27 C     3.40 mV    3.55 mV    0.96
+============  ===========  =========  =========  =====
+
+Against the first cut (section 5) the delay fell from 473.5 to 451.5 ps, and
+the energy rose from 176.9 to 186.2 fJ, the offset at ff and 85 degC from
+4.13 to 4.62 mV and the noise from 0.98 to 1.01 mV. The first run's design
+(M1 at 2.41 um by 1.60 um, M7 at 0.55 um) read 1.14 mV of noise on the
+schematic with the wiring, and ``signoff sim signoff/comparator.toml offset
+noise --corner ff --at temp=85`` on its extracted netlist gave an offset
+sigma of 4.61 mV and a noise of 1.014 mV, past the 1.0 mV limit. The sized
+designs are therefore not adopted, and comparator/sizes.tcl stays the first
+cut, which sign-off passes.
+
+Three weaknesses show in these runs. First, the procedure's noise model
+follows its calibration only near the first pass's design: for the first
+run's design it gave 0.89 mV where the simulation read 1.14 mV, because the
+weights and latch figures are carried to another input length and T. The
+noise factor of one 448-decision run also moved from 0.953 to 1.162
+between two runs whose first-pass designs differed by 5 % in width, which
+is the spread of one noise estimate. Second, the delay and energy bounds are
+kept before the offset and noise bounds, so the spare delay (451.5 ps
+against 500 ps) is not spent on a longer T, which would lower the offset and
+the noise. Third, a tightened offset limit of 3.5 mV gives the same design,
+because every area move it asks for passes the energy bound
+(tests/misses, procedure-steps-differ).

@@ -15,7 +15,12 @@ namespace eval wavefront::cli {
        wavefront-sizer \[--kit ihp-sg13g2\] noise-sources \[--netlist FILE\] \[--sizes FILE\] \[--limits FILE\] \[--folder DIR\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise \[--netlist FILE\] \[--corner tt|ss|ff\] \[--temp DEGC\] \[--sizes FILE\]
                        \[--limits FILE\] \[--folder DIR\] \[--params LIST\] \[--wiring FILE|none\] \[--seed N\]
-       wavefront-sizer \[--kit ihp-sg13g2\] noise --signoff \[--sizes FILE\] \[--limits FILE\]"
+       wavefront-sizer \[--kit ihp-sg13g2\] noise --signoff \[--sizes FILE\] \[--limits FILE\]
+       wavefront-sizer \[--kit ihp-sg13g2\] size \[--limits FILE\] \[--wiring FILE\] \[--seed FILE\] \[--out FILE\]
+                       \[--wiring-out FILE\] \[--folder DIR\] \[--samples N\]
+       wavefront-sizer \[--kit ihp-sg13g2\] size --steps-only FILE \[--limits FILE\] \[--wiring FILE\] \[--out FILE\]
+       wavefront-sizer \[--kit ihp-sg13g2\] seed \[--sizes FILE\] \[--wiring FILE\] \[--limits FILE\] \[--out FILE\]
+                       \[--folder DIR\] \[--samples N\]"
 }
 
 # ---- kit --------------------------------------------------------------------
@@ -146,6 +151,30 @@ proc wavefront::cli::main {argv} {
                                     --folder build/noise/point --params {} --wiring none --seed 1} \
                             [options $argv {--netlist --corner --temp --sizes --limits --folder --params --wiring --seed}]]
             return [noisePoint $values]
+        }
+        size {
+            set values [dict merge {--limits signoff/comparator.limits.toml --wiring comparator/wiring.tcl
+                                    --seed comparator/seed.tcl --out build/comparator/sizes.tcl
+                                    --folder build/sizer/size --samples 40} \
+                            [options $argv {--limits --wiring --seed --out --wiring-out --folder --samples --steps-only}]]
+            if {[dict exists $values --steps-only]} {
+                return [stepsOnly $values]
+            }
+            set command "sizer/wavefront-sizer size"
+            set chosen [dict create limits [dict get $values --limits] wiring [dict get $values --wiring] \
+                seed [dict get $values --seed] folder [dict get $values --folder] out [dict get $values --out] \
+                samples [dict get $values --samples] command $command]
+            if {[dict exists $values --wiring-out]} {
+                dict set chosen wiring_out [dict get $values --wiring-out]
+            }
+            return [wavefront::procedure::size $chosen]
+        }
+        seed {
+            set values [dict merge {--sizes comparator/first_cut.tcl --wiring comparator/first_cut_wiring.tcl
+                                    --limits signoff/comparator.limits.toml --out comparator/seed.tcl
+                                    --folder build/sizer/seed --samples 40} \
+                            [options $argv {--sizes --wiring --limits --out --folder --samples}]]
+            return [seed $values]
         }
         "" - help - --help {
             puts $usage
@@ -317,5 +346,48 @@ proc wavefront::cli::noiseSignoff {values} {
         $header $netlist $sizes [dict get $devices ${corner}_$temperature] $conditions \
         "sizer/wavefront-sizer noise --signoff, $corner $temperature degC"]
     noiseReport $result
+    return 0
+}
+
+# ---- sizing -------------------------------------------------------------------
+proc wavefront::cli::stepsOnly {values} {
+    lassign [wavefront::procedure::steps [dict get $values --limits] [dict get $values --wiring] \
+                 [dict get $values --steps-only]] design conflicts log context runs
+    puts "size: steps 1 to 5 alone for [dict get $values --limits], calibration [dict get $values --steps-only],\
+        $runs device runs"
+    foreach line $log {
+        puts "  $line"
+    }
+    foreach line $conflicts {
+        puts "size: $line"
+    }
+    set path [wavefront::procedure::writeFile [dict get $values --out] \
+        [wavefront::procedure::sizesText $design "sizer/wavefront-sizer size --steps-only" [dict get $values --limits]]]
+    puts "size: wrote $path"
+    return 0
+}
+
+# The calibration of a simulated design with every factor at 1, the seed of
+# the first pass.
+proc wavefront::cli::seed {values} {
+    set sizesPath [dict get $values --sizes]
+    lassign [wavefront::sizes::read $sizesPath] order sizes
+    set result [wavefront::procedure::simulate $sizesPath [dict get $values --limits] [dict get $values --folder] \
+                    [dict get $values --samples] [dict get $values --wiring]]
+    if {$result eq ""} {
+        return 1
+    }
+    set calibration [dict create factors [dict create] fit [dict get $result fits] latch [dict create]]
+    foreach model $wavefront::procedure::models {
+        dict set calibration factors $model 1.0
+    }
+    dict for {point figures} [dict get $result latch] {
+        dict set calibration latch $point [dict merge $figures [dict create m [dict get $sizes M17 units] \
+            n13 [dict get $sizes M13 units] l13 [dict get $sizes M13 l]]]
+    }
+    set path [wavefront::procedure::writeFile [dict get $values --out] [wavefront::procedure::calibrationText \
+        $calibration "seed.tcl - weights and latch figures of the first cut, the seed of the first pass" \
+        "Generated by 'sizer/wavefront-sizer seed' from $sizesPath with the wiring of [dict get $values --wiring]."]]
+    puts "seed: wrote $path"
     return 0
 }

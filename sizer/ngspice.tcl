@@ -226,8 +226,10 @@ proc wavefront::ngspice::collect {channel index folder deckName} {
     dict incr pool running -1
 }
 
+# GNU nproc gives OMP_NUM_THREADS when it is set, and the Makefile and CI set
+# it to 1 for ngspice, so it is left out here.
 proc wavefront::ngspice::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS nproc} count] || ![string is integer -strict $count] || $count < 1} {
         error "ngspice: cannot count the cores (nproc gave '$count')"
     }
     return $count

@@ -3,9 +3,6 @@
 # ============================================================================
 
 namespace eval wavefront::ratios {
-    # Sizing targets, inside the specification's limits by the margins that
-    # extraction and the 40-sample estimate need.
-    variable targets {offset_sigma 4.0 noise 0.7 delay 400 energy 160 kickback 12}
     variable weighted {M5 M13 M17 M9 M11}
     variable step 0.01
     variable fitKeys {t0 t1 c_add weights0 weights1}
@@ -67,7 +64,8 @@ proc wavefront::ratios::units {sizes name} {
     return [dict get $sizes $name units]
 }
 
-proc wavefront::ratios::predict {sizes roles conditions {wiring ""}} {
+# The rise is integrated in steps of riseStep.
+proc wavefront::ratios::predict {sizes roles conditions {wiring ""} {riseStep 0.5e-12}} {
     set vdd [dict get $conditions vdd]
     set input [dict get $roles input]
     set tail [dict get $roles tail]
@@ -98,7 +96,7 @@ proc wavefront::ratios::predict {sizes roles conditions {wiring ""}} {
         units [dict create M17 [units $sizes M17] M9 [units $sizes M9] M13 [units $sizes M13] M11 [units $sizes M11]] \
         vdd $vdd cx $cx cout $cout ct $ct trip [expr {$vdd - $swing}] \
         xsplit [expr {$gain * [dict get $conditions vdiff]}] i1 [expr {$cx * $swing / $integration}] \
-        tp [dict get $roles latchp vth] vlatch [dict get $roles latchn vth]]]
+        tp [dict get $roles latchp vth] vlatch [dict get $roles latchn vth]] $riseStep]
     set threeTerm [wavefront::models::threeTerm $integration [dict get $rise rise] [dict get $rise split] \
         [dict get $delay tau] [dict get $delay inverter_gain] $vdd [dict get $roles latchn vth]]
 
@@ -283,7 +281,6 @@ proc wavefront::ratios::pointName {point} {
 proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""} {fitPath ""}} {
     variable weighted
     variable step
-    variable targets
     variable benches
     variable addedShare
     if {![string is integer -strict $samples] || $samples < 2} {
@@ -299,6 +296,8 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
     set limits [wavefront::limits::read $limitsPath]
     set conditions [conditions $limits]
     set points [points $limits]
+    # Sizing targets, inside the limits by the margins of the budget.
+    set targets [dict map {name entry} [wavefront::procedure::targets $limits] {dict get $entry target}]
     lassign [wavefront::sizes::read $sizesPath] order sizes
     file delete -force $folder
     file mkdir $folder
@@ -525,6 +524,16 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
             [dict create density $density gm_trip $trip gm_regeneration $regeneration \
                  rise [dict get $prediction rise rise] weight [expr {[dict get $weights M17] + [dict get $weights M13]}]]]
     }
+    set latchFigures [dict create]
+    foreach point $hottestPoints {
+        set trip [figure $found [list latch $point trip] transconductance]
+        set density [figure $found [list latch $point regeneration] density]
+        set regeneration [figure $found [list latch $point regeneration] transconductance]
+        if {$trip ne "" && $density ne "" && $regeneration ne ""} {
+            dict set latchFigures [pointName $point] [dict create density $density gm_trip $trip \
+                gm_regeneration $regeneration]
+        }
+    }
     set noisePredicted ""
     if {[dict exists $noiseTerms [pointName $noisiest]]} {
         set noisePredicted [expr {[dict get $noiseTerms [pointName $noisiest] sigma] * 1e3}]
@@ -587,7 +596,7 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
         runs [llength $jobs] device_runs $deviceRuns \
         static_runs [expr {$noisePrepared eq "" ? 0 : 4}] \
         static_cpu [expr {$noisePrepared eq "" ? 0.0 : [dict get $noisePrepared measured cpu]}] cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
-        kick $kickTerms offset $offsetTerms noise_terms $noiseTerms fits $fits weight_points [lmap point $weightPoints {pointName $point}] weights_from $fitPath points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest] \
+        kick $kickTerms offset $offsetTerms noise_terms $noiseTerms latch $latchFigures fits $fits weight_points [lmap point $weightPoints {pointName $point}] weights_from $fitPath points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest] \
         conditions $conditions coefficients $coefficients wiring $wiringNote]
 }
 

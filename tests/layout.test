@@ -65,6 +65,35 @@ test layout-four-units {four units a side are drawn} -body {
     lrange [layoutRun four $changes] 0 1
 } -result {0 1}
 
+# ---- range of the sizer ------------------------------------------------------
+# The smallest and the largest sizes that wavefront-sizer size can write
+# (wavefront::procedure smallest and largest, stated in README.md) are drawn.
+proc cornerRun {corner} {
+    global scratch
+    set design [set wavefront::procedure::$corner]
+    set path [wavefront::procedure::writeFile $scratch/corner_$corner.tcl \
+        [wavefront::procedure::sizesText $design "sizer/wavefront-sizer size" signoff/comparator.limits.toml]]
+    set copy $scratch/layout_$corner
+    file delete -force $copy
+    file mkdir $copy
+    file copy sizer comparator $copy
+    file copy -force $path $copy/comparator/sizes.tcl
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $copy
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc comparator/layout.tcl < /dev/null 2>@1} output]
+    cd $here
+    return [list $status [file exists $copy/build/comparator/comparator.gds]]
+}
+
+test layout-smallest-sizes {the smallest sizes the sizer can write are drawn} -body {
+    cornerRun smallest
+} -result {0 1}
+
+test layout-largest-sizes {the largest sizes the sizer can write are drawn} -body {
+    cornerRun largest
+} -result {0 1}
+
 # ---- dummy lines ------------------------------------------------------------
 # The message that stopped the script is the last line Magic prints. Matching
 # anywhere in the log would also pass a warning followed by some other error.

@@ -169,6 +169,11 @@ usage: wavefront-sizer [--kit ihp-sg13g2] netlist [--sizes FILE] [--out FILE]
        wavefront-sizer [--kit ihp-sg13g2] noise [--netlist FILE] [--corner tt|ss|ff] [--temp DEGC] [--sizes FILE]
                        [--limits FILE] [--folder DIR] [--params LIST] [--wiring FILE|none] [--seed N]
        wavefront-sizer [--kit ihp-sg13g2] noise --signoff [--sizes FILE] [--limits FILE]
+       wavefront-sizer [--kit ihp-sg13g2] size [--limits FILE] [--wiring FILE] [--seed FILE] [--out FILE]
+                       [--wiring-out FILE] [--folder DIR] [--samples N]
+       wavefront-sizer [--kit ihp-sg13g2] size --steps-only FILE [--limits FILE] [--wiring FILE] [--out FILE]
+       wavefront-sizer [--kit ihp-sg13g2] seed [--sizes FILE] [--wiring FILE] [--limits FILE] [--out FILE]
+                       [--folder DIR] [--samples N]
 }]
 
 test cli-help {help prints the usage} -body {

@@ -43,6 +43,16 @@ if {[catch {
         format "%d runs, %.1f CPU s" $runs $cpu
     }
 
+    # ---- the sizer's device library -------------------------------------
+    # One run a point at each input length, for the steps that
+    # tests/procedure.test runs without simulating.
+    step library {
+        set limits [wavefront::limits::read signoff/comparator.limits.toml]
+        set library [wavefront::procedure::library [wavefront::ratios::points $limits] \
+                         [wavefront::ratios::conditions $limits]]
+        format "%d runs, %.1f CPU s" [dict get $library runs] [dict get $library cpu]
+    }
+
     # ---- layout and extraction ------------------------------------------
     step layout {
         build build/comparator/comparator.spice build/comparator/comparator.gds

@@ -16,8 +16,12 @@ driven by the first-stage outputs, replaces the inverted latch clock.
 
 Device sizes are written once, in comparator/sizes.tcl. The netlist writer
 turns that file into comparator/comparator.spice, and comparator/layout.tcl
-draws the layout from the same file. The first cut is sized at an input
-common mode of 0.7 V and is hand-sized until the sizer writes sizes.tcl.
+draws the layout from the same file. comparator/sizes.tcl still holds the
+hand-sized first cut, at an input common mode of 0.7 V: `wavefront-sizer
+size` (section 2) writes its own sizes to build/, and they are not adopted
+yet, because their noise missed its limit in a sign-off simulation. The
+first cut is also kept as comparator/first_cut.tcl, the seed design whose
+simulated weights start the sizer's first pass.
 
 The layout draws each M1 unit and its M5 unit as a two-gate stack over an
 uncontacted DP diffusion. The input units form a cross-coupled quad in two
@@ -69,10 +73,45 @@ and prints their CPU seconds with the ngspice version and the revision of
 the kit. CI prints it first, so that times from different machines can be
 compared.
 
-After a change of sizes or layout, `make views` copies the fresh netlist and
-wiring table over the committed ones. `sizer/wavefront-sizer netlist` writes
-the committed netlist directly. The sizer does not choose sizes yet, so
-`make` does not size the comparator.
+`make size` runs `sizer/wavefront-sizer size` alone. It follows the
+procedure of doc/sizing.rst section 9: steps 1 to 5 from the models with
+every factor at 1, a simulation of that design that sets each model's
+factor, the steps again with the factors, a drawing and extraction of the
+result in a copy (build/sizer/size/extract_N) to check that its wiring lies
+within the larger of 20 % and 0.5 fF of the table it was sized with, and
+the final ratio table. It writes build/comparator/sizes.tcl, whose banner
+names the command and the limits file, and leaves comparator/ alone. It
+prints every step, and
+where the four sizing targets cannot all be met it prints the conflict with
+the figure, target and limit of each. It exits non-zero for a failed run or
+for wiring that still moves after the second repeat, never for a figure.
+`size --steps-only FILE` runs steps 1 to 5 alone with the calibration in
+FILE and simulates nothing. `make adopt` copies the fresh sizes and wiring
+table into comparator/ where they differ. Neither is part of `make` or CI
+yet: the sized design is not signed off (signoff/pending, sizer:equations,
+and doc/sizing.rst section 9.1).
+
+The sizer writes sizes in the following range, and tests/layout.test draws
+the smallest and the largest (layout-smallest-sizes,
+layout-largest-sizes). Every other size is the unit size of its role: M5
+and M6 at 0.13 um length sharing M1's width and units in the stack, M17 and
+M18 at 2.00 um by 0.25 um, M9 and M10 at 1.00 um by 0.15 um, M11 to M14 at
+1.50 um by 0.20 um.
+
+| size                         | range                               |
+|------------------------------|-------------------------------------|
+| M1, M2 width a unit          | 1.20 to 4.00 um, on the 0.01 um grid |
+| M1, M2 length                | 1.30, 1.60, 2.00 or 2.50 um         |
+| M1, M2 units a side          | 2 or 4                              |
+| M17, M18, M9, M10 units      | 1 to 6                              |
+| M11, M12 and M13, M14 units  | 1 to 6 each                         |
+| M7, M8 width                 | 0.30 to 2.00 um, on the 0.05 um grid |
+
+After a change of layout, `make views` copies the fresh netlist and wiring
+table over the committed ones. `sizer/wavefront-sizer netlist` writes the
+committed netlist directly. `sizer/wavefront-sizer seed` writes
+comparator/seed.tcl, the weights and latch figures of the first cut from a
+ratios run on it with its own wiring table (comparator/first_cut_wiring.tcl).
 
 The wiring table comparator/wiring.tcl holds the extracted capacitance of
 XP, XN, DP, DN, TP, TN, OUTP and OUTN to every other net, in fF, and the
