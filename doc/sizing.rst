@@ -715,11 +715,18 @@ the energy rose from 176.9 to 186.2 fJ, the offset at ff and 85 degC from
 (M1 at 2.41 um by 1.60 um, M7 at 0.55 um) read 1.14 mV of noise on the
 schematic with the wiring, and ``signoff sim signoff/comparator.toml offset
 noise --corner ff --at temp=85`` on its extracted netlist gave an offset
-sigma of 4.61 mV and a noise of 1.014 mV, past the 1.0 mV limit. The sized
-designs are therefore not adopted, and comparator/sizes.tcl stays the first
-cut, which sign-off passes.
+sigma of 4.61 mV and a noise of 1.014 mV, past the 1.0 mV limit. On the
+extracted netlist of the last run's design, ``signoff sim
+signoff/comparator.toml noise offset --at temp=85`` and ``signoff sim
+signoff/comparator.toml energy delay`` (in a copy of commit 02d1fbd with
+that design's sizes and wiring) gave an offset sigma of 2.80 to 3.84 mV at
+85 degC (4.45 mV on the first cut), a noise of 0.878, 0.769 and 0.973 mV at
+tt, ss and ff and 85 degC, a delay of at most 450.34 ps (at ss and 85 degC),
+and an energy of 178.96 to 200.64 fJ, past the 200 fJ limit at ff and
+85 degC. The sized designs are therefore not adopted, and
+comparator/sizes.tcl stays the first cut, which sign-off passes.
 
-Three weaknesses show in these runs. First, the procedure's noise model
+Four weaknesses show in these runs. First, the procedure's noise model
 follows its calibration only near the first pass's design: for the first
 run's design it gave 0.89 mV where the simulation read 1.14 mV, because the
 weights and latch figures are carried to another input length and T. The
@@ -730,4 +737,8 @@ kept before the offset and noise bounds, so the spare delay (451.5 ps
 against 500 ps) is not spent on a longer T, which would lower the offset and
 the noise. Third, a tightened offset limit of 3.5 mV gives the same design,
 because every area move it asks for passes the energy bound
-(tests/misses, procedure-steps-differ).
+(tests/misses, procedure-steps-differ). Fourth, the energy is calibrated at
+the fastest point by delay (ff and -40 degC), while the extracted energy is
+highest at ff and 85 degC, 7.7 and 7.8 % above the calibrated point on the
+first cut and the last design, more than the 5 % that the energy fallback
+keeps.
