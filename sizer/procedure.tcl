@@ -269,14 +269,8 @@ proc wavefront::procedure::readCalibration {path} {
             error "procedure: calibration $path: factor $model '$value' is not a positive number"
         }
     }
-    set fitPath [file join [file dirname $path] .fit_check_[pid].tcl]
-    set handle [open $fitPath w]
-    puts $handle [dict get $body fit]
-    close $handle
-    set status [catch {wavefront::ratios::readFit $fitPath} message]
-    file delete $fitPath
-    if {$status} {
-        error "procedure: calibration $path: $message"
+    if {[catch {wavefront::ratios::checkFit [dict get $body fit] "the fit of calibration $path"} message]} {
+        error "procedure: $message"
     }
     if {[catch {dict size [dict get $body latch]}] || ![dict size [dict get $body latch]]} {
         error "procedure: calibration $path holds no latch figures"

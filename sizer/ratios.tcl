@@ -503,8 +503,10 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
     }
 
     # Three-term estimate at the hottest points, with the weight of a step on
-    # XP from the run's own weights or the given fit at this design's T.
+    # XP from the run's own weights or the given fit at this design's T. The
+    # latch figures are returned too, for the sizer's calibration.
     set noiseTerms [dict create]
+    set latchFigures [dict create]
     foreach point $hottestPoints {
         set name [pointName $point]
         if {$givenFit ne "" && [dict exists $givenFit $name]} {
@@ -515,7 +517,11 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
         set trip [figure $found [list latch $point trip] transconductance]
         set density [figure $found [list latch $point regeneration] density]
         set regeneration [figure $found [list latch $point regeneration] transconductance]
-        if {$weights eq "" || $trip eq "" || $density eq "" || $regeneration eq ""} {
+        if {$trip eq "" || $density eq "" || $regeneration eq ""} {
+            continue
+        }
+        dict set latchFigures $name [dict create density $density gm_trip $trip gm_regeneration $regeneration]
+        if {$weights eq ""} {
             continue
         }
         set prediction [dict get $predictions $name]
@@ -523,16 +529,6 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
             [dict get $prediction gain] $vcm [expr {[lindex $point 1] + 273.15}] \
             [dict create density $density gm_trip $trip gm_regeneration $regeneration \
                  rise [dict get $prediction rise rise] weight [expr {[dict get $weights M17] + [dict get $weights M13]}]]]
-    }
-    set latchFigures [dict create]
-    foreach point $hottestPoints {
-        set trip [figure $found [list latch $point trip] transconductance]
-        set density [figure $found [list latch $point regeneration] density]
-        set regeneration [figure $found [list latch $point regeneration] transconductance]
-        if {$trip ne "" && $density ne "" && $regeneration ne ""} {
-            dict set latchFigures [pointName $point] [dict create density $density gm_trip $trip \
-                gm_regeneration $regeneration]
-        }
     }
     set noisePredicted ""
     if {[dict exists $noiseTerms [pointName $noisiest]]} {
@@ -707,41 +703,49 @@ proc wavefront::ratios::readFit {path} {
     close $handle
 
     set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    return [checkFit $body "fit file $path"]
+}
+
+# Checks a dict of point name to fit, named in messages as given, and
+# returns it.
+proc wavefront::ratios::checkFit {body source} {
+    variable weighted
+    variable fitKeys
     if {[catch {dict size $body} count]} {
-        error "ratios: fit file $path is not a dict of point name to fit"
+        error "ratios: $source is not a dict of point name to fit"
     }
     if {!$count} {
-        error "ratios: fit file $path holds no fit"
+        error "ratios: $source holds no fit"
     }
     dict for {name fit} $body {
         if {[catch {dict size $fit}]} {
-            error "ratios: fit file $path: the fit at $name is not a dict"
+            error "ratios: $source: the fit at $name is not a dict"
         }
         foreach key $fitKeys {
             if {![dict exists $fit $key]} {
-                error "ratios: fit file $path: the fit at $name lacks $key"
+                error "ratios: $source: the fit at $name lacks $key"
             }
         }
         foreach key {t0 t1 c_add} {
             set value [dict get $fit $key]
             if {![string is double -strict $value] || $value <= 0} {
-                error "ratios: fit file $path: $key at $name is '$value', not a positive number"
+                error "ratios: $source: $key at $name is '$value', not a positive number"
             }
         }
         if {[dict get $fit t0] == [dict get $fit t1]} {
-            error "ratios: fit file $path: t0 and t1 at $name are equal"
+            error "ratios: $source: t0 and t1 at $name are equal"
         }
         foreach key {weights0 weights1} {
             set weights [dict get $fit $key]
             if {[catch {dict size $weights}]} {
-                error "ratios: fit file $path: $key at $name is not a dict"
+                error "ratios: $source: $key at $name is not a dict"
             }
             foreach device $weighted {
                 if {![dict exists $weights $device]} {
-                    error "ratios: fit file $path: $key at $name lacks $device"
+                    error "ratios: $source: $key at $name lacks $device"
                 }
                 if {![string is double -strict [dict get $weights $device]]} {
-                    error "ratios: fit file $path: $key of $device at $name is not a number"
+                    error "ratios: $source: $key of $device at $name is not a number"
                 }
             }
         }
