@@ -5,12 +5,12 @@
 
 # ---- sizes extracted --------------------------------------------------------
 #        name  type  w      l      units
-sizes    M1    nmos  2.00   1.30   2
-sizes    M2    nmos  2.00   1.30   2
-sizes    M5    nmos  2.00   0.13   2
-sizes    M6    nmos  2.00   0.13   2
-sizes    M7    pmos  0.60   0.13   1
-sizes    M8    pmos  0.60   0.13   1
+sizes    M1    nmos  2.24   1.30   2
+sizes    M2    nmos  2.24   1.30   2
+sizes    M5    nmos  2.24   0.13   2
+sizes    M6    nmos  2.24   0.13   2
+sizes    M7    pmos  0.55   0.13   1
+sizes    M8    pmos  0.55   0.13   1
 sizes    M17   pmos  2.00   0.25   2
 sizes    M18   pmos  2.00   0.25   2
 sizes    M9    pmos  1.00   0.15   2
@@ -19,55 +19,58 @@ sizes    M11   nmos  1.50   0.20   1
 sizes    M12   nmos  1.50   0.20   1
 sizes    M13   nmos  1.50   0.20   1
 sizes    M14   nmos  1.50   0.20   1
-sizes    MDI   nmos  2.00   0.13   4
+sizes    MDI   nmos  2.24   0.13   4
 sizes    MDN   nmos  1.50   0.20   2
-sizes    MDP   pmos  0.60   0.13   2
+sizes    MDP   pmos  0.55   0.13   2
 
 # ---- capacitance to each net, fF --------------------------------------------
 #        node  net   fF
-wire     XP    XN    0.139
-wire     XP    DP    0.025
-wire     XP    DN    0.005
-wire     XP    TP    0.207
+wire     XP    XN    0.134
+wire     XP    DP    0.028
+wire     XP    DN    0.006
+wire     XP    TP    0.204
 wire     XP    OUTP  0.061
 wire     XP    OUTN  0.089
-wire     XP    INP   0.374
-wire     XP    INN   0.206
-wire     XP    CLK   2.039
-wire     XP    VDD   0.875
-wire     XP    VSS   5.440
-wire     XN    XP    0.139
-wire     XN    DP    0.005
-wire     XN    DN    0.025
-wire     XN    TN    0.207
+wire     XP    INP   0.383
+wire     XP    INN   0.193
+wire     XP    CLK   2.065
+wire     XP    VDD   0.871
+wire     XP    VSS   5.523
+wire     XN    XP    0.134
+wire     XN    DP    0.006
+wire     XN    DN    0.028
+wire     XN    TN    0.204
 wire     XN    OUTP  0.048
 wire     XN    OUTN  0.087
-wire     XN    INP   0.141
-wire     XN    INN   0.431
-wire     XN    CLK   2.039
-wire     XN    VDD   0.876
-wire     XN    VSS   5.488
-wire     DP    XP    0.025
-wire     DP    XN    0.005
+wire     XN    INP   0.138
+wire     XN    INN   0.429
+wire     XN    CLK   2.065
+wire     XN    VDD   0.871
+wire     XN    VSS   5.570
+wire     DP    XP    0.028
+wire     DP    XN    0.006
+wire     DP    INP   0.001
+wire     DP    INN   0.001
 wire     DP    CLK   0.008
 wire     DP    VSS   0.012
-wire     DN    XP    0.005
-wire     DN    XN    0.025
+wire     DN    XP    0.006
+wire     DN    XN    0.028
+wire     DN    INN   0.001
 wire     DN    CLK   0.008
 wire     DN    VSS   0.012
-wire     TP    XP    0.207
+wire     TP    XP    0.204
 wire     TP    TN    0.153
 wire     TP    OUTP  0.411
 wire     TP    OUTN  0.034
 wire     TP    CLK   0.002
-wire     TP    VDD   0.563
+wire     TP    VDD   0.564
 wire     TP    VSS   0.099
-wire     TN    XN    0.207
+wire     TN    XN    0.204
 wire     TN    TP    0.153
 wire     TN    OUTP  0.027
 wire     TN    OUTN  0.418
 wire     TN    CLK   0.002
-wire     TN    VDD   0.563
+wire     TN    VDD   0.564
 wire     TN    VSS   0.099
 wire     OUTP  XP    0.061
 wire     OUTP  XN    0.048
@@ -87,5 +90,5 @@ wire     OUTN  OUTP  1.542
 wire     OUTN  INP   0.024
 wire     OUTN  INN   0.005
 wire     OUTN  CLK   0.007
-wire     OUTN  VDD   0.439
+wire     OUTN  VDD   0.440
 wire     OUTN  VSS   0.818

@@ -64,7 +64,11 @@ The findings of the first review are listed in the following table.
      - C_X is the first sizing step, taken from the noise target at the
        hottest corner. The energy step never shrinks devices sized for
        offset or noise, and a conflict is printed with its figures.
-     - None yet (sizer:equations).
+     - Superseded in its order by DR17: C_X is now step 3, after the
+       second stage. Step 5 takes back only the second stage's units and
+       M13 down to step 3's floor, never the input pair or M11 sized for
+       offset (doc/sizing.rst section 9), and the sizing run of ``make``
+       prints the conflict with its figures (section 9.1).
    * - DR4
      - Noise and energy could not both be met at 1.0 V, and an ideal clock
        source was counted at about a third of the charge a real driver draws.
@@ -76,8 +80,8 @@ The findings of the first review are listed in the following table.
        holds the clock charge against a hand count. The energy and noise
        rows of ``signoff run`` are both met at nine points, and gamma comes
        from the kit's channel noise of M1 (tests/noise.test,
-       noise-estimate-hand). The sizer's noise against energy sweep is not
-       written yet (sizer:equations).
+       noise-estimate-hand). Step 3 of the sizer prints each count of M13
+       with its noise and energy (doc/sizing.rst section 9).
    * - DR5
      - The noise testbench held XP and XN, so latch and output noise never
        reached the transient.
@@ -306,13 +310,12 @@ finding is not built yet, its pending row is named.
        budget that remains, as far as the delay and energy targets allow,
        and otherwise the noise limit less its 8 % estimation margin, with the
        missed target printed. The energy step may shrink C_X to that floor.
-     - In part. The sizing runs of ``make size`` (doc/sizing.rst section
-       9.1) print step 3's choice and the conflict with the noise figure,
-       target and limit; tests/procedure.test holds the fallbacks
-       (procedure-targets) and a noise target that no size meets
-       (procedure-unreachable-target). The sized design missed the noise
-       limit on its extracted netlist and is not adopted
-       (sizer:equations).
+     - The sizing run of ``make`` (doc/sizing.rst section 9.1) prints step
+       3's choice and the conflict with the noise figure, target and limit;
+       tests/procedure.test holds the fallbacks (procedure-targets) and a
+       noise target that no size meets (procedure-unreachable-target). The
+       noise row of ``signoff run`` in CI holds the sized design at all nine
+       points (0.900 mV worst, README.md section 5.1).
    * - DR18
      - A tightened-specification test that ran the whole sizer was a second
        sizer run inside ``make test``, and the noise saving it counted on had
@@ -324,8 +327,8 @@ finding is not built yet, its pending row is named.
      - tests/procedure.test runs steps 1 to 5 for the locked and the
        tightened specification with the committed calibration and wiring
        and the cached device tables, and fails on any device run
-       (procedure-steps-simulate-nothing). The sizer is not yet part of
-       .ci/run, so its two passes are not in CI's time.
+       (procedure-steps-simulate-nothing). .ci/run prints the time of the
+       sizing part beside the others (README.md section 3).
    * - DR19
      - DP and DN carry almost no wiring, so a 20 % rule divides by zero or
        fires on every layout change, the repeat stops at its count, and a
@@ -400,7 +403,7 @@ Each was fixed in the plan.
      - The variant runs of doc/sizing.rst section 8, each with its own
        extracted wiring table and 200 samples at both offset points, and
        the noise over four seeds. The changes that the models miss are
-       named in signoff/pending under sizer:ratios.
+       named in doc/sizing.rst section 8.
    * - DR23
      - The delay of the variants fits about 300 ps plus 170 ps times T over
        the first cut's T, so a third of it scales with T. A rise term on an
@@ -426,12 +429,12 @@ Each was fixed in the plan.
        within the energy limit less its margin, the offset is sized for its
        limit less one standard error of a 40-sample estimate (about
        4.4 mV), and the missed targets are printed.
-     - In part. The sizing runs of ``make size`` print step 1's second
-       stages with their delay and energy, step 2's T and area moves and
-       the conflict (doc/sizing.rst section 9.1); tests/procedure.test holds
-       the fallback of 4.43 mV (procedure-targets) and the steps' order
-       (procedure-steps-order). The delay and energy bounds are kept before
-       the offset and noise, so spare delay is not spent on T (section 9.1).
+     - The sizing run of ``make`` prints step 1's second stages with their
+       delay and energy, step 2's T and area moves and the conflict
+       (doc/sizing.rst section 9.1); tests/procedure.test holds the fallback
+       of 4.43 mV (procedure-targets), the steps' order
+       (procedure-steps-order) and the area bought past the energy margin
+       for a tightened offset (procedure-steps-tight-larger).
    * - DR25
      - T was set against a C_X that later steps changed at a fixed I_1. The
        energy step could remove about 10.6 fF and shorten T to 0.58 to 0.82
@@ -440,10 +443,10 @@ Each was fixed in the plan.
      - Every change of C_X after T is set scales the input pair's width at
        its length, so T holds, and the offset is evaluated again after the
        energy step.
-     - In part. Every step after step 2 calls holdT on each candidate, and
-       step 5 prints the offset evaluated again (doc/sizing.rst section 9).
-       The sized design is not adopted, so no offset row of ``signoff
-       run`` covers it yet.
+     - Every step after step 2 calls holdT on each candidate, and step 5
+       prints the offset evaluated again (doc/sizing.rst section 9). The
+       offset rows of ``signoff run`` in CI hold the sized design at all
+       nine points (README.md section 5.1).
    * - DR26
      - The latch noise came from a static case that the cycle never passes
        and was taken as independent of capacitance, yet the schematic and
@@ -460,8 +463,8 @@ Each was fixed in the plan.
        table of doc/sizing.rst section 5 gives 0.937 mV at ff and 85 degC
        against 0.946 mV over four seeds, with the latch at 37 % of the
        variance against 59 % measured, and section 8 names the noise change
-       of variant B that the estimate misses. The budget split is the
-       sizing procedure's (sizer:equations).
+       of variant B that the estimate misses. The budget split is step 3's
+       of the sizing procedure (doc/sizing.rst section 9).
 
 7 Review of the CI budget
 =========================

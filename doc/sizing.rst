@@ -609,7 +609,9 @@ starts its integration closer to the trip (1015 against 1132 mV at ss and
 85 degC in the phase run), which cuts the first-stage gain at the trip from
 1.47 to 1.1. Neither T nor equation 13 sees that. Variant C raises the weight of M13 from 0.169 to 0.271,
 where the fit, and the half-width copy at the same L, give 0.18 to 0.21. The
-misses are named in signoff/pending under sizer:ratios.
+misses stood in signoff/pending under sizer:ratios until the sizer set its
+own factors, all within 0.8 to 1.25 (section 9.1), which lets that row go.
+They stay named here.
 
 9 Sizing procedure
 ==================
@@ -625,8 +627,10 @@ takes its figures from device runs at each of its four lengths (1.30, 1.60,
 others.
 
 Each model of section 4 is used as the ratio table uses it, times its
-factor: the three-term delay at the slowest point, the energy at the
-fastest, the offset with the second-stage weights of the calibration at the
+factor: the three-term delay at the slowest point, the energy at the point
+of highest predicted energy (ff and 85 degC, where the extracted energy is
+highest; the first cut's fastest point, ff and -40 degC, read 5.3 % less on
+the schematic with wiring), the offset with the second-stage weights of the calibration at the
 design's own T at the point of lowest first-stage gain, and the three-term
 noise at the noisiest of the hottest points, whose latch density is scaled
 with the latch units and whose XP-to-output transconductance is scaled with
@@ -638,13 +642,18 @@ delay 0.8, energy 0.8), and each has a fallback: the offset at its limit less
 one standard error of a 40-sample sigma (4.43 mV), the noise at its limit
 less 8 % (0.92 mV), and the delay and energy at their limits less 5 %, the
 share kept for the shift from the schematic with its wiring table to the
-extracted netlist and for the models' remaining error. The steps run first
+extracted netlist and for the models' remaining error. That shift was
++2.0 % on the energy at ff and 85 degC for the first cut (186.7 against
+190.5 fJ, the schematic figure from the energy testbench with the committed
+wiring table, scratch runs on commit 02d1fbd) and -0.2 % on the delay at ss
+and 85 degC (473.5 ps in section 5 against 472.5 ps in README.md section
+5.1). The steps run first
 to the targets, then to the targets raised by 10, 20 and 30 %, each held at
 its fallback, and last to the fallbacks alone. The first set of bounds that
-the design meets is taken. Where none is met, the delay and energy
-fallbacks are kept first, and of the designs within them the one least far
-past the offset and noise fallbacks is taken, and the conflict is printed
-with the figure, target and limit of each.
+the design meets is taken. Where none is met, the design whose worst figure
+lies least far past its fallback is taken, so that no figure is given up
+for another, and the conflict is printed with the figure, target and limit
+of each.
 
 #. Step 1 tries one to six units of M17, M18, M9 and M10 (M11 to M14 at half
    as many, rounded up), each with T held, and takes, among those within the
@@ -663,8 +672,9 @@ with the figure, target and limit of each.
    five triode time constants on C_X within half the reset half-period at
    the slowest point.
 #. Step 5 takes units of the second stage back while the delay bound holds,
-   and units of M13 down to the floor of step 3, while the energy lies past
-   its bound, at most 12 moves, and evaluates the offset again.
+   and units of M13 down to the floor of step 3, while the energy at the
+   point of highest energy lies past its bound, at most 12 moves, and
+   evaluates the offset again.
 
 Every change of C_X after step 2 scales the input pair's width at its
 length (holdT, at most six rounds, with the unit count doubled past 4 um),
@@ -687,58 +697,70 @@ final design is simulated once more and its ratio table printed.
 9.1 Sizing runs
 ---------------
 
-``make size`` was run three times in a row on the sizer of this commit,
-each run with the wiring table that the one before had extracted (the
-first with the first cut's), and ``make adopt`` after each. The third run
-wrote the same sizes and the same wiring table as the second, so the
-procedure came to a fixed point. In every run no set of bounds was met, and
-the conflict was printed for all four targets. The second pass of the last
-run chose M1 and M2 at 2.46 um by 1.60 um, two units a side, M7 and M8 at
-0.60 um and the second stage of the first cut, with the calibrated models
-giving 474.0 ps, 186.5 fJ, 4.26 mV and 0.986 mV. Its factors were delay
-0.907, energy 1.049, offset 1.053, noise 1.063 and kickback 0.888. Its
-final ratio table, on the schematic with the wiring table, is listed below.
+``make size`` followed by ``make adopt`` was run on the sizer of this
+revision until it came to a fixed point: the first run, with the first
+cut's wiring table, wrote new sizes and the wiring table extracted from
+them, and the second run, with that table, wrote byte-identical sizes and
+wiring. A later run after the last change to sizer/procedure.tcl wrote the
+same files again. No set of bounds was met, so the design whose worst
+figure lies least far past its fallback was taken, and the conflict was
+printed for all four targets. The first pass chose M1 and M2 at 2.63 um
+by 1.30 um; its simulation set the factors to delay 0.906, energy 1.075,
+offset 1.046, noise 0.962 and kickback 0.887, all within 0.8 to 1.25. The
+second pass chose M1 and M2 at 2.24 um by 1.30 um, two units a side, M5 and
+M6 at 2.24 um, M7 and M8 at 0.55 um and the first cut's second stage, with
+T 118.8 ps at ss and 85 degC against the first cut's 130 ps. The
+calibrated models gave 451.3 ps, 190.7 fJ, 4.66 mV and 0.969 mV, so the
+offset and the noise lie about 5 % past their fallbacks of 4.43 and
+0.92 mV, the energy at its fallback of 190 fJ and the delay within its
+fallback of 475 ps. Noise lies furthest past its fallback, and area does
+not lower it, so no area was added past the energy fallback.
+
+The final ratio table of that run, on the schematic with the wiring table,
+is listed below.
 
 ============  ===========  =========  =========  =====
 figure        point        predicted  simulated  ratio
 ============  ===========  =========  =========  =====
-delay         ss, 85 C     519.0 ps   451.5 ps   1.15
-energy        ff, -40 C    177.6 fJ   186.2 fJ   0.95
-noise         ff, 85 C     1.06 mV    1.01 mV    1.05
-offset_sigma  ff, 85 C     4.55 mV    4.62 mV    0.98
-offset_sigma  tt, 27 C     3.40 mV    3.55 mV    0.96
+delay         ss, 85 C     496.3 ps   453.3 ps   1.09
+energy        ff, -40 C    172.9 fJ   181.4 fJ   0.95
+energy        ff, 85 C     177.3 fJ   191.2 fJ   0.93
+noise         ff, 85 C     0.99 mV    1.03 mV    0.96
+offset_sigma  ff, 85 C     4.37 mV    4.34 mV    1.01
+offset_sigma  tt, 27 C     3.57 mV    3.54 mV    1.01
 ============  ===========  =========  =========  =====
 
-Against the first cut (section 5) the delay fell from 473.5 to 451.5 ps, and
-the energy rose from 176.9 to 186.2 fJ, the offset at ff and 85 degC from
-4.13 to 4.62 mV and the noise from 0.98 to 1.01 mV. The first run's design
-(M1 at 2.41 um by 1.60 um, M7 at 0.55 um) read 1.14 mV of noise on the
-schematic with the wiring, and ``signoff sim signoff/comparator.toml offset
-noise --corner ff --at temp=85`` on its extracted netlist gave an offset
-sigma of 4.61 mV and a noise of 1.014 mV, past the 1.0 mV limit. On the
-extracted netlist of the last run's design, ``signoff sim
-signoff/comparator.toml noise offset --at temp=85`` and ``signoff sim
-signoff/comparator.toml energy delay`` (in a copy of commit 02d1fbd with
-that design's sizes and wiring) gave an offset sigma of 2.80 to 3.84 mV at
-85 degC (4.45 mV on the first cut), a noise of 0.878, 0.769 and 0.973 mV at
-tt, ss and ff and 85 degC, a delay of at most 450.34 ps (at ss and 85 degC),
-and an energy of 178.96 to 200.64 fJ, past the 200 fJ limit at ff and
-85 degC. The sized designs are therefore not adopted, and
-comparator/sizes.tcl stays the first cut, which sign-off passes.
+The sign-off figures of these sizes on the extracted netlist are in
+README.md section 5.1. Against the first cut the delay fell from 472 to
+451 ps, and the energy rose from 190 to 195 fJ, the offset sigma from 4.45
+to 4.52 mV and the noise from 0.77 to 0.90 mV, all at their worst points.
+The shorter T bought delay with the other three. Step 2 found no T on its
+ladder that met both the delay bound (475 ps) and the energy bound
+(190 fJ), because a shorter T widens the pair and raises the energy and a
+longer one raises the delay, and T = 119 ps lay least far past the two
+(energy 191.1 fJ, delay 451.5 ps). The ladder's rungs are 16 % apart and are refined
+only where a rung meets both bounds, so the balance between the two was
+not sought more finely.
 
-Four weaknesses show in these runs. First, the procedure's noise model
-follows its calibration only near the first pass's design: for the first
-run's design it gave 0.89 mV where the simulation read 1.14 mV, because the
-weights and latch figures are carried to another input length and T. The
-noise factor of one 448-decision run also moved from 0.953 to 1.162
-between two runs whose first-pass designs differed by 5 % in width, which
-is the spread of one noise estimate. Second, the delay and energy bounds are
-kept before the offset and noise bounds, so the spare delay (451.5 ps
-against 500 ps) is not spent on a longer T, which would lower the offset and
-the noise. Third, a tightened offset limit of 3.5 mV gives the same design,
-because every area move it asks for passes the energy bound
-(tests/misses, procedure-steps-differ). Fourth, the energy is calibrated at
-the fastest point by delay (ff and -40 degC), while the extracted energy is
-highest at ff and 85 degC, 7.7 and 7.8 % above the calibrated point on the
-first cut and the last design, more than the 5 % that the energy fallback
-keeps.
+Two earlier runs of the procedure, before the energy was taken at its own
+worst point and before the last choice weighed all four figures alike,
+wrote designs that missed a limit on their extracted netlists (``signoff
+sim signoff/comparator.toml noise offset`` and ``energy delay`` at
+85 degC, in copies of commit 02d1fbd): M1 at 2.41 um by 1.60 um read a noise
+of 1.014 mV at ff and 85 degC, and M1 at 2.46 um by 1.60 um read an energy
+of 200.64 fJ at ff and 85 degC, with an offset sigma of 3.84 mV. The second
+was calibrated at ff and -40 degC, whose energy on the schematic with wiring
+lies 5.3 % below that at ff and 85 degC.
+
+Two weaknesses remain. The procedure's noise model follows its calibration
+only near the first pass's design: the factor of one 448-decision run
+moved from 0.953 to 1.162 between two runs whose first-pass designs
+differed by 5 % in width, the spread of one noise estimate. And no design
+in the range meets the four targets, or even the four fallbacks, together:
+the noise that the models give takes C_X that the energy cannot pay for.
+
+A tightened offset limit of 3.5 mV gives a larger design in tests/procedure.test
+(procedure-steps-differ, procedure-steps-tight-larger): M1 at 1.60 um length
+and a second unit of M11 and M12, added past the energy fallback up to the
+energy limit because the offset lies furthest past its fallback, and the
+conflict is printed, because the model's offset stays above 3.5 mV.

@@ -430,7 +430,7 @@ proc wavefront::procedure::brief {context design} {
     append text [format ": T %.1f ps, delay %.1f ps, energy %.1f fJ, offset %.2f mV, noise %.3f mV" \
         [figure $context $design [dict get $points reference] T] \
         [figure $context $design [dict get $points slowest] delay] \
-        [figure $context $design [dict get $points fastest] energy] \
+        [figure $context $design [dict get $points energy] energy] \
         [figure $context $design [dict get $points weakest] offset] \
         [figure $context $design [dict get $points noisiest] noise]]
     return $text
@@ -460,22 +460,6 @@ proc wavefront::procedure::leastExcess {context trials bounds {names {delay ener
     return [lindex $best 1]
 }
 
-# The delay and energy bounds come first: among the designs within both, the
-# one least far past the offset and noise bounds, else the one least far past
-# the delay and energy bounds.
-proc wavefront::procedure::preferred {context trials bounds} {
-    set within {}
-    foreach trial $trials {
-        if {[excess $context $trial $bounds {delay energy}] <= 1.0 + 1e-9} {
-            lappend within $trial
-        }
-    }
-    if {[llength $within]} {
-        return [leastExcess $context $within $bounds {offset_sigma noise}]
-    }
-    return [leastExcess $context $trials $bounds {delay energy}]
-}
-
 # Step 1: the second stage for the part of the delay that does not scale with
 # T, at the slowest point with T held. Among the second stages within the
 # energy bound, the smallest that meets the delay bound, or else the smallest
@@ -484,7 +468,7 @@ proc wavefront::procedure::step1 {context design bounds} {
     variable mRange
     variable stageGain
     set slowest [dict get $context points slowest]
-    set fastest [dict get $context points fastest]
+    set hungriest [dict get $context points energy]
     set goal [figure $context $design [dict get $context points reference] T]
     set candidates {}
     lassign $mRange low high
@@ -495,10 +479,10 @@ proc wavefront::procedure::step1 {context design bounds} {
             continue
         }
         set delay [figure $context $trial $slowest delay]
-        set energy [figure $context $trial $fastest energy]
+        set energy [figure $context $trial $hungriest energy]
         lappend candidates [list $m $trial $delay $energy]
         note [format "step 1: m %d: delay %.1f ps at %s, rise drive and regeneration %.1f ps, energy %.1f fJ at %s" \
-            $m $delay $slowest [figure $context $trial $slowest drive] $energy $fastest]
+            $m $delay $slowest [figure $context $trial $slowest drive] $energy $hungriest]
     }
     if {![llength $candidates]} {
         error "procedure: step 1 found no second stage that holds T"
@@ -553,7 +537,7 @@ proc wavefront::procedure::step2 {context design bounds} {
         }
         lappend trials $trial
         if {[figure $context $trial [dict get $points slowest] delay] <= [dict get $bounds delay]
-                && [figure $context $trial [dict get $points fastest] energy] <= [dict get $bounds energy]} {
+                && [figure $context $trial [dict get $points energy] energy] <= [dict get $bounds energy]} {
             set chosen $trial
         }
     }
@@ -568,7 +552,7 @@ proc wavefront::procedure::step2 {context design bounds} {
             set time [expr {sqrt($low * $high)}]
             lassign [holdT $context $design $time] trial held
             if {$held && [figure $context $trial [dict get $points slowest] delay] <= [dict get $bounds delay]
-                    && [figure $context $trial [dict get $points fastest] energy] <= [dict get $bounds energy]} {
+                    && [figure $context $trial [dict get $points energy] energy] <= [dict get $bounds energy]} {
                 set chosen $trial
                 set low $time
             } else {
@@ -590,11 +574,11 @@ proc wavefront::procedure::step2 {context design bounds} {
         if {$offset <= [dict get $bounds offset_sigma]} {
             break
         }
-        set energy [figure $context $design [dict get $points fastest] energy]
+        set energy [figure $context $design [dict get $points energy] energy]
         set delayBound [expr {max([dict get $bounds delay], [figure $context $design [dict get $points slowest] delay])}]
         set best ""
         foreach trial [areaMoves $context $design $time] {
-            set spent [figure $context $trial [dict get $points fastest] energy]
+            set spent [figure $context $trial [dict get $points energy] energy]
             if {$spent > [dict get $bounds energy] || [figure $context $trial [dict get $points slowest] delay] > $delayBound} {
                 continue
             }
@@ -661,7 +645,7 @@ proc wavefront::procedure::step3 {context design bounds} {
     foreach trial $trials {
         if {[figure $context $trial [dict get $points noisiest] noise] <= [dict get $bounds noise]
                 && [figure $context $trial [dict get $points slowest] delay] <= [dict get $bounds delay]
-                && [figure $context $trial [dict get $points fastest] energy] <= [dict get $bounds energy]} {
+                && [figure $context $trial [dict get $points energy] energy] <= [dict get $bounds energy]} {
             note "step 3: the noise bound is met with [dict get $trial n13] units of M13"
             return [list $trial [dict get $trial n13]]
         }
@@ -706,7 +690,7 @@ proc wavefront::procedure::step4 {context design} {
     return $design
 }
 
-# Step 5: energy at the fastest point. Above its bound, the second stage is
+# Step 5: energy at the point of highest energy. Above its bound, the second stage is
 # cut back while the delay bound holds, then C_X down to the floor of step 3,
 # with T held. The offset is evaluated again after it.
 proc wavefront::procedure::step5 {context design floor bounds} {
@@ -714,7 +698,7 @@ proc wavefront::procedure::step5 {context design floor bounds} {
     set points [dict get $context points]
     set time [figure $context $design [dict get $points reference] T]
     for {set move 0} {$move < $energyMoves} {incr move} {
-        if {[figure $context $design [dict get $points fastest] energy] <= [dict get $bounds energy]} {
+        if {[figure $context $design [dict get $points energy] energy] <= [dict get $bounds energy]} {
             break
         }
         set next ""
@@ -766,6 +750,45 @@ proc wavefront::procedure::runSteps {context start bounds} {
     return $design
 }
 
+# Where no rung meets its bounds and the offset is the figure furthest past
+# its fallback, area is added past the energy fallback, never past the
+# energy or delay limit, while each move lowers that worst excess (DR24: the
+# offset is sized for its fallback, and where even that cannot be met within
+# the energy margin, area is bought with the margin). Where another figure
+# lies furthest past its fallback, nothing is added.
+proc wavefront::procedure::balance {context design fallbacks} {
+    variable areaMoves
+    set points [dict get $context points]
+    set targets [dict get $context targets]
+    set time [figure $context $design [dict get $points reference] T]
+    set worst [excess $context $design $fallbacks]
+    for {set move 0} {$move < $areaMoves} {incr move} {
+        if {[excess $context $design $fallbacks offset_sigma] < $worst} {
+            break
+        }
+        set best ""
+        foreach trial [areaMoves $context $design $time] {
+            if {[figure $context $trial [dict get $points energy] energy] > [dict get $targets energy limit]
+                    || [figure $context $trial [dict get $points slowest] delay] > [dict get $targets delay limit]} {
+                continue
+            }
+            set value [excess $context $trial $fallbacks]
+            if {$value < $worst - 1e-6 && ($best eq "" || $value < [lindex $best 0])} {
+                set best [list $value $trial]
+            }
+        }
+        if {$best eq ""} {
+            break
+        }
+        lassign $best worst design
+        note "balance: area past the energy fallback: [brief $context $design]"
+    }
+    if {$move >= $areaMoves} {
+        note "balance: the area loop reached its count of $areaMoves moves"
+    }
+    return $design
+}
+
 # ---- one pass ----------------------------------------------------------------------
 # Steps 1 to 5 from the start design, first to the targets. Where a figure
 # misses its bound, the steps run again with every target raised by one rung,
@@ -802,17 +825,18 @@ proc wavefront::procedure::pass {context} {
         lappend tried $design
     }
     # The last rung works to the fallbacks alone. Where no rung meets its
-    # bounds, the delay and energy fallbacks are kept first, then the offset
-    # and noise are held as near their fallbacks as the tried designs allow.
+    # bounds, the design whose worst figure lies least far past its fallback
+    # is taken, so no figure is given up for another.
     set fallbacks [dict map {name entry} $targets {dict get $entry fallback}]
     note [format "fallbacks: bounds delay %.1f ps, energy %.1f fJ, offset %.2f mV, noise %.3f mV" \
         [dict get $fallbacks delay] [dict get $fallbacks energy] [dict get $fallbacks offset_sigma] \
         [dict get $fallbacks noise]]
     set design [runSteps $context $start $fallbacks]
     lappend tried $design
-    set design [preferred $context $tried $fallbacks]
-    note "no rung meets all its bounds; of the designs within the delay and energy fallbacks, the one least far\
-        past the offset and noise fallbacks is taken: [brief $context $design]"
+    set design [leastExcess $context $tried $fallbacks]
+    note "no rung meets all its bounds; the design whose worst figure lies least far past its fallback is\
+        taken: [brief $context $design]"
+    set design [balance $context $design $fallbacks]
     return [list $design [conflicts $context $design] $log]
 }
 
@@ -822,7 +846,7 @@ proc wavefront::procedure::figures {context design} {
     set points [dict get $context points]
     return [dict create \
         delay [figure $context $design [dict get $points slowest] delay] \
-        energy [figure $context $design [dict get $points fastest] energy] \
+        energy [figure $context $design [dict get $points energy] energy] \
         offset_sigma [figure $context $design [dict get $points weakest] offset] \
         noise [figure $context $design [dict get $points noisiest] noise]]
 }
@@ -855,7 +879,7 @@ proc wavefront::procedure::conflicts {context design} {
 }
 
 # ---- context ---------------------------------------------------------------------------
-# The points: slowest and fastest by delay, weakest by first-stage gain,
+# The points: slowest by delay, highest energy, weakest by first-stage gain,
 # noisiest at the hottest temperature, all on the start design, and the
 # reference point of T (the slowest).
 proc wavefront::procedure::context {limits wiring calibration library} {
@@ -880,7 +904,8 @@ proc wavefront::procedure::context {limits wiring calibration library} {
     }
     lassign [wavefront::ratios::choose $predictions $points] slowest fastest weakest
     set noisiest [wavefront::ratios::hottest $predictions $points]
-    dict set context points [dict create slowest [join $slowest _] fastest [join $fastest _] \
+    set hungriest [wavefront::ratios::hungriest $predictions $points]
+    dict set context points [dict create slowest [join $slowest _] energy [join $hungriest _] \
         weakest [join $weakest _] noisiest [join $noisiest _] reference [join $slowest _]]
     foreach key {weakest noisiest} {
         set name [dict get $context points $key]
@@ -906,7 +931,7 @@ proc wavefront::procedure::calibrate {result design limits wiring library} {
             [dict create m [dict get $design m] n13 [dict get $design n13] l13 [dict get $design l13]]]
     }
     set context [context $limits $wiring $calibration $library]
-    set wanted {delay slowest delay energy fastest energy offset_sigma {lowest gain} offset
+    set wanted {delay slowest delay energy {highest energy} energy offset_sigma {lowest gain} offset
                 noise hottest noise kickback typical kickback}
     foreach {row label model} $wanted {
         set found ""

@@ -159,6 +159,18 @@ proc wavefront::ratios::hottest {predictions points} {
     return $hottest
 }
 
+# The point of the highest predicted energy. The first wins a tie.
+proc wavefront::ratios::hungriest {predictions points} {
+    set chosen [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        if {[dict get $predictions [pointName $point] energy energy] \
+                > [dict get $predictions [pointName $chosen] energy energy]} {
+            set chosen $point
+        }
+    }
+    return $chosen
+}
+
 # The offset points, then every point at the hottest temperature, each once.
 proc wavefront::ratios::weightPoints {points offsetPoints} {
     set hottest [tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]]
@@ -328,6 +340,7 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
 
     # ---- points the sizer chooses
     lassign [choose $predictions $points] slowest fastest weakest
+    set hungriest [hungriest $predictions $points]
     set noisiest [hottest $predictions $points]
     set typical {tt 27}
     set offsetPoints [lsort -unique [list $typical $weakest]]
@@ -371,6 +384,11 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
         lappend jobs [job [file join $folder phases_[pointName $point]] phases {*}$point \
             [list vdd $vdd vcm $vcm vdiff [dict get $conditions vdiff] fclk [dict get $conditions fclk] \
                  vswing [dict get $roles tail vth] vlatch [dict get $roles latchn vth]] $netlist $wiring]
+    }
+    if {$hungriest ni [list $slowest $fastest]} {
+        lappend keys [list energy $hungriest]
+        lappend jobs [job [file join $folder energy_[pointName $hungriest]] energy {*}$hungriest \
+            [list vdd $vdd vcm $vcm fclk [dict get $conditions fclk]] $netlist $wiring]
     }
     lappend keys [list kickback $typical]
     lappend jobs [job [file join $folder kickback_[pointName $typical]] kickback {*}$typical \
@@ -463,7 +481,14 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
         lappend rows [row delay_eq15 $point $label $predicted [figure $found [list delay $point] delay_ps] \
                           $targets $limitOf $stretch]
     }
-    foreach {point label} [list $fastest fastest $slowest slowest] {
+    # Energy at the fastest and slowest points and at the point of highest
+    # predicted energy, each point once with its labels joined.
+    set energyRows [dict create]
+    foreach {point label} [list $fastest fastest $slowest slowest $hungriest "highest energy"] {
+        dict lappend energyRows $point $label
+    }
+    dict for {point labels} $energyRows {
+        set label [join $labels ", "]
         set predicted [expr {[dict get $predictions [pointName $point] energy energy] * 1e15}]
         lappend rows [row energy $point $label $predicted [figure $found [list energy $point] energy_fj] \
                           $targets $limitOf $stretch]
@@ -592,7 +617,7 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
         runs [llength $jobs] device_runs $deviceRuns \
         static_runs [expr {$noisePrepared eq "" ? 0 : 4}] \
         static_cpu [expr {$noisePrepared eq "" ? 0.0 : [dict get $noisePrepared measured cpu]}] cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
-        kick $kickTerms offset $offsetTerms noise_terms $noiseTerms latch $latchFigures fits $fits weight_points [lmap point $weightPoints {pointName $point}] weights_from $fitPath points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest] \
+        kick $kickTerms offset $offsetTerms noise_terms $noiseTerms latch $latchFigures fits $fits weight_points [lmap point $weightPoints {pointName $point}] weights_from $fitPath points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest hungriest $hungriest] \
         conditions $conditions coefficients $coefficients wiring $wiringNote]
 }
 
@@ -882,7 +907,7 @@ proc wavefront::ratios::report {result} {
     set chosen [dict get $result points]
     lappend lines "" "slowest [join [dict get $chosen slowest] _], fastest [join [dict get $chosen fastest] _],\
         lowest first-stage gain [join [dict get $chosen weakest] _], noisiest at the hottest\
-        [join [dict get $chosen noisiest] _]" ""
+        [join [dict get $chosen noisiest] _], highest energy [join [dict get $chosen hungriest] _]" ""
 
     lappend lines {*}[table [dict get $result rows]] ""
 

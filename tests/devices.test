@@ -4,7 +4,9 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-lassign [wavefront::sizes::read comparator/sizes.tcl] order sizes
+# The hand figures and device runs here are those of the first cut.
+
+lassign [wavefront::sizes::read comparator/first_cut.tcl] order sizes
 set conditions {vdd 1.2 vcm 0.7}
 
 proc withinPercent {percent expected actual} {
@@ -178,7 +180,7 @@ test devices-cache-together {five extractions of nine points started together on
     set handle [open $script w]
     puts $handle [list lappend auto_path [file join $projectRoot sizer]]
     puts $handle {package require wavefront}
-    puts $handle {lassign [wavefront::sizes::read comparator/sizes.tcl] order sizes}
+    puts $handle {lassign [wavefront::sizes::read comparator/first_cut.tcl] order sizes}
     puts $handle [list set conditions $conditions]
     puts $handle [list set cache [file join $together cache]]
     puts $handle {puts [llength [dict keys [wavefront::devices::extract $sizes \

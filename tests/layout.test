@@ -2,7 +2,8 @@
 # layout.test - layout script refusals and its written view
 # ============================================================================
 # The script runs from a copy of sizer/ and comparator/ in the scratch folder,
-# so a changed sizes file never touches the project's own.
+# so a changed sizes file never touches the project's own. Changed sizes are
+# edits of the first cut (comparator/first_cut.tcl).
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -20,7 +21,7 @@ proc layoutRun {name changes} {
     file mkdir $copy
     file copy sizer comparator $copy
     if {[llength $changes]} {
-        editedCopy comparator/sizes.tcl $copy/comparator/sizes.tcl $changes
+        editedCopy comparator/first_cut.tcl $copy/comparator/sizes.tcl $changes
     }
 
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]

@@ -333,8 +333,9 @@ foreach role {input clocked precharge tail latchp latchn reset} {
     dict set roundRoles $role $roundRole
 }
 
+# The hand figures are those of the first cut, comparator/first_cut.tcl.
 test models-capacitance-xp {XP sums drains, gates and overlaps against a hand calculation} -body {
-    lassign [wavefront::sizes::read comparator/sizes.tcl] order sizes
+    lassign [wavefront::sizes::read comparator/first_cut.tcl] order sizes
     set node [wavefront::models::capacitance $sizes $roundRoles XP]
     list [expr {[dict get $node total] * 1e15}] [lsort [dict keys [dict get $node parts]]]
 } -match glob -result {16.24* {M13 M17 M5 M7}}
@@ -342,7 +343,7 @@ test models-capacitance-xp {XP sums drains, gates and overlaps against a hand ca
 # DP is the drain of M1 and the source of M5, both two units of 2 um:
 #   4 um * (0.3 + 0.6) + 4 um * (0.4 + 0.6) = 7.6 fF
 test models-capacitance-stack {the stack node takes a drain and a source} -body {
-    lassign [wavefront::sizes::read comparator/sizes.tcl] order sizes
+    lassign [wavefront::sizes::read comparator/first_cut.tcl] order sizes
     expr {[dict get [wavefront::models::capacitance $sizes $roundRoles DP] total] * 1e15}
 } -match near -result {7.6}
 

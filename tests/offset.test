@@ -166,8 +166,11 @@ test offset-garbled-netlist {a garbled cell netlist fails the run} -body {
 # holds the 0.1 mV steps and the memory of the 1 ns reset phase, which moved
 # the trip point of a continuous run by 0.15 to 0.25 mV from the reset-state
 # start of each decision.
+# The netlist is the first cut's (comparator/first_cut.tcl), whose M1 units
+# are 2 um wide.
 test offset-staircase {the staircase agrees with the testbench on the real comparator} -body {
-    set netlist [editedCopy comparator/comparator.spice $scratch/offset_wide_m1.spice {
+    wavefront::netlist::write comparator/first_cut.tcl $scratch/first_cut.spice
+    set netlist [editedCopy $scratch/first_cut.spice $scratch/offset_wide_m1.spice {
         "XM1a    DPa   INP   VSS   VSS   sg13_lv_nmos  w=2u " "XM1a    DPa   INP   VSS   VSS   sg13_lv_nmos  w=2.1u"
         "XM1b    DPb   INP   VSS   VSS   sg13_lv_nmos  w=2u " "XM1b    DPb   INP   VSS   VSS   sg13_lv_nmos  w=2.1u"
     }]

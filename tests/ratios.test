@@ -338,8 +338,9 @@ test ratios-cli-fit-garbled {a garbled fit file is refused before any run} -body
 
 # A short run with two samples a point on the schematic with the committed
 # wiring: every row is made, so the table holds a ratio on each row, the cost
-# line counts the runs and the run exits 0. The 67 bench runs are one noise,
-# two delay, two energy, two phase, one kickback and one kick-charge run, 12
+# line counts the runs and the run exits 0. The 68 bench runs are one noise,
+# two delay, three energy (the fastest, the slowest and the highest-energy
+# point, ff and 85 degC), two phase, one kickback and one kick-charge run, 12
 # gate-step runs at each of the four weight points, two latch noise cases at
 # each of the three hottest points and two samples at each of the two offset
 # points.
@@ -347,13 +348,13 @@ test ratios-cli-short {a two-sample run fills every row and exits 0} -body {
     lassign [sizerCommand ratios --samples 2 --folder $scratch/ratios_cli_short] status output
     set shortOutput $output
     set rows [regexp -all -line {^(delay|delay_eq15|energy|kickback|offset_sigma|noise)\s+\S+ \([a-z, ]+\)\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+\s} $output]
-    list $status $rows [regexp {not run} $output] [regexp {cost: 67 bench runs} $output] \
+    list $status $rows [regexp {not run} $output] [regexp {cost: 68 bench runs} $output] \
          [regexp -line {^wiring: comparator/wiring.tcl, extracted from these sizes$} $output] \
          [regexp -all -line {^(tt|ss|ff)_-?\d+\s+T[01]\s+[0-9.]+\s+[0-9.]+(\s+-?[0-9.]+){5}$} $output] \
          [regexp -line {^offset prediction: this run's own weights at T0 of each point$} $output] \
          [dict keys [wavefront::ratios::readFit $scratch/ratios_cli_short/fit.tcl]] \
          [regexp -all -line {^(tt|ss|ff)_85\s+[0-9.]+(\s+[0-9.]+){4}$} $output]
-} -result {0 10 0 1 1 8 1 {ff_85 tt_27 tt_85 ss_85} 3}
+} -result {0 11 0 1 1 8 1 {ff_85 tt_27 tt_85 ss_85} 3}
 
 # The short run's own fit, read back and taken at each offset point's own T,
 # gives the offset predictions of that run to the printed digits. This is the

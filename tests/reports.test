@@ -63,7 +63,7 @@ set ratioResult [dict create \
             cx 2.1e-14 gain 1.55 noise {sigma 7.1e-4} shared 0.251
         }
     } \
-    points {slowest {ss 85} fastest {tt 27} weakest {ss -40} noisiest {ff 85}} \
+    points {slowest {ss 85} fastest {tt 27} weakest {ss -40} noisiest {ff 85} hungriest {ff 85}} \
     rows {} \
     phases {
         ss_85 {integration_ps 160.2 common_ps 45.6 regeneration_ps 280.3 split_mv -31.7 edge_mv 240.8
@@ -113,7 +113,7 @@ test reports-predictions {delays in ps, energy in fJ, C_X in fF and noise in mV 
 
 test reports-chosen {the chosen points are named by role} -body {
     lsearch -inline $report slowest*
-} -result {slowest ss_85, fastest tt_27, lowest first-stage gain ss_-40, noisiest at the hottest ff_85}
+} -result {slowest ss_85, fastest tt_27, lowest first-stage gain ss_-40, noisiest at the hottest ff_85, highest energy ff_85}
 
 # ---- phase split ------------------------------------------------------------
 test reports-phase-delay {delay and voltage terms of each phase, predicted, simulated and their ratio} -body {
@@ -247,13 +247,13 @@ test reports-stepped-first-gate {a first M17 unit on XN is refused} -body {
 } -returnCodes error -result {ratios: units of M17 have different gates}
 
 test reports-sizes-type {a device of type cmos is refused with its line} -body {
-    set copy [editedCopy comparator/sizes.tcl $folder/cmos_device.tcl \
+    set copy [editedCopy comparator/first_cut.tcl $folder/cmos_device.tcl \
                   [list "device  M7    pmos" "device  M7    cmos"]]
     wavefront::sizes::read $copy
 } -returnCodes error -match glob -result {sizes: *cmos_device.tcl line 16: M7: type 'cmos' is not nmos or pmos}
 
 test reports-sizes-dummy-type {a dummy of type cmos is refused too} -body {
-    set copy [editedCopy comparator/sizes.tcl $folder/cmos_dummy.tcl \
+    set copy [editedCopy comparator/first_cut.tcl $folder/cmos_dummy.tcl \
                   [list "dummy   MDP   pmos" "dummy   MDP   cmos"]]
     wavefront::sizes::read $copy
 } -returnCodes error -match glob -result {sizes: *cmos_dummy.tcl line * MDP: type 'cmos' is not nmos or pmos}

@@ -14,14 +14,12 @@ with a single input pair. The clocked devices M5 and M6 sit at the drains of
 the input pair to cut kickback (section 3.2.3), and the pmos pair M17 and M18,
 driven by the first-stage outputs, replaces the inverted latch clock.
 
-Device sizes are written once, in comparator/sizes.tcl. The netlist writer
-turns that file into comparator/comparator.spice, and comparator/layout.tcl
-draws the layout from the same file. comparator/sizes.tcl still holds the
-hand-sized first cut, at an input common mode of 0.7 V: `wavefront-sizer
-size` (section 2) writes its own sizes to build/, and they are not adopted
-yet, because their noise missed its limit in a sign-off simulation. The
-first cut is also kept as comparator/first_cut.tcl, the seed design whose
-simulated weights start the sizer's first pass.
+Device sizes are written once, in comparator/sizes.tcl, by `wavefront-sizer
+size` (section 2). The netlist writer turns that file into
+comparator/comparator.spice, and comparator/layout.tcl draws the layout from
+the same file. The hand-sized first cut is kept as comparator/first_cut.tcl,
+the seed design whose simulated weights start the sizer's first pass, and
+the fixture of the tests that hold hand figures.
 
 The layout draws each M1 unit and its M5 unit as a two-gate stack over an
 uncontacted DP diffusion. The input units form a cross-coupled quad in two
@@ -54,7 +52,7 @@ PDK_ROOT pointing at the kit folder that holds ihp-sg13g2.
 
 | command     | what it does                                                   |
 |-------------|----------------------------------------------------------------|
-| `make`      | writes build/comparator/comparator.spice, draws build/comparator/comparator.gds and writes build/comparator/wiring.tcl from its extraction |
+| `make`      | sizes the comparator for signoff/comparator.limits.toml and prints the ratio table, takes the fresh sizes and their wiring table into comparator/, then writes build/comparator/comparator.spice, draws build/comparator/comparator.gds and writes build/comparator/wiring.tcl from its extraction |
 | `make test` | runs the tests and ends with a line `N passed, N failed`       |
 
 `make test` first runs `make test-setup`, which fills the sizer's device
@@ -80,16 +78,19 @@ factor, the steps again with the factors, a drawing and extraction of the
 result in a copy (build/sizer/size/extract_N) to check that its wiring lies
 within the larger of 20 % and 0.5 fF of the table it was sized with, and
 the final ratio table. It writes build/comparator/sizes.tcl, whose banner
-names the command and the limits file, and leaves comparator/ alone. It
-prints every step, and
+names the command and the limits file, and leaves comparator/ alone, so CI
+sizes from source and the sign-off check `rebuilt` holds the committed
+comparator/sizes.tcl equal to the fresh one. It prints every step, and
 where the four sizing targets cannot all be met it prints the conflict with
 the figure, target and limit of each. It exits non-zero for a failed run or
 for wiring that still moves after the second repeat, never for a figure.
 `size --steps-only FILE` runs steps 1 to 5 alone with the calibration in
 FILE and simulates nothing. `make adopt` copies the fresh sizes and wiring
-table into comparator/ where they differ. Neither is part of `make` or CI
-yet: the sized design is not signed off (signoff/pending, sizer:equations,
-and doc/sizing.rst section 9.1).
+table into comparator/ where they differ, which `make` does after sizing.
+Because the sizes depend on the wiring table that they were sized with,
+the committed pair is a fixed point: `make` run twice in a row on this
+revision writes byte-identical files the second time (doc/sizing.rst
+section 9.1).
 
 The sizer writes sizes in the following range, and tests/layout.test draws
 the smallest and the largest (layout-smallest-sizes,
