@@ -28,13 +28,15 @@ all:
 # The sizer writes build/comparator/sizes.tcl with the wiring table extracted
 # from its layout, and leaves comparator/ alone, so CI sizes from source and
 # the sign-off check rebuilt compares the two. adopt copies both into
-# comparator/ where they differ.
+# comparator/ where they differ, and writes comparator/comparator.spice
+# from fresh sizes.
 size:
 	$(SIZER) size --out $(BUILD)/sizes.tcl --wiring-out $(BUILD)/size_wiring.tcl
 
 adopt:
 	@cmp -s $(BUILD)/sizes.tcl comparator/sizes.tcl \
-	    || { cp $(BUILD)/sizes.tcl comparator/sizes.tcl; echo "adopt: comparator/sizes.tcl takes the fresh sizes"; }
+	    || { cp $(BUILD)/sizes.tcl comparator/sizes.tcl; echo "adopt: comparator/sizes.tcl takes the fresh sizes"; \
+	         $(SIZER) netlist --sizes comparator/sizes.tcl --out comparator/comparator.spice; }
 	@cmp -s $(BUILD)/size_wiring.tcl comparator/wiring.tcl \
 	    || { cp $(BUILD)/size_wiring.tcl comparator/wiring.tcl; echo "adopt: comparator/wiring.tcl takes their wiring"; }
 

@@ -86,7 +86,9 @@ the figure, target and limit of each. It exits non-zero for a failed run or
 for wiring that still moves after the second repeat, never for a figure.
 `size --steps-only FILE` runs steps 1 to 5 alone with the calibration in
 FILE and simulates nothing. `make adopt` copies the fresh sizes and wiring
-table into comparator/ where they differ, which `make` does after sizing.
+table into comparator/ where they differ, and writes
+comparator/comparator.spice from fresh sizes, which `make` does after
+sizing.
 Because the sizes depend on the wiring table that they were sized with,
 the committed pair is a fixed point: `make` run twice in a row on this
 revision writes byte-identical files the second time (doc/sizing.rst
@@ -213,6 +215,24 @@ Both runs end with SIGNOFF PASS and the same sign-off figures to within
 those steps (delay 472.47 and 472.51 ps at ss and 85 degC, energy 190.49 fJ
 at ff and 85 degC in both).
 
+The sizer joined CI with commit ee1eaf1: `make size` now runs after the
+tests, and the sign-off check `rebuilt` holds the committed sizes to its
+output. That commit's .ci/run, on a clean clone with an empty HOME pinned
+to two cores (`taskset -c 0,1`), ended with SIGNOFF PASS in 1735 s: yardstick
+10 s (9.57 CPU s), tests 210 s, sizing 199 s, build 0 s and sign-off 1316 s
+(spec rows 836 s, faults 478 s). Other work ran on the machine's other cores
+meanwhile (the `make` benchmark below and two whole sign-off runs of copies),
+so the parts are an upper bound for this machine.
+
+`make` on a fresh clone with an empty build/, pinned to two cores
+(`taskset -c 2,3`, with an empty HOME) on commit ee1eaf1, took 228 s of wall
+time and 395 CPU s (user and system, ngspice included). It made 36 device
+runs for the sizer's library and 9 for each pass's own sizes, two
+ratios runs of 144 testbench runs and 4 static noise runs each (one for each
+pass), one drawing and extraction of the sized design in a copy, and its own
+netlist, layout, extraction and wiring table. It wrote the committed sizes
+and wiring table again, so `make adopt` changed nothing.
+
 ## 4 Specification
 
 The specification is the locked limits file signoff/comparator.limits.toml.
@@ -224,43 +244,47 @@ Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
 ### 5.1 Specification rows
 
 The figures below come from `signoff run signoff/comparator.toml` in CI on
-commit 398567c, with RC parasitics extracted by Magic, over the nine points
-of the specification. The CI run of commit 4d97e06 (section 3) gives the
-same figures to the digits shown. The run ends with SIGNOFF PASS for the comparator. The offset rows hold 40 fixed-seed mismatch
-samples at each point, and the noise row 448 decisions at each point.
+commit ee1eaf1, pinned to two cores (section 3), with RC parasitics
+extracted by Magic, over the nine points of the specification. The sizes
+are those that `wavefront-sizer size` wrote (doc/sizing.rst section 9.1):
+M1 and M2 at 2.24 um by 1.30 um, two units a side, M7 and M8 at 0.55 um,
+and the first cut's second stage. The run ends with SIGNOFF PASS for the
+comparator. The offset rows hold 40 fixed-seed mismatch samples at each
+point, and the noise row 448 decisions at each point. The last column gives
+the first cut's worst figure from CI on commit 398567c.
 
-| row          | limit        | worst     | where          | range              | status          |
-|--------------|--------------|-----------|----------------|--------------------|-----------------|
-| delay        | 500 ps       | 472 ps    | ss, 85 degC    | 264 to 472 ps      | met             |
-| energy       | 200 fJ       | 190 fJ    | ff, 85 degC    | 170 to 190 fJ      | met             |
-| offset_sigma | 5 mV         | 4.45 mV   | ff, 85 degC    | 3.00 to 4.45 mV    | met             |
-| offset_band  | +/-15 mV     | +14.09 mV | ff, 85 degC    | -12.62 to +14.09 mV | met            |
-| noise        | 1.0 mV       | 0.769 mV  | ss, 85 degC    | 0.439 to 0.769 mV  | met             |
-| kickback     | 15 mV        | 160 mV    | ff, 85 degC    | 120 to 160 mV      | missed, stretch |
-| area         | 400 um2      | 204 um2   | layout         |                    | met, stretch    |
+| row          | limit        | worst     | where          | range               | status          | first cut |
+|--------------|--------------|-----------|----------------|---------------------|-----------------|-----------|
+| delay        | 500 ps       | 451 ps    | ss, 85 degC    | 255 to 451 ps       | met             | 472 ps    |
+| energy       | 200 fJ       | 195 fJ    | ff, 85 degC    | 174 to 195 fJ       | met             | 190 fJ    |
+| offset_sigma | 5 mV         | 4.52 mV   | ff, 85 degC    | 2.65 to 4.52 mV     | met             | 4.45 mV   |
+| offset_band  | +/-15 mV     | -13.74 mV | ff, 85 degC    | -13.74 to +13.35 mV | met             | +14.09 mV |
+| noise        | 1.0 mV       | 0.900 mV  | ff, 85 degC    | 0.483 to 0.900 mV   | met             | 0.769 mV  |
+| kickback     | 15 mV        | 163 mV    | ff, 85 degC    | 123 to 163 mV       | missed, stretch | 160 mV    |
+| area         | 400 um2      | 210 um2   | layout         |                     | met, stretch    | 204 um2   |
 
-Delay, energy and offset are met, but above the sizing targets of 400 ps,
-160 fJ and 4.0 mV. The noise is met, and above its 0.7 mV target at 85 degC
-at every corner. Its worst point moved from ff to ss at 85 degC with the
-cheaper noise testbench, a move within the spread of one fit (section 5.3).
-The offset sigma rises with temperature at
-every corner and is largest at ff. The band is the mean
-plus and minus three sigma, and its worst mean of +0.73 mV at ff and 85 degC
-lies within the 0.7 mV standard error of a 40-sample mean. Kickback is about
-ten times its stretch limit. When CLK rises and M5 turns on, DP rises and the
-5.2 um2 input device a side leaves triode, so its gate charge falls and the
-step reaches the input through the 2 kOhm source. The layout is clean in the
-kit's DRC deck and matches its schematic in LVS with device sizes.
+No row meets its sizing target (400 ps, 160 fJ, 4.0 mV, 0.7 mV), and the
+sizer printed that conflict with the figures of each. Against the first cut
+the sized design is 21 ps faster and spends 5 fJ, 0.07 mV of offset and
+0.13 mV of noise for it, each within its limit: the shorter integration
+time (119 ps at ss and 85 degC against 130 ps) needs a wider input pair, so
+more energy, and the second stage's offset and noise reach the input
+through larger weights, which grow as T falls (doc/sizing.rst section 5). Kickback is about ten times its stretch limit. When CLK rises and
+M5 turns on, DP rises and the 5.8 um2 input device a side leaves triode, so
+its gate charge falls and the step reaches the input through the 2 kOhm
+source. The layout is clean in the kit's DRC deck and matches its schematic
+in LVS with device sizes.
 
-The same run plants two faults in copies of the project. Both are caught, as
-listed in the following table.
+The same run plants two faults in copies of the project, built with `make
+netlist layout` and not sized again. Both are caught, as listed in the
+following table.
 
 | fault            | planted in the copy                          | item             | figure in the copy                                  |
 |------------------|----------------------------------------------|------------------|-----------------------------------------------------|
-| half_width_input | both M1 units at 1.00 um instead of 2.00 um  | spec:offset_band | band from +140.6 to +239.6 mV, outside at all nine points |
+| half_width_input | both M1 units at 1.12 um instead of 2.24 um  | spec:offset_band | band from +143.9 to +245.3 mV, outside at all nine points |
 | long_tail        | M17 at 0.50 um length instead of 0.25 um     | spec:delay       | 1000 ps, a wrong +10 mV decision at all nine points |
 
-The layout script cannot draw a 1.00 um input island, so the half-width patch
+The layout script cannot draw a 1.12 um input island, so the half-width patch
 keeps the islands at M2's width and erases the diffusion along both edges of
 each M1 gate. The copy fails DRC there, which that fault does not judge. Both
 patches lift, in the copy only, the pair checks of the sizes reader that
