@@ -18,12 +18,11 @@ namespace eval wavefront::procedure {
     # draws the smallest and the largest of each (tests/layout.test).
     variable lengths1   {1.30 1.60 2.00 2.50}
     variable w1Range    {1.20 4.00}
-    variable units1     {2 4}
     variable mRange     {1 6}
     variable nRange     {1 6}
     variable w7Range    {0.30 2.00}
     variable fixed {
-        M5  {w {} l 0.13}
+        M5  {l 0.13}
         M7  {l 0.13}
         M17 {w 2.00 l 0.25}
         M9  {w 1.00 l 0.15}
