@@ -549,3 +549,48 @@ The reviewer also noted that the half_width_input fault runs 720 offset
 samples, not 360, because the faults check repeats the item on a clean copy,
 and that the faster search must be compared on the faulted samples too. The
 offset comparison of README section 5.2 covers both.
+
+8 Sign-off of a held-out design
+===============================
+
+The sizer was run on specifications held out from the project, and one of
+its designs was drawn, extracted and signed off. The finding on the noise
+testbench is listed in the following table. The findings on the sizing
+procedure that the same review raised are taken up with its revision 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR40
+     - On the design written for a tighter offset row (M1 and M2 at
+       2.73 um by 2.00 um in two units a side) the noise testbench gave no
+       figure at six of nine points. Five stopped with 'Timestep too small'
+       at an extracted label node, and ff and 85 degC did not end within 30
+       minutes. Points that passed took 279 to 797 CPU seconds, against
+       171 for the committed design, so the cost of the noise row followed
+       the design.
+     - high
+     - The cause was the KLU solver's relative pivot threshold of 1e-3.
+       At ss and -40 degC the first window of that design stopped 41 fs in,
+       and ran in 210 time points and 535 Newton iterations with the sparse
+       solver or with KLU at a threshold of 1. Eight windows of the
+       committed design at ff and 85 degC took 6,750 iterations at 1e-3 and
+       3,047 at 1, the sparse solver's count. The bench sets pivrel=1, and
+       its reset step became a voltage ramp through 1 aF with two corners
+       in place of a current pulse with four. ``noise`` without
+       ``--netlist`` now writes the netlist from its sizes file, and
+       refuses a netlist whose devices differ from that file. The largest
+       design of the range still costs about twice the committed design a
+       point, because it has 74 devices against 30.
+     - tests/noise_held_out.test draws and extracts the design at test time
+       and runs its ss and -40 degC point with 16 decisions at one level
+       (it fails on the earlier bench). tests/netlist.test and
+       tests/noise.test hold the device match. README section 5.3 gives
+       the nine points of the committed, held-out, smallest and largest
+       designs with their CPU seconds.

@@ -16,6 +16,8 @@ namespace eval wavefront::cli {
        wavefront-sizer \[--kit ihp-sg13g2\] noise \[--netlist FILE\] \[--corner tt|ss|ff\] \[--temp DEGC\] \[--sizes FILE\]
                        \[--limits FILE\] \[--folder DIR\] \[--params LIST\] \[--wiring FILE|none\] \[--seed N\]
        wavefront-sizer \[--kit ihp-sg13g2\] noise --signoff \[--sizes FILE\] \[--limits FILE\]
+       (noise-sources and noise write the netlist from the sizes file into the folder when no --netlist is given,
+        and refuse a --netlist or signoff netlist whose devices differ from the sizes file)
        wavefront-sizer \[--kit ihp-sg13g2\] size \[--limits FILE\] \[--wiring FILE\] \[--seed FILE\] \[--out FILE\]
                        \[--wiring-out FILE\] \[--folder DIR\] \[--samples N\]
        wavefront-sizer \[--kit ihp-sg13g2\] size --steps-only FILE \[--limits FILE\] \[--wiring FILE\] \[--out FILE\]
@@ -135,7 +137,7 @@ proc wavefront::cli::main {argv} {
             return $status
         }
         noise-sources {
-            set values [dict merge {--netlist comparator/comparator.spice --sizes comparator/sizes.tcl
+            set values [dict merge {--sizes comparator/sizes.tcl
                                     --limits signoff/comparator.limits.toml --folder build/noise} \
                             [options $argv {--netlist --sizes --limits --folder}]]
             noiseSources $values
@@ -146,7 +148,7 @@ proc wavefront::cli::main {argv} {
                                 [options [lrange $argv 1 end] {--sizes --limits}]]
                 return [noiseSignoff $values]
             }
-            set values [dict merge {--netlist comparator/comparator.spice --corner tt --temp 27
+            set values [dict merge {--corner tt --temp 27
                                     --sizes comparator/sizes.tcl --limits signoff/comparator.limits.toml
                                     --folder build/noise/point --params {} --wiring none --seed 1} \
                             [options $argv {--netlist --corner --temp --sizes --limits --folder --params --wiring --seed}]]
@@ -258,16 +260,13 @@ proc wavefront::cli::noiseSetup {values points} {
 }
 
 proc wavefront::cli::noiseSources {values} {
-    set netlist [dict get $values --netlist]
-    if {![file readable $netlist]} {
-        error "noise-sources: cannot read $netlist"
-    }
+    set folder [dict get $values --folder]
+    file delete -force $folder
+    set netlist [noiseNetlist $values noise-sources]
     set limits [wavefront::limits::read [dict get $values --limits]]
     set points [wavefront::ratios::points $limits]
     lassign [noiseSetup $values $points] conditions sizes devices
     set command "sizer/wavefront-sizer noise-sources --netlist $netlist"
-    set folder [dict get $values --folder]
-    file delete -force $folder
 
     puts "noise-sources: $netlist, densities from 100 MHz to 10 GHz"
     puts [wavefront::noise::sourceHeading]
@@ -290,27 +289,43 @@ proc wavefront::cli::noiseSources {values} {
     puts "noise-sources: wrote $folder/<point>/noise_sources.inc"
 }
 
+# The netlist that noise and noise-sources simulate. Without --netlist it is
+# written from --sizes into the folder, so the sources are always sized for
+# the devices simulated. A given netlist must hold the devices of --sizes.
+proc wavefront::cli::noiseNetlist {values command} {
+    set sizesPath [dict get $values --sizes]
+    if {![dict exists $values --netlist]} {
+        set netlist [file join [dict get $values --folder] comparator.spice]
+        wavefront::netlist::write $sizesPath $netlist
+        puts "$command: simulating $netlist, written from $sizesPath"
+        return $netlist
+    }
+    set netlist [dict get $values --netlist]
+    if {![file readable $netlist]} {
+        error "$command: cannot read $netlist"
+    }
+    wavefront::netlist::match $sizesPath $netlist
+    return $netlist
+}
+
 proc wavefront::cli::noiseReport {result} {
     puts [join [wavefront::noise::reportLines $result] \n]
 }
 
 proc wavefront::cli::noisePoint {values} {
-    set netlist [dict get $values --netlist]
-    if {![file readable $netlist]} {
-        error "noise: cannot read $netlist"
-    }
     set extra [dict get $values --params]
     if {[catch {dict size $extra}]} {
         error "noise: --params '$extra' is not a list of names and values"
     }
+    set folder [dict get $values --folder]
+    file delete -force $folder
+    set netlist [noiseNetlist $values noise]
     set corner [dict get $values --corner]
     set temperature [dict get $values --temp]
     lassign [noiseSetup $values [list [list $corner $temperature]]] conditions sizes devices
     set seed [dict get $values --seed]
     set header [wavefront::noise::header $corner $temperature $conditions $seed]
     set command "sizer/wavefront-sizer noise --netlist $netlist --corner $corner --temp $temperature --seed $seed"
-    set folder [dict get $values --folder]
-    file delete -force $folder
     set wiring ""
     if {[dict get $values --wiring] ne "none"} {
         lassign [wavefront::wiring::attach [dict get $values --wiring] $sizes $netlist \
@@ -337,6 +352,7 @@ proc wavefront::cli::noiseSignoff {values} {
     if {![file readable $::env(SIGNOFF_HEADER)] || ![file readable $netlist]} {
         error "noise: cannot read the header or netlist that signoff names"
     }
+    wavefront::netlist::match [dict get $values --sizes] $netlist
     lassign [noiseSetup $values [list [list $corner $temperature]]] conditions sizes devices
     if {$::env(SIGNOFF_VDD) != [dict get $conditions vdd] || $::env(SIGNOFF_VCM) != [dict get $conditions vcm]} {
         error "noise: signoff's vdd or vcm differs from the limits"

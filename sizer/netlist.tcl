@@ -119,3 +119,74 @@ proc wavefront::netlist::write {sizesPath outPath} {
     close $handle
     file rename -force $outPath.tmp $outPath
 }
+
+# ---- a netlist against its sizes ---------------------------------------------
+# The MOS cards of the comparator subcircuit, counted by model, width and
+# length in nm. It reads the schematic and the extracted netlist alike, since
+# each unit is its own card in both. A card with no model of the kit, or with
+# no width or length, fails.
+proc wavefront::netlist::census {path} {
+    lassign [wavefront::wiring::netlistLines $path] lines numbers
+    set counts [dict create]
+    foreach line $lines lineNumber $numbers {
+        if {[string toupper [string index $line 0]] ne "X"} {
+            continue
+        }
+        set model ""
+        foreach word [regexp -all -inline {\S+} $line] {
+            if {[regexp -nocase {^sg13_lv_[np]mos$} $word]} {
+                set model [string tolower $word]
+            }
+        }
+        if {$model eq ""} {
+            error "netlist: $path line $lineNumber: no sg13_lv_nmos or sg13_lv_pmos in '$line'"
+        }
+        set figures {}
+        foreach name {w l} {
+            if {![regexp -nocase "\\s${name}=(\\S+)" $line -> text]
+                || [catch {wavefront::wiring::number $text} value] || !($value > 0)} {
+                error "netlist: $path line $lineNumber: no readable $name= in '$line'"
+            }
+            lappend figures [expr {round($value * 1e9)}]
+        }
+        dict incr counts [list $model {*}$figures]
+    }
+    if {![dict size $counts]} {
+        error "netlist: $path holds no sg13_lv_nmos or sg13_lv_pmos card"
+    }
+    return $counts
+}
+
+# The same count that a netlist of the sizes holds.
+proc wavefront::netlist::expected {sizes} {
+    variable models
+    set counts [dict create]
+    dict for {name entry} $sizes {
+        set key [list [dict get $models [dict get $entry type]] \
+                     [expr {round([dict get $entry w] * 1000)}] [expr {round([dict get $entry l] * 1000)}]]
+        dict incr counts $key [dict get $entry units]
+    }
+    return $counts
+}
+
+# Fails, naming every size that differs, unless the netlist holds the devices
+# of the sizes file and no others.
+proc wavefront::netlist::match {sizesPath netlistPath} {
+    lassign [wavefront::sizes::read $sizesPath] order sizes
+    set want [expected $sizes]
+    set have [census $netlistPath]
+    set differences {}
+    foreach key [lsort -unique [concat [dict keys $want] [dict keys $have]]] {
+        set wanted [expr {[dict exists $want $key] ? [dict get $want $key] : 0}]
+        set held [expr {[dict exists $have $key] ? [dict get $have $key] : 0}]
+        if {$wanted != $held} {
+            lassign $key model width length
+            lappend differences [format "%s w=%.3f l=%.3f: %d in the sizes, %d in the netlist" \
+                $model [expr {$width / 1000.0}] [expr {$length / 1000.0}] $wanted $held]
+        }
+    }
+    if {[llength $differences]} {
+        error "netlist: $netlistPath does not hold the devices of $sizesPath ([join $differences {; }])"
+    }
+    return [tcl::mathop::+ {*}[dict values $want]]
+}

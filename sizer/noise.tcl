@@ -9,7 +9,9 @@ namespace eval wavefront::noise {
     variable window {trise 5e-12 tedge 50e-12 thigh 950e-12}
 
     # The reset step follows the point where CLK has passed VDD - |V_th| of
-    # M7, and lasts 2 ps, so the charge lands after the precharge is off.
+    # M7, so the charge lands after the precharge is off. Its voltage ramp
+    # lasts stepWidth + 2 ps, the span of the 1 ps edges and 2 ps top of the
+    # current pulse that it replaced.
     variable stepDelay 5e-12
     variable stepWidth 2e-12
 
@@ -233,8 +235,10 @@ proc wavefront::noise::size {measured integration gain precharge vdd} {
 
 # Picks the first sample delay, in 0.1 ps steps, that keeps every corner of
 # the clock and of the reset step at least 1 ps off the sample grid. A
-# sample on the end of the step's 1 ps edge stopped a run at ss and 85 degC
-# with 'Timestep too small'. The
+# sample on the end of the step's 1 ps edge, when the step was a current
+# pulse, stopped a run at ss and 85 degC with 'Timestep too small'. The step
+# is now a ramp with two corners, and the four times of the pulse are kept
+# clear as before, so the sample grid of every point stays as it was. The
 # search starts at 3 ps, because a first sample within 2.4 ps of the start
 # made ngspice 45 about ten times slower (72 against 7 CPU seconds for the
 # same 16 decisions at ss and 85 degC on the extracted netlist).

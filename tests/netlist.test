@@ -169,6 +169,8 @@ usage: wavefront-sizer [--kit ihp-sg13g2] netlist [--sizes FILE] [--out FILE]
        wavefront-sizer [--kit ihp-sg13g2] noise [--netlist FILE] [--corner tt|ss|ff] [--temp DEGC] [--sizes FILE]
                        [--limits FILE] [--folder DIR] [--params LIST] [--wiring FILE|none] [--seed N]
        wavefront-sizer [--kit ihp-sg13g2] noise --signoff [--sizes FILE] [--limits FILE]
+       (noise-sources and noise write the netlist from the sizes file into the folder when no --netlist is given,
+        and refuse a --netlist or signoff netlist whose devices differ from the sizes file)
        wavefront-sizer [--kit ihp-sg13g2] size [--limits FILE] [--wiring FILE] [--seed FILE] [--out FILE]
                        [--wiring-out FILE] [--folder DIR] [--samples N]
        wavefront-sizer [--kit ihp-sg13g2] size --steps-only FILE [--limits FILE] [--wiring FILE] [--out FILE]
@@ -195,6 +197,67 @@ test cli-cost-garbled-params {cost with an odd parameter list fails} -body {
 test cli-cost-no-netlist {cost on a missing netlist fails} -body {
     sizerCommand cost --bench benches/comparator/offset.sp --netlist $cases/absent.spice --params {vdd 1.2}
 } -match glob -result [list 1 "wavefront-sizer: cost: cannot read *absent.spice\n*"]
+
+# ---- a netlist against its sizes -----------------------------------------------
+# 14 devices and 8 dummies in 30 units.
+test netlist-match-schematic {the committed netlist holds the devices of the committed sizes} -body {
+    wavefront::netlist::match comparator/sizes.tcl comparator/comparator.spice
+} -result 30
+
+test netlist-match-extracted {the extracted netlist holds the devices of the committed sizes} -setup {
+    requireExtraction
+} -body {
+    wavefront::netlist::match comparator/sizes.tcl build/extracted/comparator.spice
+} -result 30
+
+test netlist-match-other-sizes {the first cut's sizes against the committed netlist fail and name each size} -body {
+    wavefront::netlist::match comparator/first_cut.tcl comparator/comparator.spice
+} -returnCodes error -result "netlist: comparator/comparator.spice does not hold the devices of\
+comparator/first_cut.tcl (sg13_lv_nmos w=2.000 l=0.130: 8 in the sizes, 0 in the netlist;\
+sg13_lv_nmos w=2.000 l=1.300: 4 in the sizes, 0 in the netlist; sg13_lv_nmos w=2.240 l=0.130:\
+0 in the sizes, 8 in the netlist; sg13_lv_nmos w=2.240 l=1.300: 0 in the sizes, 4 in the netlist;\
+sg13_lv_pmos w=0.550 l=0.130: 0 in the sizes, 4 in the netlist; sg13_lv_pmos w=0.600 l=0.130: 4 in\
+the sizes, 0 in the netlist)"
+
+test netlist-match-lost-unit {a netlist that lost one unit of M2 fails} -body {
+    set copy [editedCopy comparator/comparator.spice $scratch/match/lost_unit.spice \
+                  [list "XM2b    DNb   INN   VSS   VSS   sg13_lv_nmos  w=2.24u  l=1.3u\n" ""]]
+    wavefront::netlist::match comparator/sizes.tcl $copy
+} -returnCodes error -match glob -result {*sg13_lv_nmos w=2.240 l=1.300: 4 in the sizes, 3 in the netlist)}
+
+test netlist-match-extra-unit {a netlist with one unit more than the sizes fails} -body {
+    set copy [editedCopy comparator/comparator.spice $scratch/match/extra_unit.spice \
+                  [list "XM14 " "XM14x   OUTN  XN    VSS   VSS   sg13_lv_nmos  w=1.5u   l=0.2u\nXM14 "]]
+    wavefront::netlist::match comparator/sizes.tcl $copy
+} -returnCodes error -match glob -result {*sg13_lv_nmos w=1.500 l=0.200: 6 in the sizes, 7 in the netlist)}
+
+test netlist-census-no-width {a card without its width fails} -body {
+    set copy [editedCopy comparator/comparator.spice $scratch/match/no_width.spice \
+                  [list "XM7     XP    CLK   VDD   VDD   sg13_lv_pmos  w=0.55u  l=0.13u" \
+                        "XM7     XP    CLK   VDD   VDD   sg13_lv_pmos  l=0.13u"]]
+    wavefront::netlist::census $copy
+} -returnCodes error -match glob -result {netlist: *no_width.spice line * no readable w= in 'XM7 *'}
+
+test netlist-census-garbled-length {a length that is no number fails} -body {
+    set copy [editedCopy comparator/comparator.spice $scratch/match/garbled_length.spice \
+                  [list "XM8     XN    CLK   VDD   VDD   sg13_lv_pmos  w=0.55u  l=0.13u" \
+                        "XM8     XN    CLK   VDD   VDD   sg13_lv_pmos  w=0.55u  l=0.1x3u"]]
+    wavefront::netlist::census $copy
+} -returnCodes error -match glob -result {netlist: *garbled_length.spice line * no readable l= in 'XM8 *'}
+
+test netlist-census-other-model {an instance of another model fails} -body {
+    set copy [editedCopy comparator/comparator.spice $scratch/match/other_model.spice \
+                  [list "sg13_lv_pmos  w=0.55u  l=0.13u" "sg13_hv_pmos  w=0.55u  l=0.13u"]]
+    wavefront::netlist::census $copy
+} -returnCodes error -match glob -result {netlist: *other_model.spice line * no sg13_lv_nmos or sg13_lv_pmos in 'XM7 *'}
+
+test netlist-census-no-subcircuit {a file with no comparator subcircuit fails} -body {
+    wavefront::netlist::census comparator/sizes.tcl
+} -returnCodes error -result {wiring: comparator/sizes.tcl holds no whole subcircuit comparator}
+
+test netlist-census-absent {a netlist that does not exist fails} -body {
+    wavefront::netlist::census $scratch/absent.spice
+} -returnCodes error -match glob -result {wiring: cannot read *absent.spice}
 
 # ---- refused line shapes ----------------------------------------------------
 # These call the reader and match its whole error, because the command line

@@ -356,8 +356,9 @@ test reports-noise-no-step {a run that printed no step variance fails} -body {
 #   mean            0.75 - 1                    = -0.25
 #   sum of squares  3 * 0.25 * 5 + 4 * 1 * 2    = 11.75
 #   draw variance   11.75 / 11                  = 1.0681818
-# A charge step of 10 aC on 10 fF moves XP by 1 mV a unit, and within a level
-# only t / 2 varies, so the pooled split is 3 * 1.25 / 9 mV2 = 4.166667e-7 V2.
+# A charge step of 10 aC through the bench's 1 aF on 10 fF moves XP by
+# 10 / 10.001 mV a unit, and within a level only t / 2 varies, so the pooled
+# split is 3 * 1.25 / 9 * (10 / 10.001)^2 mV2 = 4.165834e-7 V2.
 # The bisection takes 2 + 11 decisions before the 12 of the levels.
 proc knownDraws {} {
     global folder cases
@@ -387,6 +388,6 @@ proc knownDraws {} {
 test reports-noise-draw-variance {known draws give the variance of a hand calculation} -body {
     set figures [knownDraws]
     list [dict get $figures draw_variance] [dict get $figures step_variance] [dict get $figures decisions]
-} -match near -result {1.0681818 4.166667e-7 25}
+} -match near -result {1.0681818 4.165834e-7 25}
 
 cleanupTests

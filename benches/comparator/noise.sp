@@ -21,7 +21,20 @@ comparator input-referred noise testbench
 .csparam use_in={use_in} use_out={use_out} use_reset={use_reset}
 .csparam decision_split={decision_split}
 .csparam step_read={tstep_at+tstep_width+3p}
-.option klu
+
+* ---- solver ----------------------------------------------------------------
+* At KLU's default relative pivot threshold of 1e-3, eight windows of the
+* extracted committed design at ff and 85 degC took 2.2 times the Newton
+* iterations of ngspice's default sparse solver, and the held-out design of
+* doc/design_review.rst DR40 stopped 41 fs into its first window at ss and
+* -40 degC with 'Timestep too small'. At a threshold of 1, KLU takes the
+* largest pivot of each column, and eight windows at each of the nine points
+* of four designs (the committed and held-out designs, and the smallest and
+* largest of the sizer's range) took the sparse solver's Newton iterations
+* exactly. At 0.1, 10 of those 36 took up to 46 % more. KLU stays, because
+* on the largest design it took less time than the sparse solver at all nine
+* points.
+.option klu pivrel=1
 
 * ---- sources ---------------------------------------------------------------
 VDD   vdd   0    {vdd}
@@ -41,17 +54,26 @@ VRXN  rxn   0    dc 0 trrandom(2 {4*twindow} 0 1 0)
 VGIN  gin   0    dc 0
 VGOUT gout  0    dc 0
 VGRST grst  0    dc 0
-VWIN  win   0    pulse(0 1 {tstep_at} 1p 1p {tstep_width} {4*twindow})
 
 BNIP  inp   inp0 v = v(rip) * v(gin) * {sigma_in}
 BNIN  inn   inn0 v = v(rin) * v(gin) * {sigma_in}
 BNOP  0     outp i = v(rop) * v(gout) * {sigma_out}
 BNON  0     outn i = v(ron) * v(gout) * {sigma_out}
 
-* The reset step is a charge pulse into XP and XN, placed after M7 and M8
-* have turned off, because a step on the clock edge partly drains back.
-BSXP  0     xdut.xp i = v(rxp) * v(grst) * v(win) * {charge_step / (tstep_width + 1p)}
-BSXN  0     xdut.xn i = v(rxn) * v(grst) * v(win) * {charge_step / (tstep_width + 1p)}
+* The reset step is a charge into XP and XN, placed after M7 and M8 have
+* turned off, because a step on the clock edge partly drains back. Each
+* charge passes through a 1 aF capacitor from a voltage that ramps from
+* tstep_at over tstep_width + 2 ps, the span of the current pulse that it
+* replaced. A capacitor passes C times its voltage step whatever time points
+* the solver takes, and the ramp's two corners restart the step where the
+* pulse's four did. The capacitors add 1 aF to the 13 fF or more of XP and
+* XN.
+.param c_step=1a tstep_end={tstep_at+tstep_width+2p}
+VSTEP step  0    pwl(0 0 {tstep_at} 0 {tstep_end} 1)
+BSXP  sxp   0    v = v(rxp) * v(grst) * v(step) * {charge_step / c_step}
+BSXN  sxn   0    v = v(rxn) * v(grst) * v(step) * {charge_step / c_step}
+CSXP  sxp   xdut.xp {c_step}
+CSXN  sxn   xdut.xn {c_step}
 
 * ---- device under test -----------------------------------------------------
 XDUT  inp inn clk outp outn vdd 0 comparator

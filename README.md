@@ -145,7 +145,11 @@ variants of the first cut.
 netlist at every point and writes the random source sizes of the noise
 testbench to build/noise. `sizer/wavefront-sizer noise` measures the noise of
 one point, and `noise --signoff` is the command that sign-off runs at each
-point (section 5.3).
+point (section 5.3). Without `--netlist`, `noise` and `noise-sources` write
+the netlist from `--sizes` into their folder and name it, so the sources
+are sized for the devices simulated. A netlist whose devices differ from
+the sizes file in model, width, length or count is refused, under sign-off
+too.
 
 `sizer/wavefront-sizer cost` runs a testbench on mismatch samples 1 to N,
 one after another with one thread each, and prints the CPU seconds of every
@@ -463,6 +467,128 @@ of two fifths of T_int in place of a fifth cuts the Newton iterations of a
 decision by 30 to 55 %. trrandom in a current source does not start when
 given a delay, so the output currents are B sources driven by held voltages.
 
+The solver setting and the reset step were changed after a design inside
+the sizer's range failed the bench (doc/design_review.rst, DR40). On that
+design, M1 and M2 at 2.73 um by 2.00 um in two units a side
+(tests/cases/noise/held_out_offset.tcl), the bench of commit 5e47f60
+stopped 41 fs into its first window at ss and -40 degC with 'Timestep too
+small'. The cause was KLU's default relative pivot threshold of 1e-3. The
+same window ran in 210 time points and 535 Newton iterations with
+ngspice's sparse solver, and with KLU at a threshold of 0.1 or 1. The
+committed design ran at 1e-3, but eight of its windows at ff and 85 degC
+took 6,750 Newton iterations against 3,047 with the sparse solver, so the
+cost of a point followed the numerical condition of the design. At a
+threshold of 1, KLU takes the largest pivot of each column. Eight windows
+at each of the nine points of four designs (the committed and held-out
+designs, and the smallest and largest of the sizer's range) then took the
+sparse solver's Newton iterations exactly. At 0.1, 10 of those 36 took up
+to 46 % more. The bench now sets `pivrel=1`. KLU stays, because on the
+largest design it took less time than the sparse solver at all nine points.
+
+The reset charge now passes through 1 aF from a voltage ramp, in place of
+a current pulse. The ramp has two corners where the pulse had four, and
+each corner restarts the time step at a tenth. This took 6.6 % fewer time
+points in eight windows at tt and -40 degC. In a window with fixed charges
+at tt and 27 degC, the split of XP and XN 1 ps after the step was within
+0.3 % of a run held to 0.1 ps steps, and from 4 ps after the step on it
+equalled the pulse's within 0.1 %. The capacitors add 1 aF to the 13 fF or
+more of XP and XN. tests/noise_held_out.test draws and extracts
+the held-out design at test time and runs its ss and -40 degC point with
+its whole bisection and 16 decisions at one level. The earlier bench fails
+that test.
+
+The committed design's nine points before and after the change are listed
+in the following table. Both columns come from `signoff sim
+signoff/comparator.toml noise -j 2` on the extracted netlist with seed 1.
+The first ran on commit 5e47f60 pinned to cores 0 and 1 (`taskset -c
+0,1`), and the second on this revision pinned to cores 2 and 3, at the same
+time on the eight-core machine. The largest and the held-out designs ran
+on cores 4 to 7 alongside them. The bound is three times the root of the
+sum of the squared errors.
+
+| point          | noise, 5e47f60 | error    | CPU s | noise, now | error    | CPU s | difference | bound    |
+|----------------|----------------|----------|-------|------------|----------|-------|------------|----------|
+| tt, -40 degC   | 0.523 mV       | 0.043 mV | 81    | 0.523 mV   | 0.043 mV | 49    | -0.000 mV  | 0.184 mV |
+| tt, 27 degC    | 0.680 mV       | 0.056 mV | 109   | 0.738 mV   | 0.059 mV | 50    | +0.058 mV  | 0.244 mV |
+| tt, 85 degC    | 0.847 mV       | 0.071 mV | 98    | 0.742 mV   | 0.066 mV | 48    | -0.104 mV  | 0.292 mV |
+| ss, -40 degC   | 0.483 mV       | 0.039 mV | 74    | 0.500 mV   | 0.040 mV | 57    | +0.017 mV  | 0.167 mV |
+| ss, 27 degC    | 0.609 mV       | 0.049 mV | 72    | 0.619 mV   | 0.049 mV | 50    | +0.010 mV  | 0.208 mV |
+| ss, 85 degC    | 0.701 mV       | 0.058 mV | 50    | 0.636 mV   | 0.055 mV | 48    | -0.064 mV  | 0.239 mV |
+| ff, -40 degC   | 0.658 mV       | 0.054 mV | 76    | 0.679 mV   | 0.055 mV | 47    | +0.021 mV  | 0.230 mV |
+| ff, 27 degC    | 0.715 mV       | 0.065 mV | 69    | 0.748 mV   | 0.067 mV | 47    | +0.033 mV  | 0.280 mV |
+| ff, 85 degC    | 0.900 mV       | 0.088 mV | 106   | 0.898 mV   | 0.088 mV | 47    | -0.002 mV  | 0.374 mV |
+| all nine       |                |          | 735   |            |          | 442   |            |          |
+
+Every point moved by less than its bound, and the nine points take 0.60 of
+their earlier CPU time. Seeds 1 to 8 at ff and 85 degC
+(`sizer/wavefront-sizer noise --netlist build/extracted/comparator.spice
+--corner ff --temp 85 --seed N`, one core each) read 0.900, 0.975, 0.919,
+1.123, 0.954, 1.124, 0.951 and 0.835 mV on commit 5e47f60, and 0.898,
+0.910, 0.892, 1.124, 1.030, 1.124, 0.997 and 0.836 mV now. The means of
+0.973 and 0.976 mV differ by +0.004 mV, against a standard error of
+0.015 mV for the paired differences, so the change shows no bias. Seeds 4
+and 6 read 1.12 mV on both benches, above the row's limit of 1 mV. The row
+is met at this point by seed 1, which sign-off runs, and by the mean of
+eight seeds, but not by every seed.
+
+The same command, run side by side with one core each on seed 1, gave the
+CPU seconds a point listed in the following table. The cost that followed
+the design was the pivot threshold, and the first cut and the committed
+design now cost about the same.
+
+| design    | bench   | ff, 85 degC | tt, 27 degC | ss, 85 degC |
+|-----------|---------|-------------|-------------|-------------|
+| first cut | 5e47f60 | 33.4        | 34.4        | 37.1        |
+| first cut | now     | 33.0        | 33.4        | 30.9        |
+| committed | 5e47f60 | 90.5        | 82.4        | 35.6        |
+| committed | now     | 41.2        | 34.0        | 33.0        |
+
+The CPU seconds of one run on this machine moved by up to a third between
+sessions: the nine points of commit 5e47f60 took 852 and 735 CPU seconds in
+two pinned sessions, and the first cut's three points above took 49 to
+55 s in an earlier session and 33 to 37 s in this one. The nine points of
+the committed design took 1,231 and 1,319 CPU seconds in the two sign-off
+runs of commit 5e47f60 that DR40 cites, and 0.60 of those is 740 to 790 CPU
+seconds. So the change is measured by its ratio on one machine in one
+session, and the bound of 750 CPU seconds for the nine points is met only
+at the lower of those two runs. Sign-off in CI prints each point's
+`noise_cpu_s` with the yardstick (section 3).
+
+The bench now gives a figure at every point on the held-out design and on
+the smallest and largest designs of the sizer's range
+(`wavefront::procedure::smallest` and `largest`), each drawn and extracted
+in a copy of the project and run with `signoff sim signoff/comparator.toml
+noise -j 2` pinned to two cores. The CPU seconds of each point are given
+in the following table with their ratio to the committed design's at that
+point. The held-out and largest designs ran alongside the committed
+design's run of the table above. The smallest ran later on its own, while
+other work used the remaining cores. Such sessions differ: the nine points
+of commit 5e47f60 took 852 and 735 CPU seconds in two of them.
+
+| point          | held-out noise | CPU s | ratio | smallest noise | CPU s | ratio | largest noise | CPU s | ratio |
+|----------------|----------------|-------|-------|----------------|-------|-------|---------------|-------|-------|
+| tt, -40 degC   | 0.616 mV       | 48    | 0.98  | 0.766 mV       | 63    | 1.29  | 0.618 mV      | 106   | 2.18  |
+| tt, 27 degC    | 0.873 mV       | 43    | 0.87  | 0.949 mV       | 50    | 1.01  | 0.874 mV      | 102   | 2.04  |
+| tt, 85 degC    | 1.048 mV       | 41    | 0.85  | 0.959 mV       | 35    | 0.72  | 0.862 mV      | 109   | 2.26  |
+| ss, -40 degC   | 0.586 mV       | 50    | 0.89  | 0.618 mV       | 36    | 0.64  | 0.504 mV      | 120   | 2.11  |
+| ss, 27 degC    | 0.730 mV       | 45    | 0.90  | 0.745 mV       | 36    | 0.71  | 0.691 mV      | 102   | 2.04  |
+| ss, 85 degC    | 0.828 mV       | 44    | 0.92  | 0.876 mV       | 33    | 0.69  | 0.792 mV      | 85    | 1.77  |
+| ff, -40 degC   | 0.729 mV       | 43    | 0.93  | 0.845 mV       | 33    | 0.71  | 0.725 mV      | 110   | 2.37  |
+| ff, 27 degC    | 1.102 mV       | 36    | 0.78  | 1.089 mV       | 30    | 0.65  | 1.262 mV      | 101   | 2.16  |
+| ff, 85 degC    | 1.329 mV       | 38    | 0.81  | 1.241 mV       | 28    | 0.59  | 1.318 mV      | 90    | 1.89  |
+| all nine       |                | 390   | 0.88  |                | 344   | 0.78  |               | 925   | 2.09  |
+
+Every figure is there. The held-out design costs less than the committed
+design at every point, and the smallest at most 1.29 times as much. The
+largest design costs 1.8 to 2.4 times as much a point, past the 1.5 times
+that this repair set as its bound, and that bound is open. In eight
+windows at tt and 27 degC, run one after the other on one core with no
+other run on the machine, it took 0.65 of the committed design's Newton iterations (1,870 against
+2,893), but each iteration cost 2.9 times as much (0.58 against 0.20 ms),
+because its extracted netlist holds 74 devices and 678 resistors against
+30 and 345. The bench sets the iterations, and no change to it that keeps
+the decisions lowers the cost of one iteration.
+
 The tests that hold the sources against .noise are listed in the following
 table (tests/noise_rc.test and tests/noise.test, tt and 27 degC on the
 schematic).
@@ -471,17 +597,23 @@ schematic).
 |---------------------------|------------------------------------------------------------------|-------------------------|
 | noise-rc-analysis         | .noise of a 10 kOhm, 1 pF RC against k T / C                     | 0.9998                  |
 | noise-rc-held             | a held source sized from 4 k T R, 3,200 RC, against k T / C      | 1.006, within 10 %      |
-| noise-reset-steps-charge  | the drawn step charges, 448 decisions, against the reset .noise  | 1.030, within 10 %      |
-| noise-reset-steps-variance | XP minus XN 1 ps after each step, pooled within the levels, against the reset .noise | 0.986, listed miss, passes on this draw |
-| noise-latch-sigma         | output sources alone against the latch density over T_int and the trip-point gain of 0.82 | 0.897 against 0.954 mV, within 25 % |
+| noise-reset-steps-charge  | the drawn step charges, 448 decisions, against the reset .noise  | 0.936, within 10 %      |
+| noise-reset-steps-variance | XP minus XN 1 ps after each step, pooled within the levels, against the reset .noise | 0.880, listed miss      |
+| noise-latch-sigma         | output sources alone against the latch density over T_int and the trip-point gain of 0.82 | 0.850 against 0.954 mV, within 25 % |
 | noise-reset-steps-sigma   | reset steps alone against sqrt(2 k T / C_X) over that gain       | listed miss             |
 
-The drawn charges come out 1.030 of the reset .noise over 448 decisions,
+The drawn charges come out 0.936 of the reset .noise over 448 decisions,
 where one sigma of such a variance is 6.7 %. The voltage that they leave on
-XP minus XN 1 ps after each step is 0.986 of it, which is 0.957 of the drawn
-charges, because M5 is already on and XP shares the step with DP. With the
-draw of the earlier sample grid the same ratio gave 0.864 against drawn
-charges of 0.905, so noise-reset-steps-variance stays in tests/misses. In a
+XP minus XN 1 ps after each step is 0.880 of it, which is 0.941 of the drawn
+charges, because M5 is already on and XP shares the step with DP. trrandom
+draws follow the solver's time points, so each change of the bench gives
+another draw under the same seed. The bench of commit 5e47f60 gave 0.986
+against drawn charges of 1.030, and that of the earlier sample grid 0.864
+against 0.905, so noise-reset-steps-variance stays in tests/misses. A fit
+of the split at the read against the draw, over the 448 windows of each
+bench at this point (both at `pivrel=1`), gave 0.655 mV a unit draw with
+the current pulse of commit 5e47f60 and 0.663 mV with the ramp through
+1 aF, within 1.3 % of each other. In a
 trial outside the committed runs, the AC capacitance of XP at 1 GHz was
 13.0 fF with CLK low and 44.4 fF with CLK held at 0.89 V. The reset steps
 alone leave mixed decisions at only 2 of 7 levels, so their sigma lies well
