@@ -550,11 +550,12 @@ samples, not 360, because the faults check repeats the item on a clean copy,
 and that the faster search must be compared on the faulted samples too. The
 offset comparison of README section 5.2 covers both.
 
-8 Sign-off of a held-out design
-===============================
+8 Sign-off of a design for a tighter offset
+===========================================
 
-The sizer was run on specifications held out from the project, and one of
-its designs was drawn, extracted and signed off. The finding on the noise
+The sizer was run on three specifications that the project does not hold,
+each the locked limits with one binding row tightened, and one of its
+designs was drawn, extracted and signed off. The finding on the noise
 testbench is listed in the following table. The findings on the sizing
 procedure that the same review raised are taken up with its revision 4.
 
