@@ -161,6 +161,15 @@ test noise-cli-other-sizes {noise refuses a sizes file whose devices the netlist
         --folder $scratch/noise_cli_other
 } -match glob -result [list 1 "wavefront-sizer: netlist: comparator/comparator.spice does not hold the devices of comparator/first_cut.tcl (*"]
 
+# Under sign-off the header is only checked for being readable before the
+# device match, so any readable file stands in for it.
+test noise-cli-signoff-other-sizes {under sign-off a netlist with other devices than the sizes file is refused} -body {
+    exec env SIGNOFF_DIR=$scratch/noise_cli_signoff SIGNOFF_HEADER=comparator/sizes.tcl \
+        SIGNOFF_NETLIST=comparator/comparator.spice SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 \
+        SIGNOFF_VDD=1.2 SIGNOFF_VCM=0.7 \
+        tclsh sizer/wavefront-sizer noise --signoff --sizes comparator/first_cut.tcl
+} -returnCodes error -match glob -result {wavefront-sizer: netlist: comparator/comparator.spice does not hold the devices of comparator/first_cut.tcl (*}
+
 test noise-cli-sources-other-sizes {noise-sources refuses the same pair} -body {
     sizerCommand noise-sources --netlist comparator/comparator.spice --sizes comparator/first_cut.tcl \
         --folder $scratch/noise_cli_sources_other
