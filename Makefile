@@ -14,7 +14,7 @@ EXTRACTED  := build/extracted/comparator.spice
 export PDK        := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all size adopt netlist layout extracted wiring views test test-setup yardstick signoff clean
+.PHONY: all size calibrate adopt netlist layout extracted wiring views test test-setup yardstick signoff clean
 
 # Sizes the comparator for the specification and prints the ratio table,
 # takes the fresh sizes and their wiring table into comparator/, then writes
@@ -32,6 +32,12 @@ all:
 # from fresh sizes.
 size:
 	$(SIZER) size --out $(BUILD)/sizes.tcl --wiring-out $(BUILD)/size_wiring.tcl
+
+# Not run by CI. Three rounds of search and simulation from the seed, the
+# round of greatest simulated margin kept in comparator/calibration.tcl.
+# Run after a change of a model, a testbench or the layout, then make.
+calibrate:
+	$(SIZER) calibrate --out comparator/calibration.tcl
 
 adopt:
 	@cmp -s $(BUILD)/sizes.tcl comparator/sizes.tcl \

@@ -7,10 +7,10 @@
 
 # ---- input pair and clocked devices -----------------------------------------
 #       name  type  drain  gate  source  bulk  w     l     units
-device  M1    nmos  DP     INP   VSS     VSS   2.24  1.30  2
-device  M2    nmos  DN     INN   VSS     VSS   2.24  1.30  2
-device  M5    nmos  XP     CLK   DP      VSS   2.24  0.13  2
-device  M6    nmos  XN     CLK   DN      VSS   2.24  0.13  2
+device  M1    nmos  DP     INP   VSS     VSS   2.04  1.60  2
+device  M2    nmos  DN     INN   VSS     VSS   2.04  1.60  2
+device  M5    nmos  XP     CLK   DP      VSS   2.04  0.13  2
+device  M6    nmos  XN     CLK   DN      VSS   2.04  0.13  2
 
 # ---- first-stage precharge --------------------------------------------------
 #       name  type  drain  gate  source  bulk  w     l     units
@@ -30,6 +30,6 @@ device  M14   nmos  OUTN   XN    VSS     VSS   1.50  0.20  1
 
 # ---- dummies, every terminal on the rail ------------------------------------
 #       name  type  rail  w     l     units
-dummy   MDI   nmos  VSS   2.24  0.13  4
+dummy   MDI   nmos  VSS   2.04  0.13  4
 dummy   MDN   nmos  VSS   1.50  0.20  2
 dummy   MDP   pmos  VDD   0.55  0.13  2

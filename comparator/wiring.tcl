@@ -5,10 +5,10 @@
 
 # ---- sizes extracted --------------------------------------------------------
 #        name  type  w      l      units
-sizes    M1    nmos  2.24   1.30   2
-sizes    M2    nmos  2.24   1.30   2
-sizes    M5    nmos  2.24   0.13   2
-sizes    M6    nmos  2.24   0.13   2
+sizes    M1    nmos  2.04   1.60   2
+sizes    M2    nmos  2.04   1.60   2
+sizes    M5    nmos  2.04   0.13   2
+sizes    M6    nmos  2.04   0.13   2
 sizes    M7    pmos  0.55   0.13   1
 sizes    M8    pmos  0.55   0.13   1
 sizes    M17   pmos  2.00   0.25   2
@@ -19,45 +19,42 @@ sizes    M11   nmos  1.50   0.20   1
 sizes    M12   nmos  1.50   0.20   1
 sizes    M13   nmos  1.50   0.20   1
 sizes    M14   nmos  1.50   0.20   1
-sizes    MDI   nmos  2.24   0.13   4
+sizes    MDI   nmos  2.04   0.13   4
 sizes    MDN   nmos  1.50   0.20   2
 sizes    MDP   pmos  0.55   0.13   2
 
 # ---- capacitance to each net, fF --------------------------------------------
 #        node  net   fF
-wire     XP    XN    0.134
-wire     XP    DP    0.028
-wire     XP    DN    0.006
+wire     XP    XN    0.152
+wire     XP    DP    0.026
+wire     XP    DN    0.005
 wire     XP    TP    0.204
 wire     XP    OUTP  0.061
 wire     XP    OUTN  0.089
-wire     XP    INP   0.383
-wire     XP    INN   0.193
-wire     XP    CLK   2.065
+wire     XP    INP   0.389
+wire     XP    INN   0.237
+wire     XP    CLK   2.033
 wire     XP    VDD   0.871
-wire     XP    VSS   5.523
-wire     XN    XP    0.134
-wire     XN    DP    0.006
-wire     XN    DN    0.028
+wire     XP    VSS   5.588
+wire     XN    XP    0.152
+wire     XN    DP    0.005
+wire     XN    DN    0.026
 wire     XN    TN    0.204
 wire     XN    OUTP  0.048
 wire     XN    OUTN  0.087
-wire     XN    INP   0.138
-wire     XN    INN   0.429
-wire     XN    CLK   2.065
+wire     XN    INP   0.162
+wire     XN    INN   0.441
+wire     XN    CLK   2.033
 wire     XN    VDD   0.871
-wire     XN    VSS   5.570
-wire     DP    XP    0.028
-wire     DP    XN    0.006
-wire     DP    INP   0.001
-wire     DP    INN   0.001
+wire     XN    VSS   5.644
+wire     DP    XP    0.026
+wire     DP    XN    0.005
 wire     DP    CLK   0.008
-wire     DP    VSS   0.012
-wire     DN    XP    0.006
-wire     DN    XN    0.028
-wire     DN    INN   0.001
+wire     DP    VSS   0.010
+wire     DN    XP    0.005
+wire     DN    XN    0.026
 wire     DN    CLK   0.008
-wire     DN    VSS   0.012
+wire     DN    VSS   0.010
 wire     TP    XP    0.204
 wire     TP    TN    0.153
 wire     TP    OUTP  0.411
@@ -78,8 +75,8 @@ wire     OUTP  TP    0.411
 wire     OUTP  TN    0.027
 wire     OUTP  OUTN  1.542
 wire     OUTP  INP   0.022
-wire     OUTP  INN   0.010
-wire     OUTP  CLK   0.009
+wire     OUTP  INN   0.007
+wire     OUTP  CLK   0.010
 wire     OUTP  VDD   0.713
 wire     OUTP  VSS   0.694
 wire     OUTN  XP    0.089
@@ -87,8 +84,8 @@ wire     OUTN  XN    0.087
 wire     OUTN  TP    0.034
 wire     OUTN  TN    0.418
 wire     OUTN  OUTP  1.542
-wire     OUTN  INP   0.024
+wire     OUTN  INP   0.017
 wire     OUTN  INN   0.005
-wire     OUTN  CLK   0.007
+wire     OUTN  CLK   0.008
 wire     OUTN  VDD   0.440
 wire     OUTN  VSS   0.818

@@ -68,7 +68,8 @@ The findings of the first review are listed in the following table.
        second stage. Step 5 takes back only the second stage's units and
        M13 down to step 3's floor, never the input pair or M11 sized for
        offset (doc/sizing.rst section 9), and the sizing run of ``make``
-       prints the conflict with its figures (section 9.1).
+       prints the conflict with its figures (section 9.6). Revision 4
+       replaced the steps with the search of DR32 to DR34.
    * - DR4
      - Noise and energy could not both be met at 1.0 V, and an ideal clock
        source was counted at about a third of the charge a real driver draws.
@@ -310,10 +311,11 @@ finding is not built yet, its pending row is named.
        budget that remains, as far as the delay and energy targets allow,
        and otherwise the noise limit less its 8 % estimation margin, with the
        missed target printed. The energy step may shrink C_X to that floor.
-     - The sizing run of ``make`` (doc/sizing.rst section 9.1) prints step
-       3's choice and the conflict with the noise figure, target and limit;
-       tests/procedure.test holds the fallbacks (procedure-targets) and a
-       noise target that no size meets (procedure-unreachable-target). The
+     - Superseded by revision 4 (DR32 to DR34): the search prints every
+       binding figure with its target, bound and limit and the rows it gave
+       up (doc/sizing.rst section 9.6); tests/procedure.test holds the
+       fallbacks (procedure-targets) and tests/sizing.test the give-up rule
+       on a tightened noise limit (sizing-spec-noise-*). The
        noise row of ``signoff run`` in CI holds the sized design at all nine
        points (0.900 mV worst, README.md section 5.1).
    * - DR18
@@ -324,11 +326,11 @@ finding is not built yet, its pending row is named.
      - The test runs the equation steps alone with the committed factors and
        wiring and simulates nothing. The sizer is counted at two passes, and
        CI is measured again before the read path lands.
-     - tests/procedure.test runs steps 1 to 5 for the locked and the
-       tightened specification with the committed calibration and wiring
-       and the cached device tables, and fails on any device run
-       (procedure-steps-simulate-nothing). .ci/run prints the time of the
-       sizing part beside the others (README.md section 3).
+     - tests/sizing.test searches a reduced range for the locked and four
+       tightened specifications with a committed calibration and wiring
+       table and the cached device tables, and fails on any device run
+       (sizing-library-cached). .ci/run prints the time of the sizing part
+       beside the others (README.md section 3).
    * - DR19
      - DP and DN carry almost no wiring, so a 20 % rule divides by zero or
        fires on every layout change, the repeat stops at its count, and a
@@ -429,12 +431,11 @@ Each was fixed in the plan.
        within the energy limit less its margin, the offset is sized for its
        limit less one standard error of a 40-sample estimate (about
        4.4 mV), and the missed targets are printed.
-     - The sizing run of ``make`` prints step 1's second stages with their
-       delay and energy, step 2's T and area moves and the conflict
-       (doc/sizing.rst section 9.1); tests/procedure.test holds the fallback
-       of 4.43 mV (procedure-targets), the steps' order
-       (procedure-steps-order) and the area bought past the energy margin
-       for a tightened offset (procedure-steps-tight-larger).
+     - Superseded by revision 4 (DR32 to DR34): the search holds the
+       offset at its fallback of 4.43 mV as a hard bound
+       (procedure-targets) and gives up the fewest rows for a tightened
+       offset (sizing-spec-offset-*), and the search runs of doc/sizing.rst
+       section 9.6 print the choice.
    * - DR25
      - T was set against a C_X that later steps changed at a fixed I_1. The
        energy step could remove about 10.6 fF and shorten T to 0.58 to 0.82
@@ -595,3 +596,151 @@ procedure that the same review raised are taken up with its revision 4.
        tests/noise.test hold the device match. README section 5.3 gives
        the nine points of the committed, held-out, smallest and largest
        designs with their CPU seconds.
+
+9 Review of the sizing procedure, revision 4
+============================================
+
+The greedy steps of revision 3 were run on three specifications that the
+project does not hold, each the locked limits with one binding row
+tightened, and their final ratio runs were read. The procedure was then
+rewritten as revision 4, and one reviewer who had no part in it, given only
+the requirements and the plan, showed the faults DR32 to DR38. The search,
+the calibration rounds and the committed design of this revision raised
+DR41 to DR43, and a second reviewer who had no part in the search checked
+its choice rule against the requirements (DR41). The findings are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR32
+     - Sized for a tighter offset row, the greedy steps wrote a design
+       whose own final simulation read 5.64 mV offset sigma at ff and
+       85 degC, 1.48 mV noise and 201 fJ, past three limits that the
+       committed design met, and the command exited with 0.
+     - high
+     - The four binding rows are hard bounds at their fallbacks, and the
+       fewest rows are given up (sizer/search.tcl). A tighter offset that
+       cannot be met leaves delay, energy and noise within their bounds,
+       with the offset at the least that they allow.
+     - tests/sizing.test, sizing-spec-offset-* on a reduced range against a
+       second implementation of the choice, and the whole-range searches of
+       README section 5.4.
+   * - DR33
+     - Sized for a tighter delay row, the steps wrote a design slower than
+       the committed one (626 against 453 ps at ss and 85 degC) that read
+       24.6 mV offset sigma and 7.2 mV noise, because each step fixed one
+       size group against bounds that later steps broke.
+     - high
+     - The search covers the whole range (29,586 designs), pruned only by
+       lower bounds whose left-out terms are zero or more and by a
+       bisection along each group, where the delay rises with T.
+     - sizing-spec-delay-*, sizing-unpruned, sizing-lower-bounds and
+       sizing-delay-rises-with-T on the reduced range.
+       tests/search_groups.tcl, run by hand on the whole range, found no
+       group whose delay comes back within its bound or its limit as T
+       rises, and four falls of at most 0.75 ps near 1,047 ps, where no
+       bound lies. Every search checks the groups it read and stops with
+       an error where one crosses twice.
+   * - DR34
+     - With every limit a hard bound, the kickback stretch row (15 mV
+       against 106 to 142 mV predicted) makes every design infeasible, and
+       with two rows out of reach three must go, where only singles and
+       pairs were tried.
+     - high
+     - Only the four binding rows are bounds. Kickback and area are
+       printed as stretch rows and never bound. The give-up sets run from
+       singles to all four, ranked by the largest overshoot.
+     - sizing-stand-two-rows, sizing-stand-all-rows and
+       sizing-spec-offset_delay-*.
+   * - DR35
+     - One 448-decision noise estimate scatters by 8 to 10 %, the noise
+       factor moved from 0.953 to 1.162 between two nearby designs, and
+       the loop kept its last design even where an earlier round met every
+       limit.
+     - high
+     - ``make calibrate`` takes the noise over four seeds at the noisiest
+       point (1,792 decisions), keeps the simulated design of greatest
+       least margin and writes the calibration that chose it.
+     - procedure-choose-round in both orders, and the ``make calibrate``
+       run of doc/sizing.rst section 9.6.
+   * - DR36
+     - The wiring rule (the larger of 20 % and 0.5 fF) let a landing commit
+       sizes whose own extraction differed from the committed table by
+       less than the rule, so sizes with the new table could come out
+       different.
+     - high
+     - ``make size`` searches again with the table extracted from its own
+       result until the sizes come back unchanged, at most three times,
+       and exits non-zero on a cycle or on sizes that still move.
+     - procedure-fixed-point-settles, -cycle and -moving, and ``rebuilt``
+       in CI.
+   * - DR37
+     - Revision 4 as first written ran four searches, four simulation
+       rounds and three extractions in ``make size``, about 12 minutes
+       against 5.5 planned.
+     - high
+     - The calibration is out of CI (``make calibrate``, committed
+       comparator/calibration.tcl). CI runs one search, the extractions
+       and one simulation.
+     - The part times that .ci/run prints.
+   * - DR38
+     - At 82 ms for one design at one point on machine A, 60 CPU seconds
+       bought about 244 designs, and the range needs about a thousand at
+       two or three points each.
+     - medium
+     - The rise loop reads its curves once and interpolates without dict
+       lookups or command calls for min and max, with the same arithmetic,
+       and the figures that need no rise are read first. The search prints
+       the designs in range, the designs read, the rise integrations, the
+       mean time of one evaluation and its CPU time.
+     - sizing-evaluation-reference holds 183 figures of three designs
+       within 1 % of the sizer of commit 1c9ab0f. README section 5.4 gives
+       the benchmark with the yardstick.
+   * - DR41
+     - On the locked limits no design of the range holds all four bounds in
+       the models. Revision 4's rule then gave up the row of least
+       overshoot past its bound without looking at its limit. Calibrated
+       on its round-2 design, the search gave up the delay and took a
+       design that the models put at 510 ps, and sign-off read 515.7 ps at
+       ss and 85 degC, past the 500 ps limit.
+     - high
+     - A row given up is first held within its limit: the fewest rows are
+       given up among designs that hold every other bound and the limits
+       of the rows given up, and only where no set of any size allows
+       that are rows let past their limits. The reviewer showed that
+       sharing the shortfall over every row within its limit, the first
+       fix tried, gave up rows that a design could hold with every other
+       bound, and could push every row to the edge of its limit, so it was
+       dropped.
+     - sizing-stand-capped, sizing-stand-needless and sizing-stand-fewest,
+       and sizing-spec-*-needed against the second implementation.
+   * - DR42
+     - The offset and noise rows read their 40-sample and 448-decision
+       estimates at fixed seeds, and near the front those estimates spread
+       more than the bounds allow. Two designs 0.01 um apart in input
+       width (2.15 and 2.14 um at 1.60 um, both at ff and 85 degC on their
+       extracted netlists) read 5.09 and 4.41 mV offset sigma and 1.014
+       and 0.932 mV noise. Four seeds of one design on the schematic read
+       0.82 to 1.20 mV, twice the 8 % that the noise bound keeps.
+     - high
+     - No limit is eased and no bound is moved. The committed design is
+       the one that ``make calibrate`` keeps, and its sign-off figures are
+       given with the other designs signed off in doc/sizing.rst section 9.6, so
+       the spread is read as a spread and not as a change of the design.
+     - doc/sizing.rst section 9.6, and the sizing study, which compares designs
+       over four seeds and 200 or more offset samples.
+   * - DR43
+     - The sizes reader refused M5 at ten times the W/L of M1 for 52 widths
+       of the grid at M1's length of 1.30 um (for example 3.76 um), because
+       the quotient of two quotients came out at 9.999999999999998. The
+       greedy steps never wrote such a width, and the search did.
+     - medium
+     - The check allows a rounding error of one part in 10^9.
+     - tests/netlist.test, sizes-clocked-ratio-rounding.

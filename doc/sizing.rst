@@ -610,157 +610,232 @@ starts its integration closer to the trip (1015 against 1132 mV at ss and
 1.47 to 1.1. Neither T nor equation 13 sees that. Variant C raises the weight of M13 from 0.169 to 0.271,
 where the fit, and the half-width copy at the same L, give 0.18 to 0.21. The
 misses stood in signoff/pending under sizer:ratios until the sizer set its
-own factors, all within 0.8 to 1.25 (section 9.1), which lets that row go.
+own factors, all within 0.8 to 1.25 (section 9.6), which lets that row go.
 They stay named here.
 
 9 Sizing procedure
 ==================
 
 ``sizer/wavefront-sizer size`` (``make size``) runs the procedure of the
-architecture's section 3.3 in sizer/procedure.tcl. It works on the free sizes
-of the design (the input pair's width, length and unit count, the unit count
-of M17, M18, M9 and M10, the unit counts of M11, M12 and of M13, M14, and the
-width of M7 and M8), every other size being the unit size of its role, so
-that every device's parameters come from its role's unit run. The input pair
-takes its figures from device runs at each of its four lengths (1.30, 1.60,
-2.00 and 2.50 um), scaled to its width; these runs are cached like the
-others.
+architecture's section 3.3, revision 4, in sizer/procedure.tcl and
+sizer/search.tcl. It works on the free sizes of the design (the input
+pair's width, length and unit count, the unit count of M17, M18, M9 and
+M10, the unit counts of M11, M12 and of M13, M14, and the width of M7 and
+M8), every other size being the unit size of its role, so that every
+device's parameters come from its role's unit run. The input pair takes its
+figures from device runs at each of its four lengths (1.30, 1.60, 2.00 and
+2.50 um), scaled to its width. Its current, transconductance, output
+conductance and drain noise density scale with the width, so gamma stays
+that of the unit run. These runs are cached like the others.
 
 Each model of section 4 is used as the ratio table uses it, times its
 factor: the three-term delay at the slowest point, the energy at the point
-of highest predicted energy (ff and 85 degC, where the extracted energy is
-highest; the first cut's fastest point, ff and -40 degC, read 5.3 % less on
-the schematic with wiring), the offset with the second-stage weights of the calibration at the
-design's own T at the point of lowest first-stage gain, and the three-term
-noise at the noisiest of the hottest points, whose latch density is scaled
-with the latch units and whose XP-to-output transconductance is scaled with
-the units of M17 and M13. The procedure integrates the rise in 1 ps steps,
-and takes its factors against its own models.
+of highest predicted energy (ff and 85 degC), the offset with the
+second-stage weights of the calibration at the design's own T at the point
+of lowest first-stage gain, and the three-term noise at the noisiest of
+the hottest points, whose latch density is scaled with the latch units and
+whose XP-to-output transconductance is scaled with the units of M17 and
+M13. The rise is integrated in 1 ps steps.
 
-The targets are the limits times the budget's shares (offset 0.8, noise 0.7,
-delay 0.8, energy 0.8), and each has a fallback: the offset at its limit less
-one standard error of a 40-sample sigma (4.43 mV), the noise at its limit
-less 8 % (0.92 mV), and the delay and energy at their limits less 5 %, the
-share kept for the shift from the schematic with its wiring table to the
-extracted netlist and for the models' remaining error. That shift was
-+2.0 % on the energy at ff and 85 degC for the first cut (186.7 against
-190.5 fJ, the schematic figure from the energy testbench with the committed
-wiring table, scratch runs on commit 02d1fbd) and -0.2 % on the delay at ss
-and 85 degC (473.5 ps in section 5 against 472.5 ps in README.md section
-5.1). The steps run first
-to the targets, then to the targets raised by 10, 20 and 30 %, each held at
-its fallback, and last to the fallbacks alone. The first set of bounds that
-the design meets is taken. Where none is met, the design whose worst figure
-lies least far past its fallback is taken, so that no figure is given up
-for another, and the conflict is printed with the figure, target and limit
-of each.
+The bounds are the fallbacks of the four binding rows, listed in the
+following table with their limits and the budget's targets. Kickback and
+area are stretch rows and never bounds.
 
-#. Step 1 tries one to six units of M17, M18, M9 and M10 (M11 to M14 at half
-   as many, rounded up), each with T held, and takes, among those within the
-   energy bound, the smallest that meets the delay bound at the slowest
-   point, or else the smallest past which one more unit cuts the delay by
-   less than 5 %.
-#. Step 2 sets T on a ladder from half to three times its value (13 rungs
-   and three halvings of the last step), the longest that meets the delay
-   and energy bounds, then adds area, least energy a unit of offset
-   variance first, until the offset bound is met: the input pair one length
-   up, or one more unit of M11 and M12, each with T held, at most 16 moves.
-#. Step 3 adds units of M13 and M14, whose gates load XP and XN, until the
-   noise bound is met within the delay and energy bounds, or else takes the
-   count with the least noise within them. It is the floor of step 5.
-#. Step 4 checks that M5 has ten or more times the W/L of M1 and sizes M7 for
-   five triode time constants on C_X within half the reset half-period at
-   the slowest point.
-#. Step 5 takes units of the second stage back while the delay bound holds,
-   and units of M13 down to the floor of step 3, while the energy at the
-   point of highest energy lies past its bound, at most 12 moves, and
-   evaluates the offset again.
+============  ======  ========  ==========================================
+row           limit   bound     margin kept inside the limit
+============  ======  ========  ==========================================
+offset sigma  5.0 mV  4.43 mV   one standard error of a 40-sample sigma
+noise         1.0 mV  0.92 mV   8 %, the spread of 448 decisions
+delay         500 ps  475 ps    5 %, wiring shift and model error
+energy        200 fJ  190 fJ    5 %, wiring shift and model error
+============  ======  ========  ==========================================
 
-Every change of C_X after step 2 scales the input pair's width at its
-length (holdT, at most six rounds, with the unit count doubled past 4 um),
-so T holds within 2 %. Where step 3 or 5 leaves the delay past its bound,
-steps 2 to 5 run once more from their design.
+9.1 Range
+---------
 
-The first pass runs with every factor at 1 and the weights and latch figures
-of comparator/seed.tcl, which ``sizer/wavefront-sizer seed`` writes from a
-ratios run of the first cut (comparator/first_cut.tcl) with its own wiring
-table. The first pass's design is simulated (the ratios run of section 5,
-40 offset samples a point), each factor is set to the simulated figure over
-the procedure's own model of that design, and the weights and latch
-figures of that run replace the seed's (build/sizer/size/calibration.tcl).
-The steps then run again, and the result is drawn and extracted in a copy
-of the project. Where a node's wiring has moved past the larger of 20 % and
-0.5 fF from the table it was sized with, the steps run again with the new
-table, at most twice, and the command exits non-zero if it still moves. The
-final design is simulated once more and its ratio table printed.
+The range holds every input length and every second stage (one to six
+units of M17 to M10, of M13 and M14, and of M11 and M12), 864 groups in
+all. Within a group the input pair enters through its integration time T
+at the reference point (ss and 85 degC), on a ladder of 10 ps times
+1.05 to a whole power, between the narrowest pair (1.20 um, two units a
+side) and the widest (4.00 um, four units a side), both ends included. T
+falls as a over W plus c, because C_X and the current factor both grow
+linearly with the total width W a side, so two widths fix a and c, and the
+width of a rung follows on the 0.01 um grid, with four units a side past
+8 um. M7 and M8 take five triode time constants on C_X within half the
+reset half-period at the slowest point, and M5 and M6 have ten times the
+W/L of M1 and M2 at every length of the range. The range holds 29,586
+designs. Along a group the four binding figures of neighbouring rungs
+differ by less than 5 % wherever both lie within the delay limit
+(tests/sizing.test, sizing-ladder, on the 24 groups of its reduced range).
+Over the whole range the largest such change is 4.6 %, in the energy at
+the widest pairs, where T changes least with the width
+(tests/search_groups.tcl, run by hand with the calibration and wiring table
+of tests/cases/sizing). Past the delay limit, where no design is chosen
+unless the delay is given up past it too, neighbouring rungs differ by up
+to 35 % (the delay of one unit of M17 against six of M11), and the weights
+there are read far beyond the T of their fit.
 
-9.1 Sizing runs
+9.2 Choice
+----------
+
+A design is feasible where each binding figure at its own point lies
+within its bound. Among the feasible designs the search takes the one whose
+least margin, each margin a share of its row's limit, is greatest, then the
+least energy, then the least gate area, then the lowest sizes in the order
+w1, l1, n1, m, n13, n11, l13, w7. Where no design is feasible but some
+design holds every limit, no row is given up. Among the designs within
+every limit, the one least far past its bounds (the greatest least margin,
+now below zero) is taken, so the margins that the bounds keep are shared
+out and no row is pushed past its limit to hold the others at their
+bounds. Only where no design holds every limit are rows given up: each
+single row, then each pair, then each triple, then all four, in the row
+order offset sigma, noise, delay, energy. The first set size for which
+some design holds every other bound is taken, and among those designs the
+one whose largest overshoot of a given-up row past its bound, as a share
+of its limit, is least. The print names each row given up with its figure
+and the least figure that holds every other bound.
+
+9.3 Pruning
+-----------
+
+Every design's offset is exact and cheap, because it needs no rise. For
+the delay, energy and noise a lower bound is read without the rise: the
+integration time alone for the delay, the energy at a losing-output peak
+of zero, and the first-stage and reset terms of the noise without the
+latch term. Each term left out is zero or more, and tests/sizing.test holds
+every lower bound below its figure over a reduced range
+(sizing-lower-bounds). The designs are taken in the order of the best score
+that their lower bounds allow, and the search stops where that allowance
+falls below the best found. A design's figures are read in the order
+offset, delay, noise, energy, so a design past its delay bound costs one
+integration. Along a group the delay rises with T
+(sizing-delay-rises-with-T on the reduced range), so its verdict against a
+bound comes from a bisection along the group. After each search the
+delays read along every group are checked to rise with T, and the search
+stops with an error where one does not. A search without lower bounds and
+without the bisection gives the same answer (sizing-unpruned).
+
+9.4 Front
+---------
+
+The same lower bounds and figures give the front, the least energy at the
+delay bound for six offset sigmas from the least reachable there to the
+limit, with the delay, noise and offset of each design. It is printed with
+every search.
+
+9.5 Calibration and make size
+------------------------------
+
+``sizer/wavefront-sizer calibrate`` (``make calibrate``, not run by CI)
+writes comparator/calibration.tcl. Its first round searches with every
+factor at 1 and the weights and latch figures of comparator/seed.tcl, which
+``sizer/wavefront-sizer seed`` writes from a ratios run of the first cut
+(comparator/first_cut.tcl) with its own wiring table. The chosen design is
+simulated (the ratios run of section 5, 40 offset samples a point, and the
+noise at the noisiest point over seeds 1 to 4, 1,792 decisions, whose mean
+the noise row takes), each factor is set to the simulated figure over the
+procedure's own model of that design, and the weights and latch figures of
+that run replace the seed's. Two more rounds follow from the new
+calibration. Of the three designs simulated, the one whose simulated least
+margin to the limits is greatest is kept (the earlier on a tie), and the
+calibration that chose it is written with that design, with the committed
+wiring table of comparator/wiring.tcl throughout.
+
+``sizer/wavefront-sizer size`` (``make size``, run by CI) searches once with
+the committed calibration and wiring table. The result is drawn and
+extracted in a copy of the project, and the search runs again with the
+table extracted from its own result until the sizes come back unchanged,
+at most three times. A design seen before, or sizes that still move, stop
+the command with a non-zero status. The design is then simulated once, and
+beside each committed factor the factor that this simulation gives is
+printed, marked where it has moved by more than 10 %. Where the search
+chooses another design than the one the calibration names, it says so.
+
+9.6 Sizing runs
 ---------------
 
-``make size`` followed by ``make adopt`` was run on the sizer of this
-revision until it came to a fixed point: the first run, with the first
-cut's wiring table, wrote new sizes and the wiring table extracted from
-them, and the second run, with that table, wrote byte-identical sizes and
-wiring. A later run after the last change to sizer/procedure.tcl wrote the
-same files again. No set of bounds was met, so the design whose worst
-figure lies least far past its fallback was taken, and the conflict was
-printed for all four targets. The first pass chose M1 and M2 at 2.63 um
-by 1.30 um; its simulation set the factors to delay 0.906, energy 1.075,
-offset 1.046, noise 0.962 and kickback 0.887, all within 0.8 to 1.25. The
-second pass chose M1 and M2 at 2.24 um by 1.30 um, two units a side, M5 and
-M6 at 2.24 um, M7 and M8 at 0.55 um and the first cut's second stage, with
-T 118.8 ps at ss and 85 degC against the first cut's 130 ps. The
-calibrated models gave 451.3 ps, 190.7 fJ, 4.66 mV and 0.969 mV, so the
-offset and the noise lie about 5 % past their fallbacks of 4.43 and
-0.92 mV, the energy at its fallback of 190 fJ and the delay within its
-fallback of 475 ps. Noise lies furthest past its fallback, and area does
-not lower it, so no area was added past the energy fallback.
+``make calibrate`` on the sizer of this revision, with the committed wiring
+table, kept round 3. The rounds are listed in the following table, each
+simulated on the schematic with that table. The least margin is that of the
+four binding rows to their limits, as a share of each limit.
 
-The final ratio table of that run, on the schematic with the wiring table,
-is listed below.
+=====  ==================================================  ========  ========  =======  ========  ======
+round  design (M1 and M2 a unit; M7 and M8 at 0.55 um       delay     energy    offset   noise     least
+       but in round 1; the first cut's second stage)       ss 85 C   ff 85 C   ff 85 C  ff 85 C   margin
+=====  ==================================================  ========  ========  =======  ========  ======
+1      2.65 um by 1.30 um, M7 at 0.60 um                   429.1 ps  198.6 fJ  4.82 mV  1.125 mV  -12.5 %
+2      2.16 um by 1.60 um                                  474.5 ps  190.5 fJ  4.29 mV  0.985 mV  1.5 %
+3      2.04 um by 1.60 um                                  487.1 ps  188.5 fJ  4.16 mV  0.955 mV  2.6 %
+=====  ==================================================  ========  ========  =======  ========  ======
+
+The four seeds of round 1 read 0.947, 1.195, 1.043 and 1.316 mV, those of
+round 2 1.073, 0.924, 1.061 and 0.883 mV, and those of round 3 0.960, 1.020,
+1.115 and 0.727 mV, so one 448-decision estimate spreads by about 15 %
+here, twice the 8 % that the noise bound keeps (design review DR42). The run
+took 2 min 0 s of wall time and 8 min 16 s of CPU time on 8 cores. A first
+run, with the wiring table of commit 1c9ab0f, kept 2.03 um by 1.60 um in its
+round 3, and ``make size`` then moved to 2.04 um under the table extracted
+from 2.03 um and came back to 2.04 um under its own. The committed
+calibration is that of the second run, which names 2.04 um.
+
+``make size`` with that calibration chose 2.04 um under the committed
+table, whose extraction equals that table, so the committed sizes are M1
+and M2 at 2.04 um by 1.60 um, two units a side, M5 and M6 at 2.04 um, M7
+and M8 at 0.55 um and the first cut's second stage. No design holds all
+four bounds in the models, and the search gave up the noise and the delay
+with both held within their limits (0.961 mV and 485.6 ps in the models).
+The run took 36 s of wall time and 1 min 42 s of CPU time on 8 cores. The
+factors of its final simulation lay within 2 % of the committed ones, and
+its final ratio table is listed below.
 
 ============  ===========  =========  =========  =====
 figure        point        predicted  simulated  ratio
 ============  ===========  =========  =========  =====
-delay         ss, 85 C     496.3 ps   453.3 ps   1.09
-energy        ff, -40 C    172.9 fJ   181.4 fJ   0.95
-energy        ff, 85 C     177.3 fJ   191.2 fJ   0.93
-noise         ff, 85 C     0.99 mV    1.03 mV    0.96
-offset_sigma  ff, 85 C     4.37 mV    4.34 mV    1.01
-offset_sigma  tt, 27 C     3.57 mV    3.54 mV    1.01
+delay         ss, 85 C     558.5 ps   487.1 ps   1.15
+energy        ff, 85 C     173.9 fJ   188.5 fJ   0.92
+noise         ff, 85 C     0.96 mV    0.96 mV    1.00
+offset_sigma  ff, 85 C     4.35 mV    4.16 mV    1.05
+offset_sigma  tt, 27 C     3.32 mV    3.29 mV    1.01
 ============  ===========  =========  =========  =====
 
-The sign-off figures of these sizes on the extracted netlist are in
-README.md section 5.1. Against the first cut the delay fell from 472 to
-451 ps, and the energy rose from 190 to 195 fJ, the offset sigma from 4.45
-to 4.52 mV and the noise from 0.77 to 0.90 mV, all at their worst points.
-The shorter T bought delay with the other three. Step 2 found no T on its
-ladder that met both the delay bound (475 ps) and the energy bound
-(190 fJ), because a shorter T widens the pair and raises the energy and a
-longer one raises the delay, and T = 119 ps lay least far past the two
-(energy 191.1 fJ, delay 451.5 ps). The ladder's rungs are 16 % apart and are refined
-only where a rung meets both bounds, so the balance between the two was
-not sought more finely.
+The ratio table's predictions are the models at factor 1 on the design's
+own device runs, in 0.5 ps steps, and its noise is seed 1 alone. The
+committed factors, against the procedure's own models, are 0.868 (delay),
+1.082 (energy), 0.971 (offset) and 0.993 (noise).
 
-Two earlier runs of the procedure, before the energy was taken at its own
-worst point and before the last choice weighed all four figures alike,
-wrote designs that missed a limit on their extracted netlists (``signoff
-sim signoff/comparator.toml noise offset`` and ``energy delay`` at
-85 degC, in copies of commit 02d1fbd): M1 at 2.41 um by 1.60 um read a noise
-of 1.014 mV at ff and 85 degC, and M1 at 2.46 um by 1.60 um read an energy
-of 200.64 fJ at ff and 85 degC, with an offset sigma of 3.84 mV. The second
-was calibrated at ff and -40 degC, whose energy on the schematic with wiring
-lies 5.3 % below that at ff and 85 degC.
+Six designs were signed off on their extracted netlists while the search
+and its calibration were built, each with ``signoff run
+signoff/comparator.toml`` in a copy of the project, and their worst figures
+are listed in the following table. Every design has two input units a side
+and the first cut's second stage. "Rows met" marks a run in which every row
+of the specification was met but the faults were not judged: the fault
+patch for 2.03 um was still that of 2.24 um, and 2.14 um ran with ``--only
+spec``.
 
-Two weaknesses remain. The procedure's noise model follows its calibration
-only near the first pass's design: the factor of one 448-decision run
-moved from 0.953 to 1.162 between two runs whose first-pass designs
-differed by 5 % in width, the spread of one noise estimate. And no design
-in the range meets the four targets, or even the four fallbacks, together:
-the noise that the models give takes C_X that the energy cannot pay for.
+==========================  ===========================================  ========  ========  =======  ========  ========
+M1, M2 and M7               chosen by                                    delay     energy    offset   noise     verdict
+==========================  ===========================================  ========  ========  =======  ========  ========
+2.24 by 1.30 um, 0.55 um    greedy steps of revision 3 (commit 5e47f60)  451.5 ps  195.1 fJ  4.52 mV  0.900 mV  pass
+2.15 by 1.60 um, 0.55 um    two passes of ``make size``, factors from    476.2 ps  194.4 fJ  5.09 mV  1.014 mV  fail
+                            one noise seed, and round 2 of the first run
+1.82 by 1.60 um, 0.55 um    a third pass calibrated on 2.15 um, before   515.7 ps  188.1 fJ  3.93 mV  0.906 mV  fail
+                            a row given up was held within its limit
+2.03 by 1.60 um, 0.55 um    round 3 of the first run                     488.8 ps  192.1 fJ  4.29 mV  0.976 mV  rows met
+2.14 by 1.60 um, 0.55 um    2.15 um less one grid step, a probe          477.2 ps  194.2 fJ  4.41 mV  0.932 mV  rows met
+2.04 by 1.60 um, 0.55 um    ``make size`` of this revision (committed)   487.7 ps  192.3 fJ  4.45 mV  0.872 mV  pass
+==========================  ===========================================  ========  ========  =======  ========  ========
 
-A tightened offset limit of 3.5 mV gives a larger design in tests/procedure.test
-(procedure-steps-differ, procedure-steps-tight-larger): M1 at 1.60 um length
-and a second unit of M11 and M12, added past the energy fallback up to the
-energy limit because the offset lies furthest past its fallback, and the
-conflict is printed, because the model's offset stays above 3.5 mV.
+The designs at 2.15 and 2.14 um differ by one grid step and read 5.09 and
+4.41 mV offset sigma and 1.014 and 0.932 mV noise, so near the front the
+40-sample and 448-decision figures at fixed seeds spread by more than the
+bounds keep, and a sign-off pass or fail of one such design says little
+about its neighbours. The committed design's least sign-off margin is 2.5 %
+(the delay), as the first cut's successor had 2.5 % (the energy). The front
+of the search shows why it does not grow. With the committed calibration,
+at the delay bound the models put the least energy for an offset sigma of
+4.36 mV at 190.5 fJ with a noise of 0.985 mV, and for 5.0 mV at 183.3 fJ
+with 0.999 mV, so the noise lies past its bound of 0.92 mV all along the
+front, no design in the range holds all four bounds, and the rows trade
+against one another by a few percent (README section 5.4).
+

@@ -18,9 +18,11 @@ namespace eval wavefront::cli {
        wavefront-sizer \[--kit ihp-sg13g2\] noise --signoff \[--sizes FILE\] \[--limits FILE\]
        (noise-sources and noise write the netlist from the sizes file into the folder when no --netlist is given,
         and refuse a --netlist or signoff netlist whose devices differ from the sizes file)
-       wavefront-sizer \[--kit ihp-sg13g2\] size \[--limits FILE\] \[--wiring FILE\] \[--seed FILE\] \[--out FILE\]
-                       \[--wiring-out FILE\] \[--folder DIR\] \[--samples N\]
-       wavefront-sizer \[--kit ihp-sg13g2\] size --steps-only FILE \[--limits FILE\] \[--wiring FILE\] \[--out FILE\]
+       wavefront-sizer \[--kit ihp-sg13g2\] size \[--limits FILE\] \[--wiring FILE\] \[--calibration FILE\]
+                       \[--out FILE\] \[--wiring-out FILE\] \[--folder DIR\] \[--samples N\]
+       wavefront-sizer \[--kit ihp-sg13g2\] size --search-only FILE \[--limits FILE\] \[--wiring FILE\] \[--out FILE\]
+       wavefront-sizer \[--kit ihp-sg13g2\] calibrate \[--limits FILE\] \[--wiring FILE\] \[--seed FILE\] \[--out FILE\]
+                       \[--folder DIR\] \[--samples N\]
        wavefront-sizer \[--kit ihp-sg13g2\] seed \[--sizes FILE\] \[--wiring FILE\] \[--limits FILE\] \[--out FILE\]
                        \[--folder DIR\] \[--samples N\]"
 }
@@ -156,20 +158,30 @@ proc wavefront::cli::main {argv} {
         }
         size {
             set values [dict merge {--limits signoff/comparator.limits.toml --wiring comparator/wiring.tcl
-                                    --seed comparator/seed.tcl --out build/comparator/sizes.tcl
+                                    --calibration comparator/calibration.tcl --out build/comparator/sizes.tcl
                                     --folder build/sizer/size --samples 40} \
-                            [options $argv {--limits --wiring --seed --out --wiring-out --folder --samples --steps-only}]]
-            if {[dict exists $values --steps-only]} {
-                return [stepsOnly $values]
+                            [options $argv {--limits --wiring --calibration --out --wiring-out --folder --samples
+                                            --search-only}]]
+            if {[dict exists $values --search-only]} {
+                return [searchOnly $values]
             }
-            set command "sizer/wavefront-sizer size"
             set chosen [dict create limits [dict get $values --limits] wiring [dict get $values --wiring] \
-                seed [dict get $values --seed] folder [dict get $values --folder] out [dict get $values --out] \
-                samples [dict get $values --samples] command $command]
+                calibration [dict get $values --calibration] folder [dict get $values --folder] \
+                out [dict get $values --out] samples [dict get $values --samples] command "sizer/wavefront-sizer size"]
             if {[dict exists $values --wiring-out]} {
                 dict set chosen wiring_out [dict get $values --wiring-out]
             }
             return [wavefront::procedure::size $chosen]
+        }
+        calibrate {
+            set values [dict merge {--limits signoff/comparator.limits.toml --wiring comparator/wiring.tcl
+                                    --seed comparator/seed.tcl --out comparator/calibration.tcl
+                                    --folder build/sizer/calibrate --samples 40} \
+                            [options $argv {--limits --wiring --seed --out --folder --samples}]]
+            return [wavefront::procedure::calibrateRounds [dict create limits [dict get $values --limits] \
+                wiring [dict get $values --wiring] seed [dict get $values --seed] out [dict get $values --out] \
+                folder [dict get $values --folder] samples [dict get $values --samples] \
+                command "sizer/wavefront-sizer calibrate"]]
         }
         seed {
             set values [dict merge {--sizes comparator/first_cut.tcl --wiring comparator/first_cut_wiring.tcl
@@ -366,19 +378,18 @@ proc wavefront::cli::noiseSignoff {values} {
 }
 
 # ---- sizing -------------------------------------------------------------------
-proc wavefront::cli::stepsOnly {values} {
-    lassign [wavefront::procedure::steps [dict get $values --limits] [dict get $values --wiring] \
-                 [dict get $values --steps-only]] design conflicts log context runs
-    puts "size: steps 1 to 5 alone for [dict get $values --limits], calibration [dict get $values --steps-only],\
-        $runs device runs"
-    foreach line $log {
+proc wavefront::cli::searchOnly {values} {
+    lassign [wavefront::procedure::searchOnly [dict get $values --limits] [dict get $values --wiring] \
+                 [dict get $values --search-only]] choice context runs
+    puts "size: search alone for [dict get $values --limits], calibration [dict get $values --search-only],\
+        wiring [dict get $values --wiring], $runs device runs"
+    puts "size: points [join [lmap {key value} [dict get $context points] {string cat $key " " $value}] {, }]"
+    foreach line [wavefront::search::report $context $choice] {
         puts "  $line"
     }
-    foreach line $conflicts {
-        puts "size: $line"
-    }
     set path [wavefront::procedure::writeFile [dict get $values --out] \
-        [wavefront::procedure::sizesText $design "sizer/wavefront-sizer size --steps-only" [dict get $values --limits]]]
+        [wavefront::procedure::sizesText [dict get $choice design] "sizer/wavefront-sizer size --search-only" \
+             [dict get $values --limits]]]
     puts "size: wrote $path"
     return 0
 }

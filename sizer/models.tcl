@@ -49,6 +49,60 @@ proc wavefront::models::capacitance {sizes roles node {wiring ""}} {
     return [dict create total $total parts $parts]
 }
 
+# The totals of several nodes in one pass over the devices, each summed in
+# the order that capacitance sums it.
+proc wavefront::models::capacitances {sizes roles nodes {wiring ""}} {
+    foreach node $nodes {
+        set total($node) 0.0
+    }
+    dict for {name entry} $sizes {
+        if {[dict get $entry kind] ne "device"} {
+            continue
+        }
+        set gate [dict get $entry gate]
+        set drain [dict get $entry drain]
+        set source [dict get $entry source]
+        if {![info exists total($gate)] && ![info exists total($drain)] && ![info exists total($source)]} {
+            continue
+        }
+        set role [dict get $roles [wavefront::devices::roleOf $name]]
+        set width [expr {[dict get $entry w] * [dict get $entry units]}]
+        set overlap [dict get $role overlap_per_um]
+        foreach node [lsort -unique [list $gate $drain $source]] {
+            if {![info exists total($node)]} {
+                continue
+            }
+            set share 0.0
+            if {$gate eq $node} {
+                set share [expr {$share + $width * ([dict get $role gate_per_um] + 2.0 * $overlap)}]
+            }
+            if {$drain eq $node} {
+                set share [expr {$share + $width * ([dict get $role drain_junction_per_um] + $overlap)}]
+            }
+            if {$source eq $node} {
+                set share [expr {$share + $width * ([dict get $role source_junction_per_um] + $overlap)}]
+            }
+            if {$share > 0} {
+                set total($node) [expr {$total($node) + $share}]
+            }
+        }
+    }
+    set result [dict create]
+    foreach node $nodes {
+        if {$total($node) <= 0} {
+            error "models: no device touches node $node"
+        }
+        if {$wiring ne ""} {
+            set wire [wavefront::wiring::total $wiring $node]
+            if {$wire > 0} {
+                set total($node) [expr {$total($node) + $wire}]
+            }
+        }
+        dict set result $node $total($node)
+    }
+    return $result
+}
+
 # ---- first-stage gain -------------------------------------------------------
 # The reference paper's equation 13 for the differential swing that an input
 # difference leaves on XP and XN when the integration ends, divided by that
@@ -150,18 +204,30 @@ proc wavefront::models::delay {values {factor 1.0}} {
 proc wavefront::models::current {curve gate drain} {
     set step [dict get $curve step]
     set count [dict get $curve count]
-    set top [expr {($count - 1) * $step}]
-    set gate [expr {min(max($gate, 0.0), $top) / $step}]
-    set drain [expr {min(max($drain, 0.0), $top) / $step}]
-    set row [expr {min(int($gate), $count - 2)}]
-    set column [expr {min(int($drain), $count - 2)}]
+    return [interpolate [dict get $curve current] $step $count [expr {($count - 1) * $step}] $gate $drain]
+}
+
+# The interpolation itself, on a grid held as a list, with the grid's top
+# voltage given. min and max are written as conditions, which expr compiles
+# in place, where min() and max() are command calls; the rise loop calls
+# this some thousands of times for every design that the search evaluates.
+proc wavefront::models::interpolate {grid step count top gate drain} {
+    set gate [expr {($gate < 0.0 ? 0.0 : ($gate > $top ? $top : $gate)) / $step}]
+    set drain [expr {($drain < 0.0 ? 0.0 : ($drain > $top ? $top : $drain)) / $step}]
+    set row [expr {int($gate)}]
+    if {$row > $count - 2} {
+        set row [expr {$count - 2}]
+    }
+    set column [expr {int($drain)}]
+    if {$column > $count - 2} {
+        set column [expr {$count - 2}]
+    }
     set across [expr {$gate - $row}]
     set along [expr {$drain - $column}]
-    set grid [dict get $curve current]
     set base [expr {$row * $count + $column}]
     set above [expr {$base + $count}]
-    return [expr {(1.0 - $across) * ((1.0 - $along) * [lindex $grid $base] + $along * [lindex $grid $base+1]) \
-                  + $across * ((1.0 - $along) * [lindex $grid $above] + $along * [lindex $grid $above+1])}]
+    return [expr {(1.0 - $across) * ((1.0 - $along) * [lindex $grid $base] + $along * [lindex $grid [expr {$base + 1}]]) \
+                  + $across * ((1.0 - $along) * [lindex $grid $above] + $along * [lindex $grid [expr {$above + 1}]])}]
 }
 
 # ---- rise of the outputs ----------------------------------------------------
@@ -191,16 +257,32 @@ proc wavefront::models::rise {values {step 0.5e-12} {limit 20000}} {
             error "models: rise needs a positive $name"
         }
     }
+    # The device runs write every curve on one grid of gate and drain
+    # voltages, so its step and count are read once.
+    set gridStep [dict get $curves tail step]
+    set gridCount [dict get $curves tail count]
     foreach role {tail latchp reset latchn} {
-        set curve($role) [dict get $curves $role]
+        set curve [dict get $curves $role]
+        if {[dict get $curve step] != $gridStep || [dict get $curve count] != $gridCount} {
+            error "models: the curve of $role lies on another grid than that of tail"
+        }
+        set grid($role) [dict get $curve current]
     }
-    foreach device {M17 M9 M13 M11} {
-        set count($device) [dict get $units $device]
-    }
+    set top [expr {($gridCount - 1) * $gridStep}]
+    set tailGrid $grid(tail)
+    set passGrid $grid(latchp)
+    set resetGrid $grid(reset)
+    set latchGrid $grid(latchn)
+    set tailUnits [dict get $units M17]
+    set passUnits [dict get $units M9]
+    set resetUnits [dict get $units M13]
+    set latchUnits [dict get $units M11]
     set fall [expr {$i1 * $step / $cx}]
     set xp $trip
-    set tail [list $tp $tp]
-    set out {0.0 0.0}
+    set tailP $tp
+    set tailN $tp
+    set outP 0.0
+    set outN 0.0
     set time 0.0
     set ramp ""
     set rise ""
@@ -208,28 +290,37 @@ proc wavefront::models::rise {values {step 0.5e-12} {limit 20000}} {
     set xpAtRise ""
     set losing 0.0
     for {set index 0} {$index < $limit} {incr index} {
-        set gates [list $xp [expr {$xp + $xsplit}]]
-        set next {}
-        foreach side {0 1} {
-            set x [lindex $gates $side]
-            set t [lindex $tail $side]
-            set own [lindex $out $side]
-            set other [lindex $out [expr {1 - $side}]]
-            set charge [expr {$count(M17) * [current $curve(tail) [expr {$vdd - $x}] [expr {$vdd - $t}]]}]
-            set pass [expr {$count(M9) * [current $curve(latchp) [expr {$t - $other}] [expr {$t - $own}]]}]
-            set sink [expr {$count(M13) * [current $curve(reset) $x $own] \
-                            + $count(M11) * [current $curve(latchn) $other $own]}]
-            lappend next [expr {$t + ($charge - $pass) * $step / $ct}] [expr {$own + ($pass - $sink) * $step / $cout}]
-        }
-        lassign $next tailP outP tailN outN
-        set tail [list $tailP $tailN]
-        set out [list $outP $outN]
-        set xp [expr {max(0.0, $xp - $fall)}]
+        set xn [expr {$xp + $xsplit}]
+
+        # side P: gate XP, tail TP, own output OUTP
+        set charge [expr {$tailUnits * [interpolate $tailGrid $gridStep $gridCount $top [expr {$vdd - $xp}] \
+                                            [expr {$vdd - $tailP}]]}]
+        set pass [expr {$passUnits * [interpolate $passGrid $gridStep $gridCount $top [expr {$tailP - $outN}] \
+                                          [expr {$tailP - $outP}]]}]
+        set sink [expr {$resetUnits * [interpolate $resetGrid $gridStep $gridCount $top $xp $outP] \
+                        + $latchUnits * [interpolate $latchGrid $gridStep $gridCount $top $outN $outP]}]
+        set nextTailP [expr {$tailP + ($charge - $pass) * $step / $ct}]
+        set nextOutP [expr {$outP + ($pass - $sink) * $step / $cout}]
+
+        # side N: gate XN, tail TN, own output OUTN
+        set charge [expr {$tailUnits * [interpolate $tailGrid $gridStep $gridCount $top [expr {$vdd - $xn}] \
+                                            [expr {$vdd - $tailN}]]}]
+        set pass [expr {$passUnits * [interpolate $passGrid $gridStep $gridCount $top [expr {$tailN - $outP}] \
+                                          [expr {$tailN - $outN}]]}]
+        set sink [expr {$resetUnits * [interpolate $resetGrid $gridStep $gridCount $top $xn $outN] \
+                        + $latchUnits * [interpolate $latchGrid $gridStep $gridCount $top $outP $outN]}]
+        set tailN [expr {$tailN + ($charge - $pass) * $step / $ct}]
+        set outN [expr {$outN + ($pass - $sink) * $step / $cout}]
+        set tailP $nextTailP
+        set outP $nextOutP
+        set xp [expr {$xp - $fall > 0.0 ? $xp - $fall : 0.0}]
         set time [expr {$time + $step}]
         if {$ramp eq "" && $xp <= 0.0} {
             set ramp $time
         }
-        set losing [expr {max($losing, $outN)}]
+        if {$outN > $losing} {
+            set losing $outN
+        }
         if {$rise eq "" && ($outP + $outN) / 2.0 >= $vlatch} {
             set rise $time
             set split [expr {$outP - $outN}]

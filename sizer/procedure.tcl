@@ -1,16 +1,15 @@
 # ============================================================================
-# procedure.tcl - the sizing procedure of steps 1 to 5
+# procedure.tcl - sizing flow, designs and their evaluation
 # ============================================================================
 # The sizer works on a design dict of the free sizes below. Every other size is
 # the unit size of its role, so a device's parameters come from its role's
 # unit run and scale with its unit count:
 #   w1 l1 n1   width, length and unit count of M1 and M2 (M5 and M6 share w1
 #              and n1 in the stack, at l 0.13)
-#   m          unit count of M17, M18, M9 and M10 (step 1)
-#   n13 n11    unit counts of M13, M14 and of M11, M12 (offset area, step 2)
+#   m          unit count of M17, M18, M9 and M10
+#   n13 n11    unit counts of M13, M14 and of M11, M12
 #   l13        length of M13 and M14, held at 0.20 um (M13's units set C_X)
-#   w7         width of M7 and M8 (precharge, step 4)
-# Every loop is bounded by its list of candidates or by moves.
+#   w7         width of M7 and M8, by the precharge rule
 
 namespace eval wavefront::procedure {
     # ---- range ---------------------------------------------------------------
@@ -47,20 +46,12 @@ namespace eval wavefront::procedure {
     # models' remaining error.
     variable modelMargin 0.05
 
-    # ---- loops ---------------------------------------------------------------
-    variable holdRounds 6
-    variable areaMoves 16
-    variable energyMoves 12
+    # ---- rules ---------------------------------------------------------------
     variable wiringRepeats 2
-    variable stepRounds 2
-    # The procedure integrates the rise in 1 ps steps, against 0.5 ps in the
+    # The search integrates the rise in 1 ps steps, against 0.5 ps in the
     # ratio table; its factors are taken against its own models, so the two
     # never mix.
     variable riseStep 1e-12
-    variable rungs {1.00 1.10 1.20 1.30}
-    # A larger second stage is taken only while it cuts the delay by more
-    # than this share.
-    variable stageGain 0.05
     # Precharge: five time constants of M7 in triode within this share of the
     # reset half-period.
     variable prechargeShare 0.5
@@ -68,7 +59,16 @@ namespace eval wavefront::procedure {
 
     variable cache
     array set cache {}
-    variable log {}
+    variable rises 0
+    variable riseSeconds 0.0
+    variable cheapCache
+    array set cheapCache {}
+    variable lowerCache
+    array set lowerCache {}
+    # The sizes of the last design only: the search asks for one design's
+    # sizes several times in a row, and a table of every design held some
+    # gigabytes.
+    variable lastSizes {{} {}}
 }
 
 # ---- targets ------------------------------------------------------------------
@@ -121,6 +121,10 @@ proc wavefront::procedure::line {name type drain gate source bulk w l units} {
 # outermost gate of each row, as layout.tcl draws them.
 proc wavefront::procedure::sizesOf {design} {
     variable fixed
+    variable lastSizes
+    if {[lindex $lastSizes 0] eq $design} {
+        return [lindex $lastSizes 1]
+    }
     dict with design {}
     set rows [list \
         M1  nmos DP   INP  VSS  VSS $w1 $l1 $n1 \
@@ -152,6 +156,7 @@ proc wavefront::procedure::sizesOf {design} {
             w [format %.2f $w] l [format %.2f $l] units $units]
         lappend order $name
     }
+    set lastSizes [list $design [list $order $sizes]]
     return [list $order $sizes]
 }
 
@@ -210,8 +215,9 @@ proc wavefront::procedure::library {points conditions} {
 }
 
 # The roles of a design at one point: the input pair from the run at its
-# length, its current factor, current and transconductance scaled from the
-# probe's width, M13 from the run at its length.
+# length, its current factor, current, conductances and drain noise density
+# scaled from the probe's width, M13 from the run at its length. The noise
+# density scales with the transconductance, so gamma stays the probe's.
 proc wavefront::procedure::roles {library design point} {
     set l1 [dict get $design l1]
     set l13 [dict get $design l13]
@@ -224,7 +230,7 @@ proc wavefront::procedure::roles {library design point} {
     set probe [dict get $library input $l1]
     set roles [dict get $probe table $point]
     set scale [expr {[dict get $design w1] / [dict get $probe w]}]
-    foreach key {ids gm beta} {
+    foreach key {ids gm gds beta sid} {
         set value [dict get $roles input $key]
         if {$value ne ""} {
             dict set roles input $key [expr {$value * $scale}]
@@ -242,7 +248,7 @@ proc wavefront::procedure::roles {library design point} {
 #   factors {delay f energy f offset f noise f kickback f}
 #   fit     {point {t0 t1 c_add weights0 weights1}}
 #   latch   {point {density gm_trip gm_regeneration m n13 l13}}
-proc wavefront::procedure::readCalibration {path} {
+proc wavefront::procedure::readCalibration {path {named 0}} {
     variable models
     if {![file readable $path]} {
         error "procedure: cannot read calibration $path"
@@ -267,6 +273,12 @@ proc wavefront::procedure::readCalibration {path} {
         if {![string is double -strict $value] || $value <= 0} {
             error "procedure: calibration $path: factor $model '$value' is not a positive number"
         }
+    }
+    if {$named} {
+        if {![dict exists $body design] || [catch {canonicalDesign [dict get $body design]} design]} {
+            error "procedure: calibration $path names no design of the range"
+        }
+        dict set body design $design
     }
     if {[catch {wavefront::ratios::checkFit [dict get $body fit] "the fit of calibration $path"} message]} {
         error "procedure: $message"
@@ -316,7 +328,33 @@ proc wavefront::procedure::calibrationText {calibration title source} {
         lappend lines "    \}"
     }
     lappend lines "\}"
+    if {[dict exists $calibration design]} {
+        lappend lines "design \{[dict get $calibration design]\}"
+    }
     return [join $lines \n]\n
+}
+
+# A design dict with every free size, on the grid, in the order of brief.
+proc wavefront::procedure::canonicalDesign {design} {
+    if {[catch {dict size $design}]} {
+        error "procedure: '$design' is not a design dict"
+    }
+    set result [dict create]
+    foreach key {w1 l1 n1 m n13 n11 l13 w7} {
+        if {![dict exists $design $key] || ![string is double -strict [dict get $design $key]]} {
+            error "procedure: the design gives no $key"
+        }
+        set value [dict get $design $key]
+        if {$key in {n1 m n13 n11}} {
+            if {![string is integer -strict $value]} {
+                error "procedure: the design's $key '$value' is not a whole number"
+            }
+            dict set result $key $value
+        } else {
+            dict set result $key [format %.2f $value]
+        }
+    }
+    return $result
 }
 
 # The latch's density scales with the latch units, and XP's transconductance
@@ -347,10 +385,14 @@ proc wavefront::procedure::latchFigures {calibration point design roles library}
 proc wavefront::procedure::evaluate {context design point} {
     variable cache
     variable riseStep
+    variable rises
+    variable riseSeconds
     set key [list [dict get $context id] $design $point]
     if {[info exists cache($key)]} {
         return $cache($key)
     }
+    incr rises
+    set started [clock microseconds]
     set library [dict get $context library]
     set conditions [dict get $context conditions]
     set calibration [dict get $context calibration]
@@ -381,6 +423,7 @@ proc wavefront::procedure::evaluate {context design point} {
         }
     }
     set cache($key) $result
+    set riseSeconds [expr {$riseSeconds + ([clock microseconds] - $started) * 1e-6}]
     return $result
 }
 
@@ -392,40 +435,86 @@ proc wavefront::procedure::figure {context design point name} {
     return [dict get $result $name]
 }
 
-# ---- holding T -----------------------------------------------------------------------
-# Scales the input pair's width at its length until T at the reference point
-# is the goal again, with the unit count doubled or halved at the ends of the
-# width range. Returns the design and whether the goal was reached.
-proc wavefront::procedure::holdT {context design goal} {
-    variable holdRounds
-    variable w1Range
-    lassign $w1Range low high
-    set point [dict get $context points reference]
-    for {set round 0} {$round < $holdRounds} {incr round} {
-        set time [figure $context $design $point T]
-        set total [expr {[dict get $design w1] * [dict get $design n1] * $time / $goal}]
-        set n1 [expr {$total / 2.0 > $high ? 4 : 2}]
-        set w1 [grid [expr {min(max($total / $n1, $low), $high)}] 0.01]
-        if {$w1 == [dict get $design w1] && $n1 == [dict get $design n1]} {
-            break
-        }
-        dict set design w1 $w1
-        dict set design n1 $n1
+# ---- cheap figures ---------------------------------------------------------------
+# The figures of one design at one point that need no rise: T in ps, C_X in
+# fF and the statics of the ratios' models.
+proc wavefront::procedure::cheap {context design point} {
+    variable cheapCache
+    set key [list [dict get $context id] $design $point]
+    if {[info exists cheapCache($key)]} {
+        return $cheapCache($key)
     }
-    set time [figure $context $design $point T]
-    return [list $design [expr {abs($time - $goal) <= 0.02 * $goal}]]
+    lassign [sizesOf $design] order sizes
+    set roles [roles [dict get $context library] $design $point]
+    set statics [wavefront::ratios::statics $sizes $roles [dict get $context conditions] [dict get $context wiring]]
+    set kept [dict create integration [dict get $statics delay integration]]
+    foreach name {cx cout ct vlatch clock clock_wire gain} {
+        dict set kept $name [dict get $statics $name]
+    }
+    set result [dict create T [expr {[dict get $statics delay integration] * 1e12}] \
+        cx [expr {[dict get $statics cx] * 1e15}] statics $kept]
+    set cheapCache($key) $result
+    return $result
 }
 
-proc wavefront::procedure::note {text} {
-    variable log
-    lappend log $text
+# A lower bound of each binding figure without the rise, each times its
+# factor. The three-term delay is its integration plus a positive rise and a
+# regeneration of zero or more. The energy grows with the losing output's
+# peak, which is zero or more. The noise's latch term is zero or more, and
+# its first-stage and reset terms need no rise. The offset needs no rise, so
+# its bound is the figure itself.
+proc wavefront::procedure::lowerBounds {context design} {
+    variable lowerCache
+    set key [list [dict get $context id] $design]
+    if {[info exists lowerCache($key)]} {
+        return $lowerCache($key)
+    }
+    set points [dict get $context points]
+    set calibration [dict get $context calibration]
+    set factors [dict get $calibration factors]
+    set conditions [dict get $context conditions]
+
+    set slowest [cheap $context $design [dict get $points slowest]]
+    set delay [expr {[dict get $factors delay] * [dict get $slowest T]}]
+
+    set hungriest [cheap $context $design [dict get $points energy]]
+    set energy [expr {[dict get $factors energy] \
+        * [dict get [wavefront::ratios::energyOf [dict get $hungriest statics] $conditions 0.0] energy] * 1e15}]
+
+    set point [dict get $points weakest]
+    set weakest [cheap $context $design $point]
+    lassign [sizesOf $design] order sizes
+    set roles [roles [dict get $context library] $design $point]
+    set weights [wavefront::ratios::weightsAt [dict get $calibration fit $point] \
+        [dict get $weakest statics integration]]
+    lassign [wavefront::ratios::offsetPredicted $sizes $roles $weights [dict get $context coefficients]] sigma
+    set offset [expr {[dict get $factors offset] * $sigma}]
+
+    set point [dict get $points noisiest]
+    set noisiest [cheap $context $design $point]
+    set roles [roles [dict get $context library] $design $point]
+    set statics [dict get $noisiest statics]
+    set weights [wavefront::ratios::weightsAt [dict get $calibration fit $point] [dict get $statics integration]]
+    set latch [latchFigures $calibration $point $design $roles [dict get $context library]]
+    dict set latch rise 1.0
+    dict set latch weight [expr {[dict get $weights M17] + [dict get $weights M13]}]
+    set terms [wavefront::noise::estimate $roles [dict get $statics cx] [dict get $statics gain] \
+        [dict get $conditions vcm] [expr {[lindex [split $point _] 1] + 273.15}] $latch]
+    set noise [expr {[dict get $factors noise] * hypot([dict get $terms first], [dict get $terms reset]) * 1e3}]
+
+    set lowerCache($key) [dict create offset_sigma $offset noise $noise delay $delay energy $energy]
+    return $lowerCache($key)
+}
+
+proc wavefront::procedure::sizesBrief {design} {
+    return [format "w1 %.2f l1 %.2f n1 %d m %d n13 %d n11 %d l13 %.2f w7 %.2f" \
+        [dict get $design w1] [dict get $design l1] [dict get $design n1] [dict get $design m] \
+        [dict get $design n13] [dict get $design n11] [dict get $design l13] [dict get $design w7]]
 }
 
 proc wavefront::procedure::brief {context design} {
     set points [dict get $context points]
-    set text [format "w1 %.2f l1 %.2f n1 %d m %d n13 %d n11 %d l13 %.2f w7 %.2f" \
-        [dict get $design w1] [dict get $design l1] [dict get $design n1] [dict get $design m] \
-        [dict get $design n13] [dict get $design n11] [dict get $design l13] [dict get $design w7]]
+    set text [sizesBrief $design]
     append text [format ": T %.1f ps, delay %.1f ps, energy %.1f fJ, offset %.2f mV, noise %.3f mV" \
         [figure $context $design [dict get $points reference] T] \
         [figure $context $design [dict get $points slowest] delay] \
@@ -435,235 +524,11 @@ proc wavefront::procedure::brief {context design} {
     return $text
 }
 
-# ---- steps ----------------------------------------------------------------------
-# Each step works to the bounds of the rung: {delay energy offset_sigma noise}.
-# Where a step cannot meet its own bound within the others, it takes the
-# candidate whose worst figure lies least far past its bound.
-proc wavefront::procedure::excess {context design bounds {names {delay energy offset_sigma noise}}} {
-    set worst 0.0
-    set values [figures $context $design]
-    foreach name $names {
-        set worst [expr {max($worst, [dict get $values $name] / [dict get $bounds $name])}]
-    }
-    return $worst
-}
-
-proc wavefront::procedure::leastExcess {context trials bounds {names {delay energy offset_sigma noise}}} {
-    set best ""
-    foreach trial $trials {
-        set value [excess $context $trial $bounds $names]
-        if {$best eq "" || $value < [lindex $best 0]} {
-            set best [list $value $trial]
-        }
-    }
-    return [lindex $best 1]
-}
-
-# Step 1: the second stage for the part of the delay that does not scale with
-# T, at the slowest point with T held. Among the second stages within the
-# energy bound, the smallest that meets the delay bound, or else the smallest
-# past which one more unit cuts the delay by less than stageGain.
-proc wavefront::procedure::step1 {context design bounds} {
-    variable mRange
-    variable stageGain
-    set slowest [dict get $context points slowest]
-    set hungriest [dict get $context points energy]
-    set goal [figure $context $design [dict get $context points reference] T]
-    set candidates {}
-    lassign $mRange low high
-    for {set m $low} {$m <= $high} {incr m} {
-        set trial [dict merge $design [dict create m $m n13 [expr {($m + 1) / 2}] n11 [expr {($m + 1) / 2}]]]
-        lassign [holdT $context $trial $goal] trial held
-        if {!$held} {
-            continue
-        }
-        set delay [figure $context $trial $slowest delay]
-        set energy [figure $context $trial $hungriest energy]
-        lappend candidates [list $m $trial $delay $energy]
-        note [format "step 1: m %d: delay %.1f ps at %s, rise drive and regeneration %.1f ps, energy %.1f fJ at %s" \
-            $m $delay $slowest [figure $context $trial $slowest drive] $energy $hungriest]
-    }
-    if {![llength $candidates]} {
-        error "procedure: step 1 found no second stage that holds T"
-    }
-    set within {}
-    foreach candidate $candidates {
-        if {[lindex $candidate 3] <= [dict get $bounds energy]} {
-            lappend within $candidate
-        }
-    }
-    if {![llength $within]} {
-        set within [list [lindex $candidates 0]]
-        note "step 1: no second stage lies within the energy bound, the smallest is taken"
-    }
-    set chosen [lindex $within end]
-    foreach candidate $within next [lrange $within 1 end] {
-        lassign $candidate m trial delay
-        if {$delay <= [dict get $bounds delay]} {
-            set chosen $candidate
-            break
-        }
-        if {$next ne "" && [lindex $next 2] >= $delay * (1.0 - $stageGain)} {
-            set chosen $candidate
-            break
-        }
-    }
-    note "step 1: m [lindex $chosen 0] taken"
-    return [lindex $chosen 1]
-}
-
-# Step 2: T for the offset at the point of lowest gain, shortened only as far
-# as the delay bound at the slowest point requires. A longer T lowers the
-# offset and, with a narrower pair, the energy, so T is the longest on a
-# ladder that meets the delay bound. Then area, least energy first, until the
-# offset bound is met or no move keeps the energy and delay bounds.
-proc wavefront::procedure::step2 {context design bounds} {
-    variable areaMoves
-    set points [dict get $context points]
-    set reference [dict get $points reference]
-    set base [figure $context $design $reference T]
-
-    # T over a geometric ladder from half to three times the present value.
-    # The longest T that meets the delay bound is taken where it also meets
-    # the energy bound.
-    set trials {}
-    set chosen ""
-    for {set index 0} {$index <= 12} {incr index} {
-        set time [expr {$base * 0.5 * pow(6.0, $index / 12.0)}]
-        lassign [holdT $context $design $time] trial held
-        if {!$held} {
-            continue
-        }
-        lappend trials $trial
-        if {[figure $context $trial [dict get $points slowest] delay] <= [dict get $bounds delay]
-                && [figure $context $trial [dict get $points energy] energy] <= [dict get $bounds energy]} {
-            set chosen $trial
-        }
-    }
-    if {![llength $trials]} {
-        error "procedure: step 2 found no width that sets T"
-    }
-    # Three halvings of the ladder's step above the chosen T.
-    if {$chosen ne ""} {
-        set low [figure $context $chosen $reference T]
-        set high [expr {$low * pow(6.0, 1.0 / 12.0)}]
-        for {set halving 0} {$halving < 3} {incr halving} {
-            set time [expr {sqrt($low * $high)}]
-            lassign [holdT $context $design $time] trial held
-            if {$held && [figure $context $trial [dict get $points slowest] delay] <= [dict get $bounds delay]
-                    && [figure $context $trial [dict get $points energy] energy] <= [dict get $bounds energy]} {
-                set chosen $trial
-                set low $time
-            } else {
-                set high $time
-            }
-        }
-    }
-    if {$chosen eq ""} {
-        set chosen [leastExcess $context $trials $bounds {delay energy}]
-        note [format "step 2: no T meets both the delay bound of %.0f ps and the energy bound of %.0f fJ,\
-            the one least far past them is taken" [dict get $bounds delay] [dict get $bounds energy]]
-    }
-    set design $chosen
-    set time [figure $context $design $reference T]
-    note "step 2: T [format %.1f $time] ps at $reference: [brief $context $design]"
-
-    for {set move 0} {$move < $areaMoves} {incr move} {
-        set offset [figure $context $design [dict get $points weakest] offset]
-        if {$offset <= [dict get $bounds offset_sigma]} {
-            break
-        }
-        set energy [figure $context $design [dict get $points energy] energy]
-        set delayBound [expr {max([dict get $bounds delay], [figure $context $design [dict get $points slowest] delay])}]
-        set best ""
-        foreach trial [areaMoves $context $design $time] {
-            set spent [figure $context $trial [dict get $points energy] energy]
-            if {$spent > [dict get $bounds energy] || [figure $context $trial [dict get $points slowest] delay] > $delayBound} {
-                continue
-            }
-            set gained [expr {$offset ** 2 - [figure $context $trial [dict get $points weakest] offset] ** 2}]
-            if {$gained <= 0} {
-                continue
-            }
-            set cost [expr {max($spent - $energy, 0.01) / $gained}]
-            if {$best eq "" || $cost < [lindex $best 0]} {
-                set best [list $cost $trial]
-            }
-        }
-        if {$best eq ""} {
-            note [format "step 2: no more area for the offset within the energy bound of %.1f fJ" [dict get $bounds energy]]
-            break
-        }
-        set design [lindex $best 1]
-        note "step 2: area: [brief $context $design]"
-    }
-    if {$move >= $areaMoves} {
-        note "step 2: the area loop reached its count of $areaMoves moves"
-    }
-    return $design
-}
-
-# The moves of step 2, each with T held: the input pair one length up, or one
-# more unit of M11 and M12.
-proc wavefront::procedure::areaMoves {context design time} {
-    variable lengths1
-    variable nRange
-    set moves {}
-    set index [lsearch -exact $lengths1 [dict get $design l1]]
-    if {$index >= 0 && $index + 1 < [llength $lengths1]} {
-        lassign [holdT $context [dict replace $design l1 [lindex $lengths1 [expr {$index + 1}]]] $time] trial held
-        if {$held} {
-            lappend moves $trial
-        }
-    }
-    if {[dict get $design n11] < [lindex $nRange 1]} {
-        lassign [holdT $context [dict replace $design n11 [expr {[dict get $design n11] + 1}]] $time] trial held
-        if {$held} {
-            lappend moves $trial
-        }
-    }
-    return $moves
-}
-
-# Step 3: C_X from the noise at the noisiest point, through the gate area of
-# M13 and M14 on XP and XN, with T held: the fewest units of M13 that meet
-# the noise bound within the delay and energy bounds. Returns the design and
-# the floor of C_X for step 5 as a unit count of M13.
-proc wavefront::procedure::step3 {context design bounds} {
-    variable nRange
-    set points [dict get $context points]
-    set time [figure $context $design [dict get $points reference] T]
-    set trials {}
-    for {set n13 [dict get $design n13]} {$n13 <= [lindex $nRange 1]} {incr n13} {
-        lassign [holdT $context [dict replace $design n13 $n13] $time] trial held
-        if {$held} {
-            lappend trials $trial
-            note "step 3: [brief $context $trial]"
-        }
-    }
-    foreach trial $trials {
-        if {[figure $context $trial [dict get $points noisiest] noise] <= [dict get $bounds noise]
-                && [figure $context $trial [dict get $points slowest] delay] <= [dict get $bounds delay]
-                && [figure $context $trial [dict get $points energy] energy] <= [dict get $bounds energy]} {
-            note "step 3: the noise bound is met with [dict get $trial n13] units of M13"
-            return [list $trial [dict get $trial n13]]
-        }
-    }
-    set best $design
-    foreach trial $trials {
-        if {[excess $context $trial $bounds {delay energy}] <= 1.0 + 1e-9 && [figure $context $trial \
-                [dict get $points noisiest] noise] < [figure $context $best [dict get $points noisiest] noise]} {
-            set best $trial
-        }
-    }
-    note "step 3: the noise bound is not met within the delay and energy bounds,\
-        [dict get $best n13] units of M13 give the least noise within them"
-    return [list $best [dict get $best n13]]
-}
-
-# Step 4: M5 at ten or more times the W/L of M1, and M7 from the precharge
-# time at the slowest point.
-proc wavefront::procedure::step4 {context design} {
+# ---- precharge rule ------------------------------------------------------------------
+# M5 at ten or more times the W/L of M1, and M7 wide enough for five triode
+# time constants on C_X at the slowest point within the share of the reset
+# half-period. Returns the width of M7.
+proc wavefront::procedure::precharge {context design} {
     variable prechargeShare
     variable w7Range
     variable fixed
@@ -672,175 +537,29 @@ proc wavefront::procedure::step4 {context design} {
         error "procedure: M5 has only [format %.1f $ratio] times the W/L of M1"
     }
     set point [dict get $context points slowest]
-    set roles [roles [dict get $context library] $design $point]
+    return [prechargeWidth $context [dict get $design l1] [expr {[dict get [cheap $context $design $point] cx] * 1e-15}]]
+}
+
+# The width of M7 for C_X in F at the slowest point, with the device runs
+# of the input length l1.
+proc wavefront::procedure::prechargeWidth {context l1 cx} {
+    variable prechargeShare
+    variable w7Range
+    variable fixed
+    set point [dict get $context points slowest]
+    set roles [dict get $context library input $l1 table $point]
     set conditions [dict get $context conditions]
     set vdd [dict get $conditions vdd]
     set latch [dict get $roles latchp]
     set beta [expr {[dict get $latch beta] * [dict get $fixed M9 l] / [dict get $fixed M9 w]}]
     set overdrive [expr {$vdd - [dict get $roles precharge vth]}]
-    set cx [expr {[figure $context $design $point cx] * 1e-15}]
     set allowed [expr {$prechargeShare / (2.0 * [dict get $conditions fclk])}]
     lassign $w7Range low high
     set w7 [expr {ceil(5.0 * $cx * [dict get $fixed M7 l] / ($beta * $overdrive * $allowed) / 0.05 - 1e-9) * 0.05}]
-    set w7 [format %.2f [expr {min(max($w7, $low), $high)}]]
-    dict set design w7 $w7
-    note [format "step 4: M5 at %.1f times the W/L of M1, M7 %.2f um wide for five time constants of C_X\
-        %.1f fF within %.0f ps" $ratio $w7 [expr {$cx * 1e15}] [expr {$allowed * 1e12}]]
-    return $design
+    return [format %.2f [expr {min(max($w7, $low), $high)}]]
 }
 
-# Step 5: energy at the point of highest energy. Above its bound, the second stage is
-# cut back while the delay bound holds, then C_X down to the floor of step 3,
-# with T held. The offset is evaluated again after it.
-proc wavefront::procedure::step5 {context design floor bounds} {
-    variable energyMoves
-    set points [dict get $context points]
-    set time [figure $context $design [dict get $points reference] T]
-    for {set move 0} {$move < $energyMoves} {incr move} {
-        if {[figure $context $design [dict get $points energy] energy] <= [dict get $bounds energy]} {
-            break
-        }
-        set next ""
-        if {[dict get $design m] > 1} {
-            lassign [holdT $context [dict replace $design m [expr {[dict get $design m] - 1}]] $time] trial held
-            if {$held && [figure $context $trial [dict get $points slowest] delay] <= [dict get $bounds delay]} {
-                set next $trial
-            }
-        }
-        if {$next eq "" && [dict get $design n13] > $floor} {
-            lassign [holdT $context [dict replace $design n13 [expr {[dict get $design n13] - 1}]] $time] trial held
-            if {$held} {
-                set next $trial
-            }
-        }
-        if {$next eq ""} {
-            break
-        }
-        set design $next
-        note "step 5: [brief $context $design]"
-    }
-    if {$move >= $energyMoves} {
-        note "step 5: the energy loop reached its count of $energyMoves moves"
-    }
-    note [format "step 5: offset evaluated again, %.2f mV at %s" \
-        [figure $context $design [dict get $points weakest] offset] [dict get $points weakest]]
-    return $design
-}
-
-# Steps 1 to 5 to one set of bounds. Steps 3 and 5 hold T, so where they
-# leave the delay past its bound, steps 2 to 5 run once more from their
-# design, T now set against the C_X they chose.
-proc wavefront::procedure::runSteps {context start bounds} {
-    variable stepRounds
-    set design [step1 $context $start $bounds]
-    for {set round 0} {$round < $stepRounds} {incr round} {
-        set design [step2 $context $design $bounds]
-        lassign [step3 $context $design $bounds] design floor
-        set design [step4 $context $design]
-        set design [step5 $context $design $floor $bounds]
-        note "sized: [brief $context $design]"
-        if {[figure $context $design [dict get $context points slowest] delay] <= [dict get $bounds delay]} {
-            break
-        }
-        if {$round + 1 < $stepRounds} {
-            note "steps 2 to 5 again, because the delay lies past its bound"
-        }
-    }
-    return $design
-}
-
-# Where no rung meets its bounds and the offset is the figure furthest past
-# its fallback, area is added past the energy fallback, never past the
-# energy or delay limit, while each move lowers that worst excess (DR24: the
-# offset is sized for its fallback, and where even that cannot be met within
-# the energy margin, area is bought with the margin). Where another figure
-# lies furthest past its fallback, nothing is added.
-proc wavefront::procedure::balance {context design fallbacks} {
-    variable areaMoves
-    set points [dict get $context points]
-    set targets [dict get $context targets]
-    set time [figure $context $design [dict get $points reference] T]
-    set worst [excess $context $design $fallbacks]
-    for {set move 0} {$move < $areaMoves} {incr move} {
-        if {[excess $context $design $fallbacks offset_sigma] < $worst} {
-            break
-        }
-        set best ""
-        foreach trial [areaMoves $context $design $time] {
-            if {[figure $context $trial [dict get $points energy] energy] > [dict get $targets energy limit]
-                    || [figure $context $trial [dict get $points slowest] delay] > [dict get $targets delay limit]} {
-                continue
-            }
-            set value [excess $context $trial $fallbacks]
-            if {$value < $worst - 1e-6 && ($best eq "" || $value < [lindex $best 0])} {
-                set best [list $value $trial]
-            }
-        }
-        if {$best eq ""} {
-            break
-        }
-        lassign $best worst design
-        note "balance: area past the energy fallback: [brief $context $design]"
-    }
-    if {$move >= $areaMoves} {
-        note "balance: the area loop reached its count of $areaMoves moves"
-    }
-    return $design
-}
-
-# ---- one pass ----------------------------------------------------------------------
-# Steps 1 to 5 from the start design, first to the targets. Where a figure
-# misses its bound, the steps run again with every target raised by one rung,
-# each bound held at its fallback: the offset at its limit less one standard
-# error of a 40-sample sigma, the noise at its limit less 8 %, the delay and
-# the energy at their limits less the budget's margin for what the models
-# leave out. Returns the design, the conflict lines and the log.
-proc wavefront::procedure::pass {context} {
-    variable start
-    variable log
-    variable rungs
-    set log {}
-    set targets [dict get $context targets]
-    set tried {}
-    note "start: [brief $context $start]"
-    foreach rung $rungs {
-        set bounds [dict create]
-        dict for {name entry} $targets {
-            dict set bounds $name [expr {min([dict get $entry target] * $rung, [dict get $entry fallback])}]
-        }
-        note [format "rung %.2f: bounds delay %.1f ps, energy %.1f fJ, offset %.2f mV, noise %.3f mV" $rung \
-            [dict get $bounds delay] [dict get $bounds energy] [dict get $bounds offset_sigma] [dict get $bounds noise]]
-        set design [runSteps $context $start $bounds]
-        set values [figures $context $design]
-        set met 1
-        dict for {name value} $values {
-            if {$value > [dict get $bounds $name] * (1.0 + 1e-9)} {
-                set met 0
-            }
-        }
-        if {$met} {
-            return [list $design [conflicts $context $design] $log]
-        }
-        lappend tried $design
-    }
-    # The last rung works to the fallbacks alone. Where no rung meets its
-    # bounds, the design whose worst figure lies least far past its fallback
-    # is taken, so no figure is given up for another.
-    set fallbacks [dict map {name entry} $targets {dict get $entry fallback}]
-    note [format "fallbacks: bounds delay %.1f ps, energy %.1f fJ, offset %.2f mV, noise %.3f mV" \
-        [dict get $fallbacks delay] [dict get $fallbacks energy] [dict get $fallbacks offset_sigma] \
-        [dict get $fallbacks noise]]
-    set design [runSteps $context $start $fallbacks]
-    lappend tried $design
-    set design [leastExcess $context $tried $fallbacks]
-    note "no rung meets all its bounds; the design whose worst figure lies least far past its fallback is\
-        taken: [brief $context $design]"
-    set design [balance $context $design $fallbacks]
-    return [list $design [conflicts $context $design] $log]
-}
-
-# Each figure against its target and limit, with the figures of the others,
-# for every target that the design misses.
+# The four binding figures, each at its own point.
 proc wavefront::procedure::figures {context design} {
     set points [dict get $context points]
     return [dict create \
@@ -850,31 +569,17 @@ proc wavefront::procedure::figures {context design} {
         noise [figure $context $design [dict get $points noisiest] noise]]
 }
 
-proc wavefront::procedure::conflicts {context design} {
-    set targets [dict get $context targets]
-    set values [figures $context $design]
-    set missed {}
-    dict for {name value} $values {
-        if {$value > [dict get $targets $name target] * (1.0 + 1e-9)} {
-            lappend missed $name
-        }
+# One binding figure at its own point. The offset needs no rise, so it is
+# read from the lower bounds, where it is the figure itself.
+proc wavefront::procedure::figureOf {context design row} {
+    set points [dict get $context points]
+    switch -- $row {
+        delay        {return [figure $context $design [dict get $points slowest] delay]}
+        energy       {return [figure $context $design [dict get $points energy] energy]}
+        offset_sigma {return [dict get [lowerBounds $context $design] offset_sigma]}
+        noise        {return [figure $context $design [dict get $points noisiest] noise]}
     }
-    if {![llength $missed]} {
-        return {}
-    }
-    set units {delay ps energy fJ offset_sigma mV noise mV}
-    set shown {}
-    dict for {name value} $values {
-        lappend shown [format "%s %.2f %s (target %.2f, limit %.2f)" $name $value [dict get $units $name] \
-            [dict get $targets $name target] [dict get $targets $name limit]]
-    }
-    set lines [list "conflict: [join $missed {, }] past target; [join $shown {; }]"]
-    foreach name $missed {
-        set value [dict get $values $name]
-        lappend lines [format "conflict: %s %.2f against target %.2f, margin to the limit %+.2f" $name $value \
-            [dict get $targets $name target] [expr {[dict get $targets $name limit] - $value}]]
-    }
-    return $lines
+    error "procedure: no binding row $row"
 }
 
 # ---- context ---------------------------------------------------------------------------
@@ -884,7 +589,11 @@ proc wavefront::procedure::conflicts {context design} {
 proc wavefront::procedure::context {limits wiring calibration library} {
     variable start
     variable cache
+    variable cheapCache
+    variable lowerCache
     array unset cache
+    array unset cheapCache
+    array unset lowerCache
     set conditions [wavefront::ratios::conditions $limits]
     set points [wavefront::ratios::points $limits]
     set coefficients [wavefront::kit::mismatch \
@@ -984,54 +693,39 @@ proc wavefront::procedure::extractWiring {sizesText folder} {
 }
 
 # ---- whole sizing -------------------------------------------------------------------------
-# Options: limits wiring seed folder out samples command. Returns the exit
-# status, non-zero for a failed run or wiring that still moves after the
-# second repeat.
+# make size: one search with the committed calibration, repeated with the
+# wiring extracted from its own result until the sizes come back unchanged,
+# then one simulation. Options: limits wiring calibration folder out
+# samples command, and wiring_out. Returns the exit status, non-zero for a
+# failed run, or sizes that come back in a cycle or still move.
 proc wavefront::procedure::size {options} {
-    variable models
     set limitsPath [dict get $options limits]
     set limits [wavefront::limits::read $limitsPath]
     set folder [dict get $options folder]
     set command [dict get $options command]
+    set calibrationPath [dict get $options calibration]
     file delete -force $folder
     file mkdir $folder
-    set points [wavefront::ratios::points $limits]
-    set conditions [wavefront::ratios::conditions $limits]
-    set library [library $points $conditions]
+    set calibration [readCalibration $calibrationPath 1]
+    set library [library [wavefront::ratios::points $limits] [wavefront::ratios::conditions $limits]]
     puts [format "size: device runs at %d lengths, %d runs, %.1f CPU s" \
         [dict size [dict get $library input]] [dict get $library runs] [dict get $library cpu]]
-    set wiringPath [dict get $options wiring]
-    set wiring [wavefront::wiring::read $wiringPath]
 
-    # ---- first pass, every factor at 1
-    set calibration [readCalibration [dict get $options seed]]
-    foreach model $models {
-        dict set calibration factors $model 1.0
-    }
-    lassign [runPass $limits $wiring $calibration $library "first pass, factors at 1, weights and latch\
-        figures of [dict get $options seed]"] design
-    set sizesPath [writeFile [file join $folder pass1 sizes.tcl] [sizesText $design $command $limitsPath]]
-    set result [simulate $sizesPath $limitsPath [file join $folder pass1 ratios] [dict get $options samples] $wiringPath]
-    if {$result eq ""} {
-        return 1
-    }
-    set calibration [calibrate $result $design $limits $wiring $library]
-    writeFile [file join $folder calibration.tcl] [calibrationText $calibration \
-        "calibration.tcl - model factors, weights and latch figures of the first pass" \
-        "Generated by '$command' from the simulation of its first pass."]
-    puts "size: factors [join [lmap {model value} [dict get $calibration factors] {format "%s %.3f" $model $value}] {, }]"
-
-    # ---- second pass, repeated while the wiring moves
     set resize [list apply {{limits calibration library command limitsPath wiring wiringPath} {
-        lassign [runPass $limits $wiring $calibration $library "second pass, fitted factors, wiring $wiringPath"] design
-        return [sizesText $design $command $limitsPath]
+        lassign [runPass $limits $wiring $calibration $library "search, calibration of the committed file,\
+            wiring $wiringPath"] design
+        return [list $design [sizesText $design $command $limitsPath]]
     } wavefront::procedure} $limits $calibration $library $command $limitsPath]
-    lassign [wiringLoop $resize [list wavefront::procedure::extractWiring] $wiringPath $folder] \
-        status text wiringPath fresh
+    lassign [fixedPoint $resize [list wavefront::procedure::extractWiring] [dict get $options wiring] $folder] \
+        status design text fresh
     set sizesPath [writeFile [dict get $options out] $text]
     if {$status} {
         puts "size: wrote $sizesPath, sized for wiring that still moves"
         return 1
+    }
+    if {$design ne [dict get $calibration design]} {
+        puts "size: the search chose [sizesBrief $design], where the calibration named\
+            [sizesBrief [dict get $calibration design]]"
     }
     if {[dict exists $options wiring_out]} {
         file copy -force $fresh [dict get $options wiring_out]
@@ -1039,51 +733,191 @@ proc wavefront::procedure::size {options} {
     puts "size: wrote $sizesPath"
 
     # ---- final ratios
-    set result [simulate $sizesPath $limitsPath [file join $folder final] [dict get $options samples] $wiringPath]
-    return [expr {$result eq "" ? 1 : 0}]
+    set result [simulate $sizesPath $limitsPath [file join $folder final] [dict get $options samples] $fresh]
+    if {$result eq ""} {
+        return 1
+    }
+    set fitted [calibrate $result $design $limits [wavefront::wiring::read $fresh] $library]
+    foreach line [factorLines [dict get $calibration factors] [dict get $fitted factors]] {
+        puts "size: $line"
+    }
+    return 0
 }
 
-# Sizes with a wiring table, extracts the wiring of the result, and sizes
-# again with the extracted table while a node moves past the larger of 20 %
-# and 0.5 fF, at most twice. resize takes the wiring and its path and returns
-# the sizes text; extract takes the text and a folder and returns the path of
-# the extracted table. Returns {status text wiringPath extractedPath}, the
-# status non-zero when the wiring still moves after the second repeat.
-proc wavefront::procedure::wiringLoop {resize extract wiringPath folder} {
-    variable wiringRepeats
+# Each model's committed factor beside the one that this simulation gives,
+# marked where it has moved by more than the share.
+proc wavefront::procedure::factorLines {committed fitted {share 0.10}} {
+    variable models
+    set lines [list [format "%-9s %10s %10s  %s" factor committed simulated mark]]
+    foreach model $models {
+        set old [dict get $committed $model]
+        set new [dict get $fitted $model]
+        set mark ""
+        if {abs($new / $old - 1.0) > $share} {
+            set mark "moved past [format %.0f [expr {$share * 100}]] %, a calibration to renew (make calibrate)"
+        }
+        lappend lines [string trimright [format "%-9s %10.4f %10.4f  %s" $model $old $new $mark]]
+    }
+    return $lines
+}
+
+# Searches with a wiring table, extracts the wiring of the result, and
+# searches again with the extracted table until the sizes come back
+# unchanged or the table itself does, at most three times. resize takes the wiring and its path and
+# returns {design text}; extract takes the text and a folder and returns the
+# path of the extracted table. Returns {status design text extractedPath},
+# the status non-zero for sizes that come back in a cycle or still move.
+proc wavefront::procedure::fixedPoint {resize extract wiringPath folder {repeats 3}} {
+    set seen {}
     set wiring [wavefront::wiring::read $wiringPath]
     for {set repeat 0} {1} {incr repeat} {
-        set text [{*}$resize $wiring $wiringPath]
+        lassign [{*}$resize $wiring $wiringPath] design text
+        if {[llength $seen] && $design eq [lindex $seen end 0]} {
+            puts "size: the sizes came back unchanged under the wiring extracted from them"
+            return [list 0 $design $text $wiringPath]
+        }
+        if {[lsearch -exact [lmap entry $seen {lindex $entry 0}] $design] >= 0} {
+            puts "size: the sizes came back to an earlier design, [shown $design], a cycle"
+            return [list 1 $design $text $wiringPath]
+        }
+        if {$repeat >= $repeats} {
+            puts "size: the sizes still move after $repeats repeats"
+            return [list 1 $design $text $wiringPath]
+        }
+        lappend seen [list $design $wiringPath]
         set fresh [{*}$extract $text [file join $folder extract_$repeat]]
-        set moved [wavefront::wiring::moved $wiring [wavefront::wiring::read $fresh]]
-        if {![llength $moved]} {
-            puts "size: the extracted wiring of these sizes lies within the larger of 20 % and 0.5 fF of $wiringPath"
-            return [list 0 $text $wiringPath $fresh]
-        }
-        puts "size: the extracted wiring moved at [join $moved {, }] from $wiringPath"
-        if {$repeat >= $wiringRepeats} {
-            puts "size: the wiring still moves after repeat $repeat of $wiringRepeats"
-            return [list 1 $text $wiringPath $fresh]
-        }
         set wiringPath [file join $folder wiring_[expr {$repeat + 1}].tcl]
         file mkdir $folder
         file copy -force $fresh $wiringPath
-        set wiring [wavefront::wiring::read $wiringPath]
+        set extracted [wavefront::wiring::read $wiringPath]
+
+        # The search is deterministic, so a table equal to the one it used
+        # would give the same sizes again.
+        if {[dict get $extracted wires] eq [dict get $wiring wires]} {
+            puts "size: the wiring extracted from these sizes equals the table they were sized with"
+            return [list 0 $design $text $wiringPath]
+        }
+        set wiring $extracted
+        if {$repeat == 0} {
+            puts "size: searching again with the wiring extracted from [shown $design]"
+        }
     }
+}
+
+# A design's sizes where it is a design dict, else the value as it is.
+proc wavefront::procedure::shown {design} {
+    if {[catch {sizesBrief $design} text]} {
+        return $design
+    }
+    return $text
+}
+
+# ---- calibration rounds --------------------------------------------------------------------
+# make calibrate: the first pass with every factor at 1 and the seed's
+# weights and latch figures, a simulation with the noise over four seeds,
+# factors from it, and two more such rounds. The round whose simulation has
+# the greatest least margin to the limits is kept, and the calibration that
+# chose it is written with its design. Options: limits wiring seed out
+# folder samples command. Returns the exit status.
+proc wavefront::procedure::calibrateRounds {options {rounds 3}} {
+    variable models
+    set limitsPath [dict get $options limits]
+    set limits [wavefront::limits::read $limitsPath]
+    set folder [dict get $options folder]
+    set command [dict get $options command]
+    set wiringPath [dict get $options wiring]
+    set wiring [wavefront::wiring::read $wiringPath]
+    file delete -force $folder
+    file mkdir $folder
+    set library [library [wavefront::ratios::points $limits] [wavefront::ratios::conditions $limits]]
+    set calibration [readCalibration [dict get $options seed]]
+    foreach model $models {
+        dict set calibration factors $model 1.0
+    }
+    set targets [targets $limits]
+    set done {}
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set title [expr {$round == 1 ? "round 1, factors at 1, weights and latch figures of [dict get $options seed]"
+                                      : "round $round, calibration of round [expr {$round - 1}]"}]
+        lassign [runPass $limits $wiring $calibration $library $title] design
+        set sizesPath [writeFile [file join $folder round_$round sizes.tcl] [sizesText $design $command $limitsPath]]
+        set result [wavefront::ratios::run $sizesPath $limitsPath [file join $folder round_$round ratios] \
+                        [dict get $options samples] $wiringPath "" {1 2 3 4}]
+        puts "ratios: $sizesPath against $limitsPath, [dict get $options samples] offset samples a point,\
+            noise over seeds 1 to 4"
+        puts [join [wavefront::ratios::report $result] \n]
+        lassign [wavefront::ratios::exitStatus [dict get $result rows] [dict get $result failures]] status reasons
+        foreach reason $reasons {
+            puts "exit: $reason"
+        }
+        if {$status} {
+            return 1
+        }
+        set margins [simulatedMargins $result $targets]
+        lappend done [dict create round $round design $design calibration $calibration margins $margins]
+        puts [format "calibrate: round %d, %s, simulated least margin %.1f %% of its limit (%s)" $round \
+            [sizesBrief $design] [expr {[leastOf $margins] * 100.0}] \
+            [join [lmap {row value} $margins {format "%s %.1f %%" $row [expr {$value * 100.0}]}] ", "]]
+        set calibration [calibrate $result $design $limits $wiring $library]
+    }
+    set kept [chooseRound $done]
+    set chosen [dict get $kept calibration]
+    dict set chosen design [dict get $kept design]
+    set path [writeFile [dict get $options out] [calibrationText $chosen \
+        "calibration.tcl - model factors, weights and latch figures for make size" \
+        "Generated by '$command' (make calibrate): the calibration that chose round [dict get $kept round] of $rounds."]]
+    puts "calibrate: kept round [dict get $kept round], [sizesBrief [dict get $kept design]]; wrote $path"
+    return 0
+}
+
+# The simulated margin of each binding row to its limit, as a share of it,
+# at the point of the row that the calibration reads.
+proc wavefront::procedure::simulatedMargins {result targets} {
+    set margins [dict create]
+    foreach {row label} {offset_sigma {lowest gain} noise hottest delay slowest energy {highest energy}} {
+        set found ""
+        foreach entry [dict get $result rows] {
+            if {[dict get $entry figure] eq $row && [string match "*$label*" [dict get $entry label]]} {
+                set found $entry
+                break
+            }
+        }
+        if {$found eq "" || ![string is double -strict [dict get $found simulated]]} {
+            error "procedure: the simulation gave no $row at the $label point"
+        }
+        set limit [dict get $targets $row limit]
+        dict set margins $row [expr {($limit - [dict get $found simulated]) / $limit}]
+    }
+    return $margins
+}
+
+proc wavefront::procedure::leastOf {margins} {
+    return [tcl::mathfunc::min {*}[dict values $margins]]
+}
+
+# The round of greatest simulated least margin; the earlier round wins a tie.
+proc wavefront::procedure::chooseRound {rounds} {
+    set kept ""
+    foreach entry [lsort -integer -index 1 $rounds] {
+        if {$kept eq "" || [leastOf [dict get $entry margins]] > [leastOf [dict get $kept margins]]} {
+            set kept $entry
+        }
+    }
+    if {$kept eq ""} {
+        error "procedure: no calibration round to keep"
+    }
+    return $kept
 }
 
 proc wavefront::procedure::runPass {limits wiring calibration library title} {
     set context [context $limits $wiring $calibration $library]
-    lassign [pass $context] design conflicts log
+    set choice [wavefront::search::run $context]
     puts "size: $title"
     puts "size: points [join [lmap {key value} [dict get $context points] {string cat $key " " $value}] {, }]"
-    foreach line $log {
+    foreach line [wavefront::search::report $context $choice] {
         puts "  $line"
     }
-    foreach line $conflicts {
-        puts "size: $line"
-    }
-    return [list $design $conflicts $context]
+    return [list [dict get $choice design] $choice $context]
 }
 
 # One ratios run, printed. Returns the result, or "" when a run failed.
@@ -1098,13 +932,12 @@ proc wavefront::procedure::simulate {sizesPath limitsPath folder samples wiringP
     return [expr {$status ? "" : $result}]
 }
 
-# Steps 1 to 5 alone with a given calibration, simulating nothing. Returns
-# the design, the conflict lines, the log and the context.
-proc wavefront::procedure::steps {limitsPath wiringPath calibrationPath} {
+# The search alone with a given calibration, simulating nothing. Returns
+# the choice, the context and the count of device runs.
+proc wavefront::procedure::searchOnly {limitsPath wiringPath calibrationPath} {
     set limits [wavefront::limits::read $limitsPath]
     set library [library [wavefront::ratios::points $limits] [wavefront::ratios::conditions $limits]]
     set calibration [readCalibration $calibrationPath]
     set context [context $limits [wavefront::wiring::read $wiringPath] $calibration $library]
-    lassign [pass $context] design conflicts log
-    return [list $design $conflicts $log $context [dict get $library runs]]
+    return [list [wavefront::search::run $context] $context [dict get $library runs]]
 }

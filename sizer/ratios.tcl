@@ -64,16 +64,19 @@ proc wavefront::ratios::units {sizes name} {
     return [dict get $sizes $name units]
 }
 
-# The rise is integrated in steps of riseStep.
-proc wavefront::ratios::predict {sizes roles conditions {wiring ""} {riseStep 0.5e-12}} {
+# The figures that need no integration of the rise: the node capacitances,
+# equation 15, the first-stage gain and the clock charge. The search reads
+# its cheap bounds from these before it integrates the rise of any design.
+proc wavefront::ratios::statics {sizes roles conditions {wiring ""}} {
     set vdd [dict get $conditions vdd]
     set input [dict get $roles input]
     set tail [dict get $roles tail]
-    set cx [dict get [wavefront::models::capacitance $sizes $roles XP $wiring] total]
-    set cout [expr {[dict get [wavefront::models::capacitance $sizes $roles OUTP $wiring] total] + [dict get $conditions cload]}]
-    set ct [dict get [wavefront::models::capacitance $sizes $roles TP $wiring] total]
-    set cin [dict get [wavefront::models::capacitance $sizes $roles INP $wiring] total]
-    set cdp [dict get [wavefront::models::capacitance $sizes $roles DP $wiring] total]
+    set totals [wavefront::models::capacitances $sizes $roles {XP OUTP TP INP DP} $wiring]
+    set cx [dict get $totals XP]
+    set cout [expr {[dict get $totals OUTP] + [dict get $conditions cload]}]
+    set ct [dict get $totals TP]
+    set cin [dict get $totals INP]
+    set cdp [dict get $totals DP]
     set swing [dict get $tail vth]
 
     set gm2 [expr {[dict get $tail gm] * [units $sizes M17] + [dict get $roles reset gm] * [units $sizes M13]}]
@@ -84,21 +87,7 @@ proc wavefront::ratios::predict {sizes roles conditions {wiring ""} {riseStep 0.
         beta [expr {[dict get $input beta] * [units $sizes M1]}] vbias [dict get $conditions vcm] \
         vth [dict get $input vth] gm_id [dict get $input gm_id] vin [dict get $conditions vdiff] \
         gm2 $gm2 rout [expr {1.0 / $gout}] cout $cout gmlatch $gmlatch vfinal [expr {$vdd / 2.0}]]]
-
-    # ---- rise of the outputs and the three-term delay
-    set integration [dict get $delay integration]
     set gain [wavefront::models::gain [dict get $input gm_id] $swing]
-    set curves [dict create]
-    foreach role {tail latchp reset latchn} {
-        dict set curves $role [dict get $roles $role curve]
-    }
-    set rise [wavefront::models::rise [dict create curves $curves \
-        units [dict create M17 [units $sizes M17] M9 [units $sizes M9] M13 [units $sizes M13] M11 [units $sizes M11]] \
-        vdd $vdd cx $cx cout $cout ct $ct trip [expr {$vdd - $swing}] \
-        xsplit [expr {$gain * [dict get $conditions vdiff]}] i1 [expr {$cx * $swing / $integration}] \
-        tp [dict get $roles latchp vth] vlatch [dict get $roles latchn vth]] $riseStep]
-    set threeTerm [wavefront::models::threeTerm $integration [dict get $rise rise] [dict get $rise split] \
-        [dict get $delay tau] [dict get $delay inverter_gain] $vdd [dict get $roles latchn vth]]
 
     set clock 0.0
     foreach {name role} {M5 clocked M6 clocked M7 precharge M8 precharge} {
@@ -115,8 +104,40 @@ proc wavefront::ratios::predict {sizes roles conditions {wiring ""} {riseStep 0.
             }
         }
     }
-    set energy [wavefront::models::energy [dict create vdd $vdd cx $cx cout $cout ct $ct \
-        vlatch [dict get $roles latchp vth] clock [expr {$clock + $clockWire * $vdd}] losing [dict get $rise losing]]]
+    return [dict create cx $cx cout $cout ct $ct cin $cin cdp $cdp swing $swing delay $delay gain $gain \
+        clock $clock clock_wire $clockWire vlatch [dict get $roles latchp vth]]
+}
+
+# The energy of the statics with the losing output's peak given. The peak
+# adds cout times the peak times VDD and nothing else, so the energy at a
+# peak of 0 is a lower bound of the energy at any peak.
+proc wavefront::ratios::energyOf {statics conditions losing} {
+    set vdd [dict get $conditions vdd]
+    return [wavefront::models::energy [dict create vdd $vdd cx [dict get $statics cx] \
+        cout [dict get $statics cout] ct [dict get $statics ct] vlatch [dict get $statics vlatch] \
+        clock [expr {[dict get $statics clock] + [dict get $statics clock_wire] * $vdd}] losing $losing]]
+}
+
+# The rise is integrated in steps of riseStep.
+proc wavefront::ratios::predict {sizes roles conditions {wiring ""} {riseStep 0.5e-12}} {
+    set vdd [dict get $conditions vdd]
+    set statics [statics $sizes $roles $conditions $wiring]
+    dict with statics {}
+
+    # ---- rise of the outputs and the three-term delay
+    set integration [dict get $delay integration]
+    set curves [dict create]
+    foreach role {tail latchp reset latchn} {
+        dict set curves $role [dict get $roles $role curve]
+    }
+    set rise [wavefront::models::rise [dict create curves $curves \
+        units [dict create M17 [units $sizes M17] M9 [units $sizes M9] M13 [units $sizes M13] M11 [units $sizes M11]] \
+        vdd $vdd cx $cx cout $cout ct $ct trip [expr {$vdd - $swing}] \
+        xsplit [expr {$gain * [dict get $conditions vdiff]}] i1 [expr {$cx * $swing / $integration}] \
+        tp [dict get $roles latchp vth] vlatch [dict get $roles latchn vth]] $riseStep]
+    set threeTerm [wavefront::models::threeTerm $integration [dict get $rise rise] [dict get $rise split] \
+        [dict get $delay tau] [dict get $delay inverter_gain] $vdd [dict get $roles latchn vth]]
+    set energy [energyOf $statics $conditions [dict get $rise losing]]
 
     return [dict create delay $delay three_term $threeTerm rise $rise energy $energy cx $cx cout $cout ct $ct \
         cin $cin cdp $cdp clock $clock shared [expr {$vdd * $cx / ($cx + $cdp)}] gain $gain]
@@ -290,7 +311,7 @@ proc wavefront::ratios::pointName {point} {
 # and the cost of the run.
 # A wiring path of "" runs the schematic without wiring. With a fit path, the
 # offset prediction takes the weights of that fit at this design's own T.
-proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""} {fitPath ""}} {
+proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""} {fitPath ""} {noiseSeeds 1}} {
     variable weighted
     variable step
     variable benches
@@ -358,19 +379,26 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
     set vcm [dict get $conditions vcm]
     set jobs {}
     set keys {}
+    # With more than one seed the noise is the mean of their figures.
     set noisePrepared ""
     set noiseFailure ""
     if {[catch {
         lassign $noisiest corner temperature
-        set noisePrepared [wavefront::noise::prepare [dict get $benches noise] \
-            [file join $folder noise_[pointName $noisiest]] [wavefront::noise::header $corner $temperature $conditions] \
-            $netlist $sizes [dict get $devices [pointName $noisiest]] $conditions \
-            "sizer/wavefront-sizer ratios, [pointName $noisiest]" {} $wiring]
+        foreach seed $noiseSeeds {
+            set name noise_[pointName $noisiest][expr {[llength $noiseSeeds] > 1 ? "_seed$seed" : ""}]
+            dict set noisePrepared $seed [wavefront::noise::prepare [dict get $benches noise] \
+                [file join $folder $name] [wavefront::noise::header $corner $temperature $conditions $seed] \
+                $netlist $sizes [dict get $devices [pointName $noisiest]] $conditions \
+                "sizer/wavefront-sizer ratios, [pointName $noisiest], seed $seed" {} $wiring]
+        }
     } message]} {
         set noiseFailure $message
+        set noisePrepared ""
     } else {
-        lappend keys [list noise $noisiest]
-        lappend jobs [dict get $noisePrepared job]
+        foreach seed $noiseSeeds {
+            lappend keys [list noise $noisiest $seed]
+            lappend jobs [dict get $noisePrepared $seed job]
+        }
     }
     foreach point [list $slowest $fastest] {
         lappend keys [list delay $point]
@@ -516,11 +544,21 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
                       [figure $found [list kickback $typical] kickback_mv] $targets $limitOf $stretch]
 
     set noiseSimulated ""
-    if {$noisePrepared ne "" && [dict exists $found [list noise $noisiest]]} {
-        if {[catch {wavefront::noise::finish $noisePrepared} fit]} {
-            set noiseFailure $fit
-        } else {
-            set noiseSimulated [dict get $fit fit sigma]
+    set noiseBySeed [dict create]
+    if {$noisePrepared ne ""} {
+        foreach seed $noiseSeeds {
+            if {![dict exists $found [list noise $noisiest $seed]]} {
+                set noiseFailure "no noise figure at seed $seed"
+                break
+            }
+            if {[catch {wavefront::noise::finish [dict get $noisePrepared $seed]} fit]} {
+                set noiseFailure $fit
+                break
+            }
+            dict set noiseBySeed $seed [dict get $fit fit sigma]
+        }
+        if {$noiseFailure eq ""} {
+            set noiseSimulated [expr {[tcl::mathop::+ {*}[dict values $noiseBySeed]] / double([llength $noiseSeeds])}]
         }
     }
     if {$noiseFailure ne ""} {
@@ -615,8 +653,9 @@ proc wavefront::ratios::run {sizesPath limitsPath folder samples {wiringPath ""}
 
     return [dict create rows $rows phases $phases predictions $predictions devices $devices failures $failures \
         runs [llength $jobs] device_runs $deviceRuns \
-        static_runs [expr {$noisePrepared eq "" ? 0 : 4}] \
-        static_cpu [expr {$noisePrepared eq "" ? 0.0 : [dict get $noisePrepared measured cpu]}] cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
+        static_runs [expr {4 * [dict size $noisePrepared]}] \
+        static_cpu [tcl::mathop::+ 0.0 {*}[lmap {seed prepared} $noisePrepared {dict get $prepared measured cpu}]] \
+        noise_seeds $noiseBySeed cpu $cpu device_cpu $wavefront::devices::cpu seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
         kick $kickTerms offset $offsetTerms noise_terms $noiseTerms latch $latchFigures fits $fits weight_points [lmap point $weightPoints {pointName $point}] weights_from $fitPath points [dict create slowest $slowest fastest $fastest weakest $weakest noisiest $noisiest hungriest $hungriest] \
         conditions $conditions coefficients $coefficients wiring $wiringNote]
 }
@@ -996,6 +1035,10 @@ proc wavefront::ratios::report {result} {
 
     foreach failure [dict get $result failures] {
         lappend lines "failed: [lindex $failure 0]: [lindex $failure 1]"
+    }
+    if {[dict exists $result noise_seeds] && [dict size [dict get $result noise_seeds]] > 1} {
+        lappend lines "noise at the hottest point over seeds [join [dict keys [dict get $result noise_seeds]] {, }]:\
+            [join [lmap {seed value} [dict get $result noise_seeds] {format %.3f $value}] {, }] mV, the row takes their mean"
     }
     lappend lines [format "cost: %d bench runs, %d static noise runs and %d device runs,\
         %.1f, %.1f and %.1f CPU s, %.1f s wall" \

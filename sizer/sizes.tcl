@@ -127,9 +127,11 @@ proc wavefront::sizes::check {path} {
     }
 
     # M5 must pass DP through to XP with little drop, or M1 leaves saturation
-    # while it integrates and the first-stage gain collapses.
+    # while it integrates and the first-stage gain collapses. M5 shares M1's
+    # width, so at M1's shortest length the ratio is 10 exactly, which the
+    # quotient of two quotients can miss by a rounding error.
     set ratio [expr {[aspect M5] / [aspect M1]}]
-    if {$ratio < 10.0} {
+    if {$ratio < 10.0 * (1.0 - 1e-9)} {
         error "sizes: $path: M5 has [format %.2f $ratio] times the W/L of M1, at least 10 is needed"
     }
 }

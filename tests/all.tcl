@@ -27,7 +27,7 @@ if {![string is integer -strict $lanes] || $lanes < 1} {
 # The longest files start first, longest first, so that only short files are
 # left for the end and the lanes finish close together. The printed order
 # stays that of the names.
-set longest {noise.test procedure.test ratios.test offset.test wiring.test noise_rc.test devices.test all.test layout.test}
+set longest {noise.test sizing.test ratios.test procedure.test offset.test wiring.test noise_rc.test devices.test all.test layout.test}
 
 # ---- listed misses ----------------------------------------------------------
 set misses {}

@@ -125,6 +125,16 @@ test sizes-clocked-ratio {M5 just under ten times the W/L of M1 fails, exactly t
     list [lindex $weakRun 0] [string match {*M5 has 9.93 times the W/L of M1*} [lindex $weakRun 1]] [lindex $tenRun 0]
 } -result {1 1 0}
 
+# At M1's length of 1.30 um M5's ratio is ten for every width, but for 52
+# widths of the grid the quotient comes out at 9.999999999999998 (3.76 um is
+# one), which the search of the whole range reaches.
+test sizes-clocked-ratio-rounding {ten times the W/L reached through a rounding error passes} -body {
+    set path [wavefront::procedure::writeFile $scratch/rounded.tcl [wavefront::procedure::sizesText \
+        {w1 3.76 l1 1.30 n1 2 m 2 n13 1 n11 1 l13 0.20 w7 0.55} "sizer/wavefront-sizer size" limits]]
+    list [expr {(3.76 * 2 / 0.13) / (3.76 * 2 / 1.30) < 10.0}] \
+        [lindex [sizerCommand netlist --sizes $path --out $scratch/rounded.spice] 0]
+} -result {1 0}
+
 test sizes-variant-guard {a variant whose change does not apply is an error} -body {
     variant stale "device  M99 " "device  M98 "
 } -returnCodes error -match glob -result {editedCopy: 'device  M99 ' is not in *}
@@ -171,9 +181,11 @@ usage: wavefront-sizer [--kit ihp-sg13g2] netlist [--sizes FILE] [--out FILE]
        wavefront-sizer [--kit ihp-sg13g2] noise --signoff [--sizes FILE] [--limits FILE]
        (noise-sources and noise write the netlist from the sizes file into the folder when no --netlist is given,
         and refuse a --netlist or signoff netlist whose devices differ from the sizes file)
-       wavefront-sizer [--kit ihp-sg13g2] size [--limits FILE] [--wiring FILE] [--seed FILE] [--out FILE]
-                       [--wiring-out FILE] [--folder DIR] [--samples N]
-       wavefront-sizer [--kit ihp-sg13g2] size --steps-only FILE [--limits FILE] [--wiring FILE] [--out FILE]
+       wavefront-sizer [--kit ihp-sg13g2] size [--limits FILE] [--wiring FILE] [--calibration FILE]
+                       [--out FILE] [--wiring-out FILE] [--folder DIR] [--samples N]
+       wavefront-sizer [--kit ihp-sg13g2] size --search-only FILE [--limits FILE] [--wiring FILE] [--out FILE]
+       wavefront-sizer [--kit ihp-sg13g2] calibrate [--limits FILE] [--wiring FILE] [--seed FILE] [--out FILE]
+                       [--folder DIR] [--samples N]
        wavefront-sizer [--kit ihp-sg13g2] seed [--sizes FILE] [--wiring FILE] [--limits FILE] [--out FILE]
                        [--folder DIR] [--samples N]
 }]
@@ -214,16 +226,16 @@ test netlist-match-other-sizes {the first cut's sizes against the committed netl
     wavefront::netlist::match comparator/first_cut.tcl comparator/comparator.spice
 } -returnCodes error -result "netlist: comparator/comparator.spice does not hold the devices of\
 comparator/first_cut.tcl (sg13_lv_nmos w=2.000 l=0.130: 8 in the sizes, 0 in the netlist;\
-sg13_lv_nmos w=2.000 l=1.300: 4 in the sizes, 0 in the netlist; sg13_lv_nmos w=2.240 l=0.130:\
-0 in the sizes, 8 in the netlist; sg13_lv_nmos w=2.240 l=1.300: 0 in the sizes, 4 in the netlist;\
+sg13_lv_nmos w=2.000 l=1.300: 4 in the sizes, 0 in the netlist; sg13_lv_nmos w=2.040 l=0.130:\
+0 in the sizes, 8 in the netlist; sg13_lv_nmos w=2.040 l=1.600: 0 in the sizes, 4 in the netlist;\
 sg13_lv_pmos w=0.550 l=0.130: 0 in the sizes, 4 in the netlist; sg13_lv_pmos w=0.600 l=0.130: 4 in\
 the sizes, 0 in the netlist)"
 
 test netlist-match-lost-unit {a netlist that lost one unit of M2 fails} -body {
     set copy [editedCopy comparator/comparator.spice $scratch/match/lost_unit.spice \
-                  [list "XM2b    DNb   INN   VSS   VSS   sg13_lv_nmos  w=2.24u  l=1.3u\n" ""]]
+                  [list "XM2b    DNb   INN   VSS   VSS   sg13_lv_nmos  w=2.04u  l=1.6u\n" ""]]
     wavefront::netlist::match comparator/sizes.tcl $copy
-} -returnCodes error -match glob -result {*sg13_lv_nmos w=2.240 l=1.300: 4 in the sizes, 3 in the netlist)}
+} -returnCodes error -match glob -result {*sg13_lv_nmos w=2.040 l=1.600: 4 in the sizes, 3 in the netlist)}
 
 test netlist-match-extra-unit {a netlist with one unit more than the sizes fails} -body {
     set copy [editedCopy comparator/comparator.spice $scratch/match/extra_unit.spice \

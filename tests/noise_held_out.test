@@ -57,6 +57,6 @@ test noise-held-out-ss-cold {the point that stopped in its first window decides 
 test noise-held-out-refused {noise refuses the held-out netlist with the committed sizes} -body {
     sizerCommand noise --netlist $netlist --sizes comparator/sizes.tcl --corner ss --temp -40 \
         --folder $scratch/refused
-} -match glob -result [list 1 "wavefront-sizer: netlist: *comparator.spice does not hold the devices of comparator/sizes.tcl (sg13_lv_nmos w=2.240 l=0.130: 8 in the sizes, 0 in the netlist;*"]
+} -match glob -result [list 1 "wavefront-sizer: netlist: *comparator.spice does not hold the devices of comparator/sizes.tcl (sg13_lv_nmos w=2.040 l=0.130: 8 in the sizes, 0 in the netlist;*"]
 
 cleanupTests

@@ -294,15 +294,58 @@ test ratios-stepped-missing {a device that is not in the netlist fails} -body {
 } -returnCodes error -match glob -result {ratios: no instance of M99 in *}
 
 # ---- added integration capacitance ------------------------------------------------------
+set offsetDeck [wavefront::bench::deck benches/comparator/offset.sp tt 27 {vdd 1.2 vcm 0.7} comparator/comparator.spice]
+
 test ratios-added-capacitance {a capacitor from XP and from XN of the instance to ground, ahead of .end} -body {
-    set deck [wavefront::bench::deck benches/comparator/offset.sp tt 27 {vdd 1.2 vcm 0.7} comparator/comparator.spice]
-    set lines [split [wavefront::ratios::addedCapacitance $deck 12.5e-15] \n]
+    set lines [split [wavefront::ratios::addedCapacitance $offsetDeck 12.5e-15] \n]
     lrange $lines end-3 end
 } -result {{CADDP xdut.xp 0 1.25e-14} {CADDN xdut.xn 0 1.25e-14} .end {}}
 
 test ratios-added-capacitance-no-instance {a deck without a comparator instance is refused} -body {
     wavefront::ratios::addedCapacitance "title\nR1 a 0 1k\n.end\n" 12.5e-15
 } -returnCodes error -result {ratios: the deck must hold one comparator instance to take the added capacitance}
+
+test ratios-added-capacitance-zero {a zero capacitance is refused} -body {
+    wavefront::ratios::addedCapacitance $offsetDeck 0
+} -returnCodes error -result {ratios: added capacitance '0' is not positive}
+
+test ratios-added-capacitance-negative {a negative capacitance is refused} -body {
+    wavefront::ratios::addedCapacitance $offsetDeck -1e-18
+} -returnCodes error -result {ratios: added capacitance '-1e-18' is not positive}
+
+test ratios-added-capacitance-garbled {a capacitance that is not a number is refused} -body {
+    wavefront::ratios::addedCapacitance $offsetDeck 12.5fF
+} -returnCodes error -result {ratios: added capacitance '12.5fF' is not positive}
+
+test ratios-added-capacitance-tiny {an attofarad is taken and written as given} -body {
+    lrange [split [wavefront::ratios::addedCapacitance $offsetDeck 1e-18] \n] end-3 end
+} -result {{CADDP xdut.xp 0 1e-18} {CADDN xdut.xn 0 1e-18} .end {}}
+
+# ---- clock wiring in the energy -------------------------------------------------------
+# The two tables differ only in a wire from DP to CLK. C_DP enters no energy
+# term, so the wire adds its clock charge alone. Hand figure: 0.5 fF * 1.2 V
+# * 1.2 V = 0.72 fJ, from predict and from energyOf at a losing peak of 0.
+set clockWired [editedCopy comparator/wiring.tcl $scratch/ratios/clock_wired.tcl \
+                    [list "wire     DP    CLK   0.008" "wire     DP    CLK   0.500"]]
+set clockBare  [editedCopy comparator/wiring.tcl $scratch/ratios/clock_bare.tcl \
+                    [list "wire     DP    CLK   0.008\n" ""]]
+
+proc clockEnergies {wiringPath} {
+    global limits
+    set conditions [wavefront::ratios::conditions $limits]
+    lassign [wavefront::sizes::read comparator/sizes.tcl] order sizes
+    set roles [dict get [wavefront::devices::extract $sizes {{tt 27}} $conditions] tt_27]
+    set wiring [wavefront::wiring::read $wiringPath]
+    set statics [wavefront::ratios::statics $sizes $roles $conditions $wiring]
+    list [dict get [wavefront::ratios::predict $sizes $roles $conditions $wiring] energy energy] \
+         [dict get [wavefront::ratios::energyOf $statics $conditions 0.0] energy]
+}
+
+test ratios-energy-clock-wire {a wire on CLK adds C_wire VDD^2 to the energy} -body {
+    lmap wired [clockEnergies $clockWired] bare [clockEnergies $clockBare] {
+        format %.4f [expr {($wired - $bare) * 1e15}]
+    }
+} -result {0.7200 0.7200}
 
 # ---- command line --------------------------------------------------------------------
 test ratios-cli-samples {one sample a point is refused} -body {
@@ -380,5 +423,17 @@ test ratios-cli-fit-own {the run's own fit at its own T predicts the same offset
     }
     list [llength [offsetPredictions $shortOutput]] [expr {$predicted eq [offsetPredictions $shortOutput]}]
 } -result {2 1}
+
+# The noise row's prediction is the three-term estimate at the noisiest point,
+# in mV. Hand figure: the root sum of squares of the first, reset and latch
+# terms that the noise estimate table prints for that point, within the
+# printed digits.
+test ratios-cli-noise-predicted {the noise row predicts the printed estimate in mV} -body {
+    set named [regexp -line {^noise\s+(\S+) \(hottest\)\s+([0-9.]+)\s} $shortOutput -> point predicted]
+    set printed [regexp -line [format {^%s\s+[0-9.]+\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+[0-9.]+$} $point] \
+                     $shortOutput -> first reset latch]
+    set hand [expr {sqrt($first**2 + $reset**2 + $latch**2)}]
+    list $named $printed [expr {abs($predicted - $hand) < 0.01}]
+} -result {1 1 1}
 
 cleanupTests

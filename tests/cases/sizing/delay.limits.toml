@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# tight.limits.toml - the locked comparator limits with offset_sigma at 3.5 mV
+# delay.limits.toml - locked comparator limits, delay at 430 ps
 # ----------------------------------------------------------------------------
-# A second specification for the sizer's tests only: a sizer that writes the
-# same sizes whatever the specification fails tests/procedure.test.
+# A specification for the sizer's tests only, the locked limits with one
+# binding row tightened (tests/sizing.test).
 # The rows hold on the extracted netlist at every corner and at -40, 27 and
 # 85 degC. The input common mode (vcm) is the sense point of the read path.
 # Mismatch is sampled at all three corners, not only at tt.
@@ -44,7 +44,7 @@ params  = {vcm = 0.7}
 [[spec]]
 name      = "offset_sigma"
 figure    = "offset.offset_mv"
-max       = 3.5
+max       = 5.0
 samples   = 40
 corners   = ["tt", "ss", "ff"]
 statistic = "sigma"
@@ -77,7 +77,7 @@ at     = {temp = [-40, 27, 85]}
 [[spec]]
 name   = "delay"
 figure = "delay.delay_ps"
-max    = 500
+max    = 430
 unit   = "ps"
 about  = "clock to output, 10 mV differential input, worse of both signs"
 at     = {temp = [-40, 27, 85], vdiff = 0.01}

@@ -72,27 +72,43 @@ the kit. CI prints it first, so that times from different machines can be
 compared.
 
 `make size` runs `sizer/wavefront-sizer size` alone. It follows the
-procedure of doc/sizing.rst section 9: steps 1 to 5 from the models with
-every factor at 1, a simulation of that design that sets each model's
-factor, the steps again with the factors, a drawing and extraction of the
-result in a copy (build/sizer/size/extract_N) to check that its wiring lies
-within the larger of 20 % and 0.5 fF of the table it was sized with, and
-the final ratio table. It writes build/comparator/sizes.tcl, whose banner
-names the command and the limits file, and leaves comparator/ alone, so CI
-sizes from source and the sign-off check `rebuilt` holds the committed
-comparator/sizes.tcl equal to the fresh one. It prints every step, and
-where the four sizing targets cannot all be met it prints the conflict with
-the figure, target and limit of each. It exits non-zero for a failed run or
-for wiring that still moves after the second repeat, never for a figure.
-`size --steps-only FILE` runs steps 1 to 5 alone with the calibration in
-FILE and simulates nothing. `make adopt` copies the fresh sizes and wiring
+procedure of doc/sizing.rst section 9: a search of the whole range with the
+committed calibration (comparator/calibration.tcl) and wiring table, a
+drawing and extraction of the result in a copy (build/sizer/size/extract_N),
+and the search again with the extracted table until the sizes come back
+unchanged, at most three times. It then simulates the design once and
+prints the ratio table, and beside each committed model factor the factor
+that this simulation gives, marked where it has moved by more than 10 %. It
+writes build/comparator/sizes.tcl, whose banner names the command and the
+limits file, and leaves comparator/ alone, so CI sizes from source and the
+sign-off check `rebuilt` holds the committed comparator/sizes.tcl equal to
+the fresh one. Each search prints the chosen design with every binding
+figure beside its target, bound and limit, the rows it gave up with the
+least figure that holds the others, and the front of least energy against
+offset sigma at the delay bound. It exits non-zero for a failed run, or
+for sizes that come back in a cycle or still move after the third repeat,
+never for a figure. `size --search-only FILE` runs the search alone with
+the calibration in FILE and simulates nothing.
+
+`make calibrate`, which CI does not run, writes comparator/calibration.tcl.
+It searches with every factor at 1 and the weights and latch figures of
+comparator/seed.tcl, simulates the chosen design with the noise over four
+seeds at its noisiest point (1,792 decisions), sets each factor to the
+simulated figure over the model, and repeats this twice more from the new
+factors. Of the three designs simulated, the one with the greatest
+simulated least margin to the limits is kept, and the calibration that
+chose it is written with that design, so that `make size` chooses it again.
+It must be run after a change of a model, a testbench or the layout, and
+its file committed with the sizes that `make` then writes. It takes about
+2 minutes on 8 cores (about 8 CPU minutes, section 5.4).
+`make adopt` copies the fresh sizes and wiring
 table into comparator/ where they differ, and writes
 comparator/comparator.spice from fresh sizes, which `make` does after
 sizing.
 Because the sizes depend on the wiring table that they were sized with,
-the committed pair is a fixed point: `make` run twice in a row on this
-revision writes byte-identical files the second time (doc/sizing.rst
-section 9.1).
+the committed pair is a fixed point: the search under the committed table
+returns the committed sizes, and the table extracted from them is the
+committed one (doc/sizing.rst section 9.6).
 
 The sizer writes sizes in the following range, and tests/layout.test draws
 the smallest and the largest (layout-smallest-sizes,
@@ -268,36 +284,38 @@ Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
 ### 5.1 Specification rows
 
 The figures below come from `signoff run signoff/comparator.toml` in CI on
-commit 9099a33, pinned to two cores (section 3), with RC parasitics
-extracted by Magic, over the nine points of the specification. The sizes
-are those that `wavefront-sizer size` wrote (doc/sizing.rst section 9.1):
-M1 and M2 at 2.24 um by 1.30 um, two units a side, M7 and M8 at 0.55 um,
-and the first cut's second stage. The run ends with SIGNOFF PASS for the
-comparator. The offset rows hold 40 fixed-seed mismatch samples at each
-point, and the noise row 448 decisions at each point. The last column gives
-the first cut's worst figure from CI on commit 398567c.
+the commit that adopted these sizes (section 3), with RC parasitics extracted by Magic, over the
+nine points of the specification. The sizes are those that
+`wavefront-sizer size` wrote with the committed calibration (doc/sizing.rst
+section 9.6): M1 and M2 at 2.04 um by 1.60 um, two units a side, M7 and M8
+at 0.55 um, and the first cut's second stage. The run ends with SIGNOFF
+PASS for the comparator. The offset rows hold 40 fixed-seed mismatch
+samples at each point, and the noise row 448 decisions at each point. The
+last two columns give the worst figures of commit 5e47f60 (M1 and M2 at
+2.24 um by 1.30 um, written by the greedy steps of revision 3) and of the
+first cut (CI on commit 398567c).
 
-| row          | limit        | worst     | where          | range               | status          | first cut |
-|--------------|--------------|-----------|----------------|---------------------|-----------------|-----------|
-| delay        | 500 ps       | 451 ps    | ss, 85 degC    | 255 to 451 ps       | met             | 472 ps    |
-| energy       | 200 fJ       | 195 fJ    | ff, 85 degC    | 174 to 195 fJ       | met             | 190 fJ    |
-| offset_sigma | 5 mV         | 4.52 mV   | ff, 85 degC    | 2.65 to 4.52 mV     | met             | 4.45 mV   |
-| offset_band  | +/-15 mV     | -13.74 mV | ff, 85 degC    | -13.74 to +13.35 mV | met             | +14.09 mV |
-| noise        | 1.0 mV       | 0.898 mV  | ff, 85 degC    | 0.500 to 0.898 mV   | met             | 0.769 mV  |
-| kickback     | 15 mV        | 163 mV    | ff, 85 degC    | 123 to 163 mV       | missed, stretch | 160 mV    |
-| area         | 400 um2      | 210 um2   | layout         |                     | met, stretch    | 204 um2   |
+| row          | limit        | worst     | where          | range               | status          | 5e47f60   | first cut |
+|--------------|--------------|-----------|----------------|---------------------|-----------------|-----------|-----------|
+| delay        | 500 ps       | 487.7 ps  | ss, 85 degC    | 269 to 488 ps       | met             | 451.5 ps  | 472 ps    |
+| energy       | 200 fJ       | 192.3 fJ  | ff, 85 degC    | 170 to 192 fJ       | met             | 195.1 fJ  | 190 fJ    |
+| offset_sigma | 5 mV         | 4.45 mV   | ff, 85 degC    | 2.72 to 4.45 mV     | met             | 4.52 mV   | 4.45 mV   |
+| offset_band  | +/-15 mV     | -13.91 mV | ff, 85 degC    | -13.91 to +12.78 mV | met             | -13.74 mV | +14.09 mV |
+| noise        | 1.0 mV       | 0.872 mV  | ff, 85 degC    | 0.389 to 0.872 mV   | met             | 0.900 mV  | 0.769 mV  |
+| kickback     | 15 mV        | 166 mV    | ff, 85 degC    | 124 to 166 mV       | missed, stretch | 163 mV    | 160 mV    |
+| area         | 400 um2      | 205 um2   | layout         |                     | met, stretch    | 210 um2   | 204 um2   |
 
-No row meets its sizing target (400 ps, 160 fJ, 4.0 mV, 0.7 mV), and the
-sizer printed that conflict with the figures of each. Against the first cut
-the sized design is 21 ps faster and spends 5 fJ, 0.07 mV of offset and
-0.13 mV of noise for it, each within its limit: the shorter integration
-time (119 ps at ss and 85 degC against 130 ps) needs a wider input pair, so
-more energy, and the second stage's offset and noise reach the input
-through larger weights, which grow as T falls (doc/sizing.rst section 5). Kickback is about ten times its stretch limit. When CLK rises and
-M5 turns on, DP rises and the 5.8 um2 input device a side leaves triode, so
-its gate charge falls and the step reaches the input through the 2 kOhm
-source. The layout is clean in the kit's DRC deck and matches its schematic
-in LVS with device sizes.
+No row meets its sizing target (400 ps, 160 fJ, 4.0 mV, 0.7 mV). The least
+margin to a limit is 2.5 % (the delay), where commit 5e47f60 had 2.5 % (the
+energy): the longer input pair and its longer integration time (153.5 ps at
+ss and 85 degC against 119 ps) spend 36 ps of delay for 3 fJ of energy. The
+search's front shows why the least margin does not grow (section 5.4). Note
+that the offset and noise figures near the front spread by more than their
+margins at fixed seeds (doc/sizing.rst section 9.6). Kickback is about ten
+times its stretch limit. When CLK rises and M5 turns on, DP rises and the
+6.5 um2 input device a side leaves triode, so its gate charge falls and the
+step reaches the input through the 2 kOhm source. The layout is clean in
+the kit's DRC deck and matches its schematic in LVS with device sizes.
 
 The same run plants two faults in copies of the project, built with `make
 netlist layout` and not sized again. Both are caught, as listed in the
@@ -305,10 +323,10 @@ following table.
 
 | fault            | planted in the copy                          | item             | figure in the copy                                  |
 |------------------|----------------------------------------------|------------------|-----------------------------------------------------|
-| half_width_input | both M1 units at 1.12 um instead of 2.24 um  | spec:offset_band | band from +143.9 to +245.3 mV, outside at all nine points |
+| half_width_input | both M1 units at 1.02 um instead of 2.04 um  | spec:offset_band | band from +148.7 to +246.0 mV, outside at all nine points |
 | long_tail        | M17 at 0.50 um length instead of 0.25 um     | spec:delay       | 1000 ps, a wrong +10 mV decision at all nine points |
 
-The layout script cannot draw a 1.12 um input island, so the half-width patch
+The layout script cannot draw a 1.02 um input island, so the half-width patch
 keeps the islands at M2's width and erases the diffusion along both edges of
 each M1 gate. The copy fails DRC there, which that fault does not judge. Both
 patches lift, in the copy only, the pair checks of the sizes reader that
@@ -610,35 +628,42 @@ the decisions lowers the cost of one iteration.
 
 The tests that hold the sources against .noise are listed in the following
 table (tests/noise_rc.test and tests/noise.test, tt and 27 degC on the
-schematic).
+schematic of the committed design, M1 and M2 at 2.04 um by 1.60 um, in
+`make test` of this revision).
 
 | test                      | holds                                                            | result                  |
 |---------------------------|------------------------------------------------------------------|-------------------------|
 | noise-rc-analysis         | .noise of a 10 kOhm, 1 pF RC against k T / C                     | 0.9998                  |
 | noise-rc-held             | a held source sized from 4 k T R, 3,200 RC, against k T / C      | 1.006, within 10 %      |
-| noise-reset-steps-charge  | the drawn step charges, 448 decisions, against the reset .noise  | 0.936, within 10 %      |
-| noise-reset-steps-variance | XP minus XN 1 ps after each step, pooled within the levels, against the reset .noise | 0.880, listed miss      |
-| noise-latch-sigma         | output sources alone against the latch density over T_int and the trip-point gain of 0.82 | 0.850 against 0.954 mV, within 25 % |
-| noise-reset-steps-sigma   | reset steps alone against sqrt(2 k T / C_X) over that gain       | listed miss             |
+| noise-reset-steps-charge  | the drawn step charges, 448 decisions, against the reset .noise  | 0.937, within 10 %      |
+| noise-reset-steps-variance | XP minus XN 1 ps after each step, pooled within the levels, against the reset .noise | 0.883, listed miss      |
+| noise-latch-sigma         | output sources alone against the latch density over T_int and the trip-point gain | 0.895 against 1.391 mV, listed miss |
+| noise-reset-steps-sigma   | reset steps alone against sqrt(2 k T / C_X) over that gain       | 0.319 against 1.537 mV, listed miss |
 
-The drawn charges come out 0.936 of the reset .noise over 448 decisions,
+The drawn charges come out 0.937 of the reset .noise over 448 decisions,
 where one sigma of such a variance is 6.7 %. The voltage that they leave on
-XP minus XN 1 ps after each step is 0.880 of it, which is 0.941 of the drawn
+XP minus XN 1 ps after each step is 0.883 of it, which is 0.942 of the drawn
 charges, because M5 is already on and XP shares the step with DP. trrandom
-draws follow the solver's time points, so each change of the bench gives
-another draw under the same seed. The bench of commit 5e47f60 gave 0.986
-against drawn charges of 1.030, and that of the earlier sample grid 0.864
-against 0.905, so noise-reset-steps-variance stays in tests/misses. A fit
+draws follow the solver's time points, so each change of the bench or the
+design gives another draw under the same seed. On the design of commit
+9099a33 (M1 and M2 at 2.24 um by 1.30 um) the same test read 0.880, the
+bench of commit 5e47f60 gave 0.986 against drawn charges of 1.030, and that
+of the earlier sample grid 0.864 against 0.905, so
+noise-reset-steps-variance stays in tests/misses. A fit
 of the split at the read against the draw, over the 448 windows of each
 bench at this point (both at `pivrel=1`), gave 0.655 mV a unit draw with
 the current pulse of commit 5e47f60 and 0.663 mV with the ramp through
-1 aF, within 1.3 % of each other. In a
+1 aF, within 1.3 % of each other, on the design of commit 9099a33. In a
 trial outside the committed runs, the AC capacitance of XP at 1 GHz was
 13.0 fF with CLK low and 44.4 fF with CLK held at 0.89 V. The reset steps
-alone leave mixed decisions at only 2 of 7 levels, so their sigma lies well
-below the 0.975 mV that sqrt(2 k T / C_X) over the trip-point gain gives,
-and a step on XP reaches the decision through more gain than the trip point
-has. The input sources alone gave 0.616 mV against 0.581 mV for the
+alone and the output sources alone both read far below the figure that the
+trip-point gain gives (0.21 and 0.64 of it), so a step on XP and a current
+at the outputs reach the decision through more gain than the trip point
+has. On the design of commit 9099a33 the output sources alone read 0.850
+against 0.954 mV, within 25 %, and the reset steps alone left mixed
+decisions at only 2 of 7 levels. The cause is not established, and both
+cases stand in tests/misses. On that design the input sources alone gave
+0.616 mV against 0.581 mV for the
 first-stage density over T_int, with a sample interval of a fifth of T_int
 (a run with unseeded sources, outside the committed tests).
 
@@ -730,6 +755,65 @@ TP, TN and the outputs lets its operating point converge without gmin or
 source stepping. The error screen of the sizer's runs passes a gmin
 stepping that failed when a later method completed, and fails an operating
 point where every method failed.
+
+### 5.4 Sizing search
+
+The search of doc/sizing.rst section 9 was timed on each of the project's
+specifications with `sizer/wavefront-sizer size --search-only
+comparator/calibration.tcl --limits FILE`, one after another on one core
+(`taskset -c 3`) of an otherwise idle machine, with the committed wiring
+table. `make yardstick` on the same core read 6.78 CPU s before and 4.77 CPU s
+after, so the machine's speed drifted while they ran. The runs are listed in
+the following table. Each range holds 29,616 designs.
+
+| specification (tests/cases/sizing) | designs read | rise integrations | CPU s | one evaluation | rows given up, held within their limits |
+|-----------------------------------|--------------|-------------------|-------|----------------|------------------------------------------|
+| locked (signoff/comparator.limits.toml) | 6,710  | 1,120 | 15.7 | 7.1 ms | noise, delay (yes)     |
+| offset sigma 3.5 mV (offset)            | 7,253  | 1,328 | 16.2 | 7.0 ms | energy at 260 fJ (no)  |
+| delay 430 ps (delay)                    | 13,597 | 2,770 | 29.4 | 7.6 ms | energy at 241 fJ (no)  |
+| noise 0.8 mV (noise)                    | 8,531  | 2,298 | 23.7 | 7.3 ms | energy at 249 fJ (no)  |
+| offset sigma 4.0 mV and delay 450 ps (offset_delay) | 11,410 | 2,160 | 23.3 | 7.6 ms | energy at 261 fJ (no) |
+
+On every tightened specification no design holds all four limits, and the
+energy alone goes past its limit while the other three rows hold their
+bounds. The committed calibration chose the committed design on the locked
+limits. `tclsh tests/evaluation_reference.tcl OUT`, which evaluates three
+designs at all nine points, took 8.9 ms an evaluation with this sizer and
+36.6 ms with the sizer of commit 1c9ab0f, whose rise loop it replaced, on the
+same core with the yardstick at 5.36 CPU s. Scaled by the yardstick of
+machine A (11.2 CPU s, ../shared/architecture.md section 9), the older
+figure comes to about 76 ms against the 82 ms measured there, and this
+sizer's to about 18 ms an evaluation and 57 CPU s for the slowest search.
+
+The front that the search on the locked limits printed is listed in the
+following table: at the delay bound of 475 ps, the least energy in the
+models for each offset sigma from the least reachable to the limit. Along
+the whole front the noise lies past its bound of 0.92 mV, and below 4.4 mV
+of offset sigma the energy lies past its bound of 190 fJ, so no design
+holds all four bounds, and the committed design's least sign-off margin
+(2.5 %, section 5.1) cannot grow by much without a looser limit.
+
+| offset sigma at most | energy  | delay    | noise    | offset sigma | M1, M2 a unit and units, second stage (m, n13, n11) |
+|----------------------|---------|----------|----------|--------------|------------------------------------------------------|
+| 1.82 mV              | 515.7 fJ | 465.3 ps | 0.465 mV | 1.82 mV     | 3.52 by 2.50 um, 4; 6, 6, 6                          |
+| 2.45 mV              | 331.7 fJ | 468.2 ps | 0.598 mV | 2.42 mV     | 2.33 by 2.50 um, 4; 4, 3, 2                          |
+| 3.09 mV              | 259.6 fJ | 472.2 ps | 0.716 mV | 3.01 mV     | 3.08 by 2.00 um, 2; 3, 2, 2                          |
+| 3.73 mV              | 224.5 fJ | 474.3 ps | 0.894 mV | 3.57 mV     | 2.54 by 2.00 um, 2; 3, 1, 1                          |
+| 4.36 mV              | 190.5 fJ | 474.4 ps | 0.985 mV | 4.29 mV     | 2.16 by 1.60 um, 2; 2, 1, 1                          |
+| 5.00 mV              | 183.3 fJ | 473.7 ps | 0.999 mV | 4.61 mV     | 1.76 by 1.30 um, 2; 2, 1, 1                          |
+
+`tclsh tests/search_unpruned.tcl` searches the whole range on the offset
+specification without lower bounds and without the bisection along the
+groups, and then with both. Without pruning it read all 29,616 designs in
+48,862 rise integrations and 342 CPU s, and chose the same design with the
+same row given up (the energy) as the pruned search, which read 7,253.
+tests/sizing.test holds the same on a reduced range (sizing-unpruned).
+
+`make size` with the committed calibration took 36 s of wall time and
+1 min 42 s of CPU time on 8 cores: one search, one drawing and extraction
+whose table equalled the committed one, and one ratios run. `make calibrate`
+took 2 min 0 s of wall time and 8 min 16 s of CPU time (three searches and
+three ratios runs with the noise over four seeds).
 
 ## 6 Repository
 
