@@ -643,7 +643,7 @@ the following table.
        bisection along each group, where the delay rises with T.
      - sizing-spec-delay-*, sizing-unpruned, sizing-lower-bounds and
        sizing-delay-rises-with-T on the reduced range.
-       tests/search_groups.tcl, run by hand on the whole range, found no
+       tests/search_groups.tcl, which CI does not run, found on the whole range no
        group whose delay comes back within its bound or its limit as T
        rises, and four falls of at most 0.75 ps near 1,047 ps, where no
        bound lies. Every search checks the groups it read and stops with

@@ -670,7 +670,7 @@ differ by less than 5 % wherever both lie within the delay limit
 (tests/sizing.test, sizing-ladder, on the 24 groups of its reduced range).
 Over the whole range the largest such change is 4.6 %, in the energy at
 the widest pairs, where T changes least with the width
-(tests/search_groups.tcl, run by hand with the calibration and wiring table
+(tests/search_groups.tcl, outside CI, with the calibration and wiring table
 of tests/cases/sizing). Past the delay limit, where no design is chosen
 unless the delay is given up past it too, neighbouring rungs differ by up
 to 35 % (the delay of one unit of M17 against six of M11), and the weights
@@ -784,7 +784,7 @@ table, whose extraction equals that table, so the committed sizes are M1
 and M2 at 2.04 um by 1.60 um, two units a side, M5 and M6 at 2.04 um, M7
 and M8 at 0.55 um and the first cut's second stage. No design holds all
 four bounds in the models, and the search gave up the noise and the delay
-with both held within their limits (0.961 mV and 485.6 ps in the models).
+with both held within their limits (0.965 mV and 485.5 ps in the models).
 The run took 36 s of wall time and 1 min 42 s of CPU time on 8 cores. The
 factors of its final simulation lay within 2 % of the committed ones, and
 its final ratio table is listed below.

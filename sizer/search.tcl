@@ -101,7 +101,7 @@ proc wavefront::search::choose {designs lower full rank bounds {group ""}} {
     classes state $unique $bounds
 
     # ---- every bound held
-    set chosen [best state $unique $bounds {}]
+    set chosen [best state $bounds {}]
     if {$chosen ne ""} {
         return [dict create design [lindex $chosen 0] figures [dict get $state full [lindex $chosen 0]] \
             given {} stage bounds score [lindex $chosen 1] evaluated [dict size [dict get $state full]] best {} \
@@ -115,7 +115,7 @@ proc wavefront::search::choose {designs lower full rank bounds {group ""}} {
         for {set size 1} {$size <= [llength $rows]} {incr size} {
             set found ""
             foreach set [combinations $rows $size] {
-                set candidate [best state $unique $bounds $set $capped]
+                set candidate [best state $bounds $set $capped]
                 if {$candidate eq ""} {
                     continue
                 }
@@ -377,7 +377,7 @@ proc wavefront::search::mask {names} {
 }
 
 # The designs whose lower bounds hold every bound outside given, and where
-# capped every limit of given, in the order of the range.
+# capped every limit of given, class by class.
 proc wavefront::search::eligible {stateName given capped} {
     upvar 1 $stateName state
     variable rows
@@ -390,18 +390,14 @@ proc wavefront::search::eligible {stateName given capped} {
             lappend chosen {*}$designs
         }
     }
-    return [lsort -command [list wavefront::search::byOrder [dict get $state order]] $chosen]
-}
-
-proc wavefront::search::byOrder {order a b} {
-    return [expr {[dict get $order $a] - [dict get $order $b]}]
+    return $chosen
 }
 
 # The best design with the rows of given left out of the bounds, as {design
 # score}, or "" when none holds every other bound. The designs are taken in
 # the order of the highest score that their lower bounds allow, and the loop
 # stops where that allowance falls below the best found.
-proc wavefront::search::best {stateName designs bounds given {capped 0}} {
+proc wavefront::search::best {stateName bounds given {capped 0}} {
     upvar 1 $stateName state
     variable rows
     variable tolerance

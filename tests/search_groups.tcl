@@ -7,8 +7,8 @@
 # rises, and the steps along a group where the delay falls. The search's
 # bisection rests on one crossing of each. It also gives the largest change
 # of a binding figure between neighbouring rungs, within the delay limit and
-# past it. It simulates nothing and takes some minutes, so it is run by
-# hand: tclsh tests/search_groups.tcl
+# past it. It simulates nothing and takes some minutes, so CI does not
+# run it: tclsh tests/search_groups.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

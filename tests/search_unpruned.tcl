@@ -4,7 +4,7 @@
 # Searches the whole range for a specification twice, without lower bounds
 # and without the bisection along the groups and then with both, and prints
 # the counts of each and whether they chose the same design and rows. It
-# simulates nothing and takes some minutes, so it is run by hand:
+# simulates nothing and takes some minutes, so CI does not run it:
 # tclsh tests/search_unpruned.tcl [LIMITS]
 
 set root [file dirname [file dirname [file normalize [info script]]]]

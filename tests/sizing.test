@@ -14,7 +14,7 @@ set rows {offset_sigma noise delay energy}
 
 # ---- stand-in model -----------------------------------------------------------
 # Designs are names, their figures come from a table, and every lower bound
-# is the figure less a fixed slack, so the answer is known by hand.
+# is the figure less a fixed slack, so the answer follows from the table.
 set standBounds {offset_sigma {bound 4.0 limit 5.0} noise {bound 0.9 limit 1.0}
                  delay {bound 475.0 limit 500.0} energy {bound 190.0 limit 200.0}}
 

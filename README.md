@@ -264,6 +264,26 @@ The noise row's nine points took 470 and 267 CPU seconds (the sum of
 seconds of the run of commit ee1eaf1 above, so the machine ran about twice
 as fast as it did then.
 
+The search of revision 4, the calibration outside CI and the sizes it
+chose (commit 6b3658f) were run in CI beside commit 1c9ab0f, each on a
+clean clone with an empty HOME and pinned to its own two cores (`taskset -c
+0,1` and `taskset -c 2,3`) while the machine ran nothing else. Both ended
+with SIGNOFF PASS, and their times are listed in the following table.
+
+| part      | 1c9ab0f | 6b3658f | ratio |
+|-----------|---------|---------|-------|
+| yardstick | 5.16 CPU s | 5.53 CPU s |    |
+| tests     | 94 s    | 79 s    | 0.84  |
+| sizing    | 90 s    | 50 s    | 0.56  |
+| spec rows | 262 s   | 248 s   | 0.95  |
+| faults    | 228 s   | 226 s   | 0.99  |
+| total     | 679 s   | 609 s   | 0.90  |
+
+The sizing part now runs one search, one drawing and extraction and one
+ratios run, against two passes of the steps with two ratios runs, and
+tests/procedure.test fell from 59 s to 0.7 s because it no longer runs the
+steps, while tests/sizing.test added 17 s in its lane.
+
 `make` on a fresh clone with an empty build/, pinned to two cores
 (`taskset -c 2,3`, with an empty HOME) on commit ee1eaf1, took 228 s of wall
 time and 395 CPU s (user and system, ngspice included). It made 36 device
@@ -284,7 +304,8 @@ Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
 ### 5.1 Specification rows
 
 The figures below come from `signoff run signoff/comparator.toml` in CI on
-the commit that adopted these sizes (section 3), with RC parasitics extracted by Magic, over the
+commit 6b3658f, pinned to two cores (section 3), with RC parasitics
+extracted by Magic, over the
 nine points of the specification. The sizes are those that
 `wavefront-sizer size` wrote with the committed calibration (doc/sizing.rst
 section 9.6): M1 and M2 at 2.04 um by 1.60 um, two units a side, M7 and M8
