@@ -466,44 +466,49 @@ proc wavefront::procedure::cheap {context design point} {
 proc wavefront::procedure::lowerBounds {context design} {
     variable lowerCache
     set key [list [dict get $context id] $design]
-    if {[info exists lowerCache($key)]} {
-        return $lowerCache($key)
+    if {![info exists lowerCache($key)]} {
+        set lowerCache($key) [boundsFrom $context $design [list apply {{context design point} {
+            dict get [wavefront::procedure::cheap $context $design $point] statics
+        }} $context $design]]
     }
+    return $lowerCache($key)
+}
+
+# The lower bounds from the statics that statics, a command prefix, gives
+# at a point: {integration cx cout ct vlatch clock clock_wire gain}.
+proc wavefront::procedure::boundsFrom {context design statics} {
     set points [dict get $context points]
     set calibration [dict get $context calibration]
     set factors [dict get $calibration factors]
     set conditions [dict get $context conditions]
+    set library [dict get $context library]
 
-    set slowest [cheap $context $design [dict get $points slowest]]
-    set delay [expr {[dict get $factors delay] * [dict get $slowest T]}]
+    set slowest [{*}$statics [dict get $points slowest]]
+    set delay [expr {[dict get $factors delay] * [dict get $slowest integration] * 1e12}]
 
-    set hungriest [cheap $context $design [dict get $points energy]]
+    set hungriest [{*}$statics [dict get $points energy]]
     set energy [expr {[dict get $factors energy] \
-        * [dict get [wavefront::ratios::energyOf [dict get $hungriest statics] $conditions 0.0] energy] * 1e15}]
+        * [dict get [wavefront::ratios::energyOf $hungriest $conditions 0.0] energy] * 1e15}]
 
     set point [dict get $points weakest]
-    set weakest [cheap $context $design $point]
+    set weakest [{*}$statics $point]
     lassign [sizesOf $design] order sizes
-    set roles [roles [dict get $context library] $design $point]
-    set weights [wavefront::ratios::weightsAt [dict get $calibration fit $point] \
-        [dict get $weakest statics integration]]
+    set roles [roles $library $design $point]
+    set weights [wavefront::ratios::weightsAt [dict get $calibration fit $point] [dict get $weakest integration]]
     lassign [wavefront::ratios::offsetPredicted $sizes $roles $weights [dict get $context coefficients]] sigma
     set offset [expr {[dict get $factors offset] * $sigma}]
 
     set point [dict get $points noisiest]
-    set noisiest [cheap $context $design $point]
-    set roles [roles [dict get $context library] $design $point]
-    set statics [dict get $noisiest statics]
-    set weights [wavefront::ratios::weightsAt [dict get $calibration fit $point] [dict get $statics integration]]
-    set latch [latchFigures $calibration $point $design $roles [dict get $context library]]
+    set noisiest [{*}$statics $point]
+    set roles [roles $library $design $point]
+    set weights [wavefront::ratios::weightsAt [dict get $calibration fit $point] [dict get $noisiest integration]]
+    set latch [latchFigures $calibration $point $design $roles $library]
     dict set latch rise 1.0
     dict set latch weight [expr {[dict get $weights M17] + [dict get $weights M13]}]
-    set terms [wavefront::noise::estimate $roles [dict get $statics cx] [dict get $statics gain] \
+    set terms [wavefront::noise::estimate $roles [dict get $noisiest cx] [dict get $noisiest gain] \
         [dict get $conditions vcm] [expr {[lindex [split $point _] 1] + 273.15}] $latch]
     set noise [expr {[dict get $factors noise] * hypot([dict get $terms first], [dict get $terms reset]) * 1e3}]
-
-    set lowerCache($key) [dict create offset_sigma $offset noise $noise delay $delay energy $energy]
-    return $lowerCache($key)
+    return [dict create offset_sigma $offset noise $noise delay $delay energy $energy]
 }
 
 proc wavefront::procedure::sizesBrief {design} {

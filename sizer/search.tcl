@@ -128,7 +128,7 @@ proc wavefront::search::choose {designs lower full rank bounds {group ""}} {
                 lassign $found design score given
                 set least [dict create]
                 foreach row $given {
-                    dict set least $row [leastFigure state $unique $bounds $given $row $capped]
+                    dict set least $row [leastFigure state $bounds $given $row $capped]
                 }
                 return [dict create design $design figures [dict get $state full $design] given $given \
                     stage [expr {$capped ? "limits" : "given"}] score $score \
@@ -393,6 +393,19 @@ proc wavefront::search::eligible {stateName given capped} {
     return $chosen
 }
 
+# The thresholds that a design must hold with the rows of given left out,
+# and the rows exempt from them: where capped, the rows given up are held
+# at their limits instead.
+proc wavefront::search::holding {bounds given capped} {
+    if {!$capped} {
+        return [list $bounds $given]
+    }
+    foreach row $given {
+        dict set bounds $row bound [dict get $bounds $row limit]
+    }
+    return [list $bounds {}]
+}
+
 # The best design with the rows of given left out of the bounds, as {design
 # score}, or "" when none holds every other bound. The designs are taken in
 # the order of the highest score that their lower bounds allow, and the loop
@@ -403,14 +416,7 @@ proc wavefront::search::best {stateName bounds given {capped 0}} {
     variable tolerance
     variable cheapRows
     set feasible [expr {![llength $given]}]
-    set holding $bounds
-    set exempt $given
-    if {$capped} {
-        foreach row $given {
-            dict set holding $row bound [dict get $bounds $row limit]
-        }
-        set exempt {}
-    }
+    lassign [holding $bounds $given $capped] holding exempt
     set ranked {}
     foreach design [eligible state $given $capped] {
         set lower [dict get $state lower $design]
@@ -459,22 +465,12 @@ proc wavefront::search::best {stateName bounds given {capped 0}} {
 # The least figure of one given-up row over the designs that hold every
 # bound outside given, and where capped every limit of given, as {figure
 # design}.
-proc wavefront::search::leastFigure {stateName designs bounds given row {capped 0}} {
+proc wavefront::search::leastFigure {stateName bounds given row {capped 0}} {
     upvar 1 $stateName state
-    set holding $bounds
-    set exempt $given
-    if {$capped} {
-        foreach other $given {
-            dict set holding $other bound [dict get $bounds $other limit]
-        }
-        set exempt {}
-    }
+    lassign [holding $bounds $given $capped] holding exempt
     set ranked {}
-    foreach design $designs {
-        set lower [dict get $state lower $design]
-        if {[holds $holding $lower $exempt]} {
-            lappend ranked [list [dict get $lower $row] $design]
-        }
+    foreach design [eligible state $given $capped] {
+        lappend ranked [list [dict get $state lower $design $row] $design]
     }
     set found ""
     foreach entry [lsort -real -increasing -index 0 $ranked] {
@@ -775,43 +771,16 @@ proc wavefront::search::run {context {lengths ""} {counts ""} {pruned 1}} {
 proc wavefront::search::lowerOf {context design} {
     variable lowerCache
     set key [list [dict get $context id] $design]
-    if {[info exists lowerCache($key)]} {
-        return $lowerCache($key)
+    if {![info exists lowerCache($key)]} {
+        set model [stageModel $context [stageOf $design]]
+        set lowerCache($key) [wavefront::procedure::boundsFrom $context $design \
+            [list wavefront::search::staticsOf $model $design]]
     }
-    set model [stageModel $context [stageOf $design]]
-    set points [dict get $context points]
-    set calibration [dict get $context calibration]
-    set factors [dict get $calibration factors]
-    set conditions [dict get $context conditions]
-    set library [dict get $context library]
-
-    set slowest [staticsAt $model [dict get $points slowest] $design]
-    set delay [expr {[dict get $factors delay] * [dict get $slowest integration] * 1e12}]
-
-    set hungriest [staticsAt $model [dict get $points energy] $design]
-    set energy [expr {[dict get $factors energy] \
-        * [dict get [wavefront::ratios::energyOf $hungriest $conditions 0.0] energy] * 1e15}]
-
-    set point [dict get $points weakest]
-    set weakest [staticsAt $model $point $design]
-    lassign [wavefront::procedure::sizesOf $design] order sizes
-    set roles [wavefront::procedure::roles $library $design $point]
-    set weights [wavefront::ratios::weightsAt [dict get $calibration fit $point] [dict get $weakest integration]]
-    lassign [wavefront::ratios::offsetPredicted $sizes $roles $weights [dict get $context coefficients]] sigma
-    set offset [expr {[dict get $factors offset] * $sigma}]
-
-    set point [dict get $points noisiest]
-    set statics [staticsAt $model $point $design]
-    set roles [wavefront::procedure::roles $library $design $point]
-    set weights [wavefront::ratios::weightsAt [dict get $calibration fit $point] [dict get $statics integration]]
-    set latch [wavefront::procedure::latchFigures $calibration $point $design $roles $library]
-    dict set latch rise 1.0
-    dict set latch weight [expr {[dict get $weights M17] + [dict get $weights M13]}]
-    set terms [wavefront::noise::estimate $roles [dict get $statics cx] [dict get $statics gain] \
-        [dict get $conditions vcm] [expr {[lindex [split $point _] 1] + 273.15}] $latch]
-    set noise [expr {[dict get $factors noise] * hypot([dict get $terms first], [dict get $terms reset]) * 1e3}]
-    set lowerCache($key) [dict create offset_sigma $offset noise $noise delay $delay energy $energy]
     return $lowerCache($key)
+}
+
+proc wavefront::search::staticsOf {model design point} {
+    return [staticsAt $model $point $design]
 }
 
 proc wavefront::search::groupOf {context design} {
