@@ -296,18 +296,6 @@ proc wavefront::search::score {bounds figures given} {
     return $score
 }
 
-# Whether every bound outside given holds.
-proc wavefront::search::holds {bounds figures given} {
-    variable rows
-    variable tolerance
-    foreach row $rows {
-        if {$row ni $given && [share $bounds $row [dict get $figures $row]] > $tolerance} {
-            return 0
-        }
-    }
-    return 1
-}
-
 # Whether candidate a {design score} beats b: the higher score, then the
 # lower energy, then the lower rank.
 proc wavefront::search::beats {stateName a b} {
