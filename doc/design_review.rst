@@ -744,3 +744,9 @@ the following table.
      - medium
      - The check allows a rounding error of one part in 10^9.
      - tests/netlist.test, sizes-clocked-ratio-rounding.
+   * - DR44
+     - No document named the sources. 2 kOhm inputs fail offset and noise
+       at ff, and a sg13g2_buf_2 clock fails delay at ss and 85 degC.
+     - medium
+     - README section 4 tables the conditions and both cases.
+     - Documents only.

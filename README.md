@@ -296,8 +296,28 @@ and wiring table again, so `make adopt` changed nothing.
 ## 4 Specification
 
 The specification is the locked limits file signoff/comparator.limits.toml.
-Every row holds on the extracted netlist at tt, ss and ff and at -40, 27 and
-85 degC, with vcm at 0.7 V. The testbenches are in benches/comparator.
+Its testbenches drive and load the comparator as listed in the following
+table.
+
+| pin        | drive or load                                                                  |
+|------------|--------------------------------------------------------------------------------|
+| INP, INN   | ideal voltage sources, each through 2 kOhm in the kickback testbench alone     |
+| CLK        | ideal source at 500 MHz, 50 % duty and 50 ps edges                             |
+| OUTP, OUTN | 10 fF to ground on each                                                        |
+
+The offset and noise testbenches run one evaluation phase of that clock from
+the reset state for each decision. Every row holds on the extracted netlist
+at tt, ss and ff and at -40, 27 and 85 degC, with vcm at 0.7 V. The
+testbenches are in benches/comparator.
+
+Other drive conditions can fail binding rows. Through 2 kOhm at each input,
+the kick at the clock edge still sits on the input gates while the first
+stage integrates, and the difference between its two sides is integrated as
+input. The offset sigma then fails its limit at the ff corner, and the noise
+fails its limit at ff and 85 degC. A CLK edge slower than 50 ps lengthens
+the delay, so with the kit's sg13g2_buf_2 driving CLK the first decision
+after a long reset fails the delay limit at ss and 85 degC. Neither case has
+a testbench in benches/comparator.
 
 ## 5 Results
 
