@@ -749,4 +749,4 @@ the following table.
        at ff, and a sg13g2_buf_2 clock fails delay at ss and 85 degC.
      - medium
      - README section 4 tables the conditions and both cases.
-     - Documents only.
+     - No testbench.

@@ -299,11 +299,11 @@ The specification is the locked limits file signoff/comparator.limits.toml.
 Its testbenches drive and load the comparator as listed in the following
 table.
 
-| pin        | drive or load                                                                  |
-|------------|--------------------------------------------------------------------------------|
-| INP, INN   | ideal voltage sources, each through 2 kOhm in the kickback testbench alone     |
-| CLK        | ideal source at 500 MHz, 50 % duty and 50 ps edges                             |
-| OUTP, OUTN | 10 fF to ground on each                                                        |
+| pin        | drive or load                                                              |
+|------------|----------------------------------------------------------------------------|
+| INP, INN   | ideal voltage sources, each through 2 kOhm in the kickback testbench alone |
+| CLK        | ideal source at 500 MHz, 50 % duty and 50 ps edges                         |
+| OUTP, OUTN | 10 fF to ground on each                                                    |
 
 The offset and noise testbenches run one evaluation phase of that clock from
 the reset state for each decision. Every row holds on the extracted netlist
